@@ -1,0 +1,34 @@
+"""IIP3 from the two-tone run."""
+import math
+import os
+import sys
+
+from mistwine import rf
+
+PIN_DBM = -35.0
+F1 = 6.00e9
+F2 = 6.05e9
+WINDOW = (10e-9, 30e-9)
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    data = os.path.join(run, "iip3.data")
+
+    # Read the coherent window
+    print(f"reading {data}", file=sys.stderr)
+    time, out_diff = rf.read_wrdata_wave(data)
+    time, out_diff = rf.resample_uniform(time, out_diff, WINDOW[0], WINDOW[1], 10000)
+    iip3 = rf.iip3_dbm(time, out_diff, F1, F2, PIN_DBM)
+
+    # Gain from the incident wave into the mixer gates
+    incident = rf.incident_amplitude(PIN_DBM, 100.0)
+    fundamental = min(rf.tone_amplitudes(time, out_diff, (F1, F2)))
+    gain_db = 20 * math.log10(fundamental / incident)
+
+    print(f"iip3_dbm = {iip3:.4f}")
+    print(f"gain_mixer_db = {gain_db:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+Mistwine noise figure at 6 GHz, coupled and plain gate coils
+.include circuits/mistwine.spice
+.include benches/mixer_quad.spice
+.param coil_metal_r=1.0
+
+* Macro with plain gate coils, for comparison
+.subckt mistwine_plain in_p in_n out_p out_n pd vdd vss
+Xcore g_p g_n s_p s_n out_p out_n ct pd vdd vss lna_core
+Xgate in_p g_p in_n g_n vss plain_coils
+Xsource_p s_p vss source_coil
+Xsource_n s_n vss source_coil
+Xload out_p out_n ct vss load_coil
+.ends mistwine_plain
+
+* Supplies through the package, one for each amplifier
+Vsupply vbat 0 {vdd}
+Rpkg vbat vpkg 0.2
+Lpkg vpkg vdd_die 1n
+Rpkg_plain vbat vpkg_plain 0.2
+Lpkg_plain vpkg_plain vdd_plain 1n
+Vpd pd 0 0
+
+* Source balun, 50 ohm a side at 290 K
+Vs src 0 dc 0 ac 1
+Ep ep 0 src 0 0.5
+En en 0 src 0 -0.5
+Rsp ep in_p 50 temp=16.85
+Rsn en in_n 50 temp=16.85
+Vs_plain src_plain 0 dc 0 ac 1
+Ep_plain ep_plain 0 src_plain 0 0.5
+En_plain en_plain 0 src_plain 0 -0.5
+Rsp_plain ep_plain in_p_plain 50 temp=16.85
+Rsn_plain en_plain in_n_plain 50 temp=16.85
+
+* Amplifiers, mixer loads and noiseless 100 ohm ports
+Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xmixer out_p out_n vdd_die 0 mixer_quad
+Rport out_p out_n 100 noisy=0
+Xdut_plain in_p_plain in_n_plain out_p_plain out_n_plain pd vdd_plain 0 mistwine_plain
+Xmixer_plain out_p_plain out_n_plain vdd_plain 0 mixer_quad
+Rport_plain out_p_plain out_n_plain 100 noisy=0
+
+.control
+* Refer the output noise to the balun's EMF
+noise v(out_p,out_n) Vs lin 1 6G 6G
+setplot noise1
+let nf_coupled = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+echo "nf_db = $&nf_coupled"
+noise v(out_p_plain,out_n_plain) Vs_plain lin 1 6G 6G
+setplot noise2
+let nf_plain = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+echo "nf_plain_db = $&nf_plain"
+.endc
+.end

@@ -1,0 +1,34 @@
+* Constant-gm reference
+.subckt gm_reference pbias pd vdd vss
+
+* PMOS mirror, 1:1
+* L = 0.5 um keeps the 4x copy in the bias mirror within about 1% over its lower Vds.
+XMp_diode pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XMp_copy ndiode pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+
+* NMOS pair, 1:4
+* Long channels keep the pair near square law, so its gm follows 1/R.
+XMn_diode ndiode ndiode vss vss sg13_lv_nmos w=10u l=1u ng=2
+XMn_wide pbias ndiode nsource vss sg13_lv_nmos w=40u l=1u ng=8
+
+* Degeneration resistor
+* About 1.15 kOhm sets 0.11 mA at typical, so M1 gets 7.0 mA through the 4x and 16x mirrors.
+XR nsource vss vss rppd w=2u l=8.52u b=0
+
+* Power-down inverter
+XMinv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMinv_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Power-down clamps
+XMoff_p pbias pd_b vdd vdd sg13_lv_pmos w=1u l=0.5u
+XMoff_n ndiode pd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* Start-up
+* The weak pull-up holds kick high whenever ndiode is below threshold, so the reference starts on
+* a level (supply ramp or pd release alike), and running it costs only the pull-up's 0.3 to 1.1 uA.
+* The sense device is wide because ndiode sits only about 0.49 V up at ss_cold.
+XMs_pull kick pd vdd vdd sg13_lv_pmos w=0.15u l=10u
+XMs_sense kick ndiode vss vss sg13_lv_nmos w=4u l=0.13u
+XMs_hold kick pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMs_kick vdd kick ndiode vss sg13_lv_nmos w=1u l=0.13u
+.ends gm_reference

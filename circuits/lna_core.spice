@@ -1,0 +1,30 @@
+* LNA core
+.subckt lna_core g_p g_n s_p s_n out_p out_n ct pd vdd vss
+
+* Blocks
+Xpair g_p g_n gate_p gate_n d_p d_n s_p s_n vss input_pair
+Xcas d_p d_n out_p out_n ct vdd vss cascode
+Xref pbias pd vdd vss gm_reference
+Xmirror pbias gate_p gate_n pd vdd vss bias_mirror
+
+* Supply decoupling
+* Half of the 9.6 pF sits behind a damping resistor, because the package inductance and a bare
+* decoupling capacitor ring near 1.6 GHz and pulled the common-mode K below 1.
+XCdec_1 vdd vss cap_cmim w=40u l=40u
+XCdec_2 vdd vss cap_cmim w=40u l=40u
+XCdec_3 vdd damp cap_cmim w=40u l=40u
+XCdec_4 vdd damp cap_cmim w=40u l=40u
+XRdamp damp vss vss rppd w=4u l=0.4u b=0
+
+* Estimated wire loads until drawn
+XCw_gp gate_p vss cparasitic c=15f
+XCw_gn gate_n vss cparasitic c=15f
+XCw_dp d_p vss cparasitic c=20f
+XCw_dn d_n vss cparasitic c=20f
+XCw_op out_p vss cparasitic c=30f
+XCw_on out_n vss cparasitic c=30f
+XCw_sp s_p vss cparasitic c=20f
+XCw_sn s_n vss cparasitic c=20f
+XCw_cp g_p vss cparasitic c=30f
+XCw_cn g_n vss cparasitic c=30f
+.ends lna_core

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan of Mistwine was reviewed before design work by readers who had no part in it. Each finding
+below has a failing case, a severity, the fix taken and the test or run that covers it. A second
+reading of the plan found cases S1 to S4, which were then simulated at one corner each where that
+served. Where a finding is still open it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 0.3 to 0.6 nH source coil against an M1 wT near 8 w0 gives Re(Zin) of 90 to 181 ohm a side,
+       and Sdd11 of -10 to -4.8 dB.
+     - serious
+     - The source coil is sized from the block simulation of M1, Ls = (Re(Zin) - Rg - R_coil)/wT_eff.
+       The simulated wT_eff is about 1.6e11 rad/s, so 0.20 nH gives about 31 ohm a side, which keeps
+       Sdd11 near -12 dB and more gain than a 50 ohm match.
+     - sparam bench at every corner (s11, s21); mistwine/budget.py prints wT_eff.
+   * - R2
+     - The RF model adds 40 ohm of gate resistance per instance, so one instance per side gives an
+       NF of 3.8 dB at typical and 4.6 dB at ss_hot.
+     - serious
+     - Eight rfmode=1 instances per side (Rg near 6 ohm), and Rg in the noise budget and in Re(Zin).
+     - noise bench at every corner; tests/test_budget.py reads Rg from the M1 block bench.
+   * - R3
+     - The IIP3 budget took vgs = Q_in V_incident, though the EMF is twice the incident wave at
+       match, which is 6 dB optimistic.
+     - serious
+     - The budget uses the EMF, and M1's intercept comes from a block bench at each corner.
+     - iip3 bench at every corner and over mismatch; mistwine/budget.py.
+   * - R4
+     - Without the 100 ohm port the tank alone loads the cascode, and two -30 dBm tones clip it.
+     - serious
+     - An rppd load across the outputs, chosen with S21 and IIP3 together, and -35 dBm tones.
+     - iip3 and sparam benches; the joint S21 and IIP3 columns of mistwine/budget.py.
+   * - R5
+     - Start-up counted from the end of the ramp reads near zero, and a failed restart leaves an old
+       value.
+     - serious
+     - startup_us runs from the start of the ramp to the last exit from a 2% band around the live
+       operating current, and restart_us from the pd release.
+     - startup bench at every corner and over mismatch.
+   * - R6
+     - A model fed by schematic blocks against an extracted amplifier differs by 1.2 dB in S21.
+     - serious
+     - The model takes gm, Cgs, Cgd and Rg from Y-parameter runs of the same core netlist.
+     - Open: the model bench is not built yet (signoff/pending).
+   * - R7
+     - A 5 kohm gate feed adds 0.11 to F - 1.
+     - minor
+     - Gate feeds of 20 kohm or more, filter capacitor on the replica side.
+     - noise bench; the feed share in mistwine/budget.py.
+   * - R8
+     - The coil loss floor was taken as 6 ohm, under the Q = 15 bound of one winding.
+     - minor
+     - The generator asserts Q of at most 15 for each winding, and the noise bench prints the NF
+       with the coupled and with a plain coil.
+     - tests/test_coils.py; noise bench (nf_db beside nf_plain_db).
+   * - R9
+     - A diode replica runs M1 20 to 35% off its ratio through DIBL at ss_cold.
+     - minor
+     - The replica sits under a 1/N copy of M2.
+     - startup bench (i_m1_ma) at every corner.
+   * - R10
+     - K above 1 alone does not prove stability (K = 1.25 with abs(Delta) = 2).
+     - minor
+     - The sparam bench prints abs(Delta) beside each least K.
+     - tests/test_rf.py holds that case.
+   * - R11
+     - Scaling every coil resistor by coil_metal_r made the substrate 0.51 times at ff_cold.
+     - minor
+     - Only the metal resistors scale.
+     - tests/test_coils.py.
+   * - R12
+     - Output ports at 0 V DC drew 24 mA each through the load coil.
+     - minor
+     - Bench DC blocks before the output ports, and one noiseless 100 ohm resistor in the noise
+       bench.
+     - sparam and noise benches.
+   * - R13
+     - A common-mode damper from vdd to vss damps nothing.
+     - minor
+     - A ct port fed from vdd through a few ohms of rppd.
+     - sparam bench (k_cm_min).
+   * - R14
+     - Reading one winding with its partner shorted cannot see a reversed winding.
+     - minor
+     - The read-back takes L_dm and L_cm with each winding from input to gate and asserts L(1 + k)
+       and L(1 - k).
+     - tests/test_coils.py; the reversed-winding fault of signoff/mistwine.toml.
+   * - R15
+     - One source resistor named in .noise doubles F.
+     - minor
+     - One balun source, 50 ohm a side at 290 K, NF from the input-referred density over 100 ohm.
+     - noise bench.

@@ -1,0 +1,271 @@
+"""RF measurements"""
+
+import math
+import pathlib
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+
+
+class TouchstoneError(ValueError):
+    pass
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+# Touchstone files
+
+def read_touchstone(path):
+    """Network from an .sNp file; a missing, empty or garbled file raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(2, f"Touchstone file not found: {path}", str(path))
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise TouchstoneError(f"Touchstone file {path} is garbled: {error}") from error
+
+    frequency = network.f
+    if frequency.size == 0:
+        raise TouchstoneError(f"Touchstone file {path} holds no data")
+    if not np.all(np.isfinite(network.s)) or not np.all(np.isfinite(frequency)):
+        raise TouchstoneError(f"Touchstone file {path} holds values that are not numbers")
+    if np.any(np.diff(frequency) <= 0):
+        raise TouchstoneError(f"Touchstone file {path} has frequencies that do not rise")
+    return network
+
+
+def write_touchstone(path, freqs_hz, s_matrices, z0=50.0):
+    """Write S data of shape (F, N, N) as path, which must end in .sNp."""
+    path = pathlib.Path(path)
+    s = np.asarray(s_matrices, dtype=complex)
+    freqs = np.asarray(freqs_hz, dtype=float)
+    if s.ndim != 3 or s.shape[1] != s.shape[2] or s.shape[0] != freqs.size:
+        raise ValueError(f"S data of shape {s.shape} does not match {freqs.size} frequencies")
+    expected = f".s{s.shape[1]}p"
+    if path.suffix.lower() != expected:
+        raise ValueError(f"{path} must end in {expected} for {s.shape[1]} ports")
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freqs, unit="hz"), s=s, z0=z0)
+    network.write_touchstone(filename=path.stem, dir=str(path.parent), form="ri")
+    return path
+
+
+# ngspice wrdata tables
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the scale and a dict of columns by name; a complex vector, which wrdata
+    writes as two columns under one name, comes back complex.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(2, f"simulation output not found: {path}", str(path))
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no simulation data")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ValueError(f"{path} has a line that is not numbers: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(names)} names in the header but rows of another width")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds values that are not numbers")
+
+    columns = {}
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return table[:, 0], columns
+
+
+def read_wrdata_sparams(path, ports):
+    """Frequencies and S data of shape (F, N, N) from the S_i_j vectors of an .sp run."""
+    freqs, columns = read_wrdata(path)
+    s = np.zeros((freqs.size, ports, ports), dtype=complex)
+    for row in range(ports):
+        for column in range(ports):
+            name = f"S_{row + 1}_{column + 1}".lower()
+            found = [key for key in columns if key.lower() == name]
+            if not found:
+                raise ValueError(f"{path} lacks {name}")
+            s[:, row, column] = columns[found[0]]
+    return freqs, s
+
+
+def read_wrdata_wave(path):
+    """Time and the one waveform of a transient wrdata file."""
+    time, columns = read_wrdata(path)
+    if len(columns) != 1:
+        raise ValueError(f"{path} holds {len(columns)} waveforms, not one")
+    return time, np.real(next(iter(columns.values())))
+
+
+# Mixed-mode S
+
+def mixed_mode(s4):
+    """Mixed-mode blocks of a 4-port with ports in_p, in_n, out_p, out_n (Bockelman).
+
+    Returns a dict of 2x2 blocks sdd, scc, sdc, scd, indexed [output, input] as usual,
+    so sdd[..., 1, 0] = (S31 - S32 - S41 + S42) / 2.
+    """
+    s = np.asarray(s4, dtype=complex)
+    if s.shape[-2:] != (4, 4):
+        raise ValueError(f"mixed_mode needs 4-port S data, got shape {s.shape}")
+    half = 1.0 / math.sqrt(2.0)
+    transform = half * np.array([[1, -1, 0, 0],
+                                 [0, 0, 1, -1],
+                                 [1, 1, 0, 0],
+                                 [0, 0, 1, 1]], dtype=complex)
+    mixed = transform @ s @ transform.T
+    return {"sdd": mixed[..., 0:2, 0:2], "sdc": mixed[..., 0:2, 2:4],
+            "scd": mixed[..., 2:4, 0:2], "scc": mixed[..., 2:4, 2:4]}
+
+
+# Stability
+
+def rollett(s2):
+    """Rollett K and |Delta| over frequency for S data of shape (F, 2, 2) or (2, 2)."""
+    s = np.asarray(s2, dtype=complex)
+    if s.shape[-2:] != (2, 2):
+        raise ValueError(f"rollett needs 2-port S data, got shape {s.shape}")
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise ValueError("rollett: S12 S21 is zero, so K is undefined")
+    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2.0 * loop)
+    return k, delta
+
+
+def band_mask(freqs, low, high):
+    freqs = np.asarray(freqs, dtype=float)
+    span = high - low
+    if freqs.min() > low + 1e-9 * span or freqs.max() < high - 1e-9 * span:
+        raise ValueError(f"data from {freqs.min():g} to {freqs.max():g} Hz do not cover "
+                         f"{low:g} to {high:g} Hz")
+    return (freqs >= low) & (freqs <= high)
+
+
+def least_k(freqs, s2, low=0.5e9, high=20e9):
+    """(least K, |Delta| at that frequency, the frequency) over low to high."""
+    k, delta = rollett(s2)
+    mask = band_mask(freqs, low, high)
+    inside = np.flatnonzero(mask)
+    worst = inside[np.argmin(k[inside])]
+    return float(k[worst]), float(delta[worst]), float(np.asarray(freqs)[worst])
+
+
+def s21_db_at(freqs, s21, frequency):
+    """|S21| in dB at one frequency, interpolated linearly in dB."""
+    freqs = np.asarray(freqs, dtype=float)
+    if not freqs.min() <= frequency <= freqs.max():
+        raise ValueError(f"{frequency:g} Hz lies outside the data ({freqs.min():g} to {freqs.max():g} Hz)")
+    magnitude = np.abs(np.asarray(s21, dtype=complex))
+    if np.any(magnitude == 0):
+        raise ValueError("S21 is zero somewhere, so it has no value in dB")
+    return float(np.interp(frequency, freqs, 20.0 * np.log10(magnitude)))
+
+
+# Noise
+
+def nf_db(inoise_v_per_rthz, r_source_ohm, t0=290.0):
+    """NF from the input-referred noise of .noise across a source resistance R at T0."""
+    inoise = np.asarray(inoise_v_per_rthz, dtype=float)
+    if r_source_ohm <= 0 or t0 <= 0:
+        raise ValueError("source resistance and temperature must be positive")
+    source = 4.0 * BOLTZMANN * t0 * r_source_ohm
+    if np.any(~np.isfinite(inoise)) or np.any(inoise**2 < source * (1.0 - 1e-9)):
+        raise ValueError("input noise lies below the source's own noise, so the bench is wrong")
+    return 10.0 * np.log10(inoise**2 / source)
+
+
+# Two-tone intercept
+
+def resample_uniform(time, values, start, stop, points):
+    """Linear interpolation of a transient onto points steps of (stop - start) / points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("transient time must rise")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the transient "
+                         f"({time[0]:g} to {time[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, values)
+
+
+def tone_amplitudes(time, values, frequencies):
+    """Peak amplitudes at exact FFT bins of a uniform, coherent window."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    steps = np.diff(time)
+    if steps.size < 8 or np.ptp(steps) > 1e-6 * steps.mean():
+        raise SpectrumError("the waveform needs a uniform time step; resample it first")
+    count = values.size
+    window = count * steps.mean()
+    spectrum = np.abs(np.fft.rfft(values)) * 2.0 / count
+    amplitudes = []
+    for frequency in frequencies:
+        cycles = frequency * window
+        bin_index = int(round(cycles))
+        if abs(cycles - bin_index) > 1e-3:
+            raise SpectrumError(f"{frequency / 1e9:.4f} GHz is not on a bin of the "
+                                f"{window * 1e9:g} ns window, so the window is not coherent")
+        if bin_index < 1 or bin_index >= spectrum.size - 1:
+            raise SpectrumError(f"{frequency / 1e9:.4f} GHz lies outside the spectrum of the window")
+        amplitudes.append(spectrum[bin_index])
+    return amplitudes
+
+
+def iip3_sides_dbm(time, values, f1, f2, pin_dbm):
+    """(lower, upper) IIP3 from IM3 at 2f1 - f2 against f1 and 2f2 - f1 against f2."""
+    if f2 <= f1:
+        raise ValueError("f2 must lie above f1")
+    a1, a2, low, high = tone_amplitudes(time, values, (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    floor = 1e-9 * max(a1, a2)
+    if min(a1, a2) <= floor:
+        raise SpectrumError("a fundamental tone is missing from the spectrum")
+    if min(low, high) <= floor:
+        raise SpectrumError("an IM3 product is missing from the spectrum (below the numerical floor)")
+    lower = pin_dbm + (20.0 * math.log10(a1 / low)) / 2.0
+    upper = pin_dbm + (20.0 * math.log10(a2 / high)) / 2.0
+    return lower, upper
+
+
+def incident_amplitude(power_dbm, r_ohm):
+    """Peak voltage of the incident wave that carries power_dbm into r_ohm."""
+    return math.sqrt(2.0 * r_ohm * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+def iip3_dbm(time, values, f1, f2, pin_dbm):
+    """IIP3 = Pin + (P_fund - P_im3) / 2, the worse (lower) of the two sides."""
+    return min(iip3_sides_dbm(time, values, f1, f2, pin_dbm))
+
+
+# Worst-case picking
+
+def worst(values_by_label, sense):
+    """(label, value) of the least value for sense "min", the largest for "max"."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense must be 'min' or 'max', not {sense!r}")
+    items = list(values_by_label.items()) if hasattr(values_by_label, "items") else list(values_by_label)
+    if not items:
+        raise ValueError("no values to pick from")
+    for label, value in items:
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"value for {label} is {value}")
+    pick = min if sense == "min" else max
+    return pick(items, key=lambda item: item[1])

@@ -1,0 +1,176 @@
+"""Coil generator tests"""
+
+import dataclasses
+import math
+import pathlib
+import re
+
+import pytest
+
+from mistwine import coils
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F0 = 6e9
+
+
+@pytest.fixture(scope="module")
+def text():
+    return coils.coils_text()
+
+
+@pytest.fixture(scope="module")
+def table(text, tmp_path_factory):
+    return coils.report(text, workdir=tmp_path_factory.mktemp("readback"))
+
+
+# Wheeler formula
+
+def test_wheeler_octagonal_by_hand():
+    # n = 3, d_out = 200 um, d_in = 100 um
+    # d_avg = 150 um, rho = 100 / 300 = 0.33333
+    # L = 2.25 * 4 pi 1e-7 * 9 * 150e-6 / (1 + 3.55 * 0.33333)
+    #   = 3.8170e-9 / 2.18333 = 1.74826e-9 H
+    value = coils.wheeler_inductance(3, 200e-6, 100e-6)
+    print(f"octagonal n=3, 200/100 um: {value * 1e9:.5f} nH")
+    assert value == pytest.approx(1.74826e-9, rel=1e-4)
+
+
+def test_wheeler_square_against_thesis_table():
+    # Square coefficients K1 = 2.34, K2 = 2.75; n = 4, d_out = 274.5 um, d_in = 75.5 um
+    # d_avg = 175 um, rho = 199 / 350 = 0.56857
+    # L = 2.34 * 4 pi 1e-7 * 16 * 175e-6 / (1 + 2.75 * 0.56857) = 8.2328e-9 / 2.56357 = 3.2115e-9 H,
+    # the 3.21 nH of Table 3.3 of the coupled-inductor thesis
+    value = coils.wheeler_inductance(4, 274.5e-6, 75.5e-6, k1=2.34, k2=2.75)
+    print(f"square n=4, 274.5/75.5 um: {value * 1e9:.4f} nH")
+    assert value == pytest.approx(3.2115e-9, rel=1e-3)
+
+
+def test_inner_diameter_by_hand():
+    # 3 turns of 10 um at 5 um spacing inside 200 um: 200 - 2 * (30 + 10) = 120 um
+    assert coils.inner_diameter(3, 200.0, 10.0, 5.0) == pytest.approx(120.0)
+
+
+def test_wheeler_rejects_inverted_diameters():
+    with pytest.raises(coils.CoilDesignError):
+        coils.wheeler_inductance(3, 100e-6, 200e-6)
+
+
+# Skin effect
+
+def test_skin_ratio_by_hand():
+    # rho = 11 mOhm/sq * 3 um = 33 nOhm m; at 6 GHz delta = sqrt(rho / (pi f mu0)) = 1.1803 um
+    # R/Rdc = 3 / (1.1803 * (1 - exp(-3 / 1.1803))) = 2.7589
+    ratio = float(coils.skin_ratio(6e9))
+    print(f"skin ratio at 6 GHz: {ratio:.4f}")
+    assert ratio == pytest.approx(2.7589, rel=1e-3)
+    assert float(coils.skin_ratio(1e3)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_skin_ladder_tracks_the_formula():
+    for frequency in (0.5e9, 1e9, 3e9, 6e9, 12e9, 20e9):
+        ladder = coils.ladder_resistance(1.0, frequency)
+        target = float(coils.skin_ratio(frequency))
+        print(f"{frequency / 1e9:5.1f} GHz ladder {ladder:.3f} formula {target:.3f}")
+        assert ladder == pytest.approx(target, rel=0.06)
+
+
+# Q extraction
+
+def test_q_of_ideal_series_rl(tmp_path):
+    # Q = 2 pi 6e9 * 2e-9 / 5 = 15.080, L = 2 nH
+    deck = ".subckt rl a b\nR1 a m 5\nL1 m b 2n\n.ends rl\n"
+    sweep = coils.read_single(deck, "rl", ("a", "b"), grounds=(), workdir=tmp_path)
+    inductance, quality = sweep.at(F0)
+    print(f"series RL read back: L {inductance * 1e9:.4f} nH, Q {quality:.3f}")
+    assert quality == pytest.approx(2 * math.pi * F0 * 2e-9 / 5, rel=0.01)
+    assert inductance == pytest.approx(2e-9, rel=0.01)
+
+
+def test_failing_ngspice_run_raises(tmp_path):
+    deck = ".subckt rl a b\nR1 a m 5\nL1 m b\n.ends rl\n"
+    with pytest.raises(coils.ReadbackError):
+        coils.read_single(deck, "rl", ("a", "b"), grounds=(), workdir=tmp_path)
+
+
+# Coupling sign
+
+def test_gate_coils_coupling_sign(text, tmp_path):
+    block = coils.subckt_of(text, "gate_coils")
+    readback = coils.read_pair(block, "gate_coils", coils.WINDINGS["gate_coils"], workdir=tmp_path)
+    figures = coils.check_coupling(readback, coils.GEOMETRY["gate_coils"].coupling)
+    print(f"L_self {figures['l_self'] * 1e9:.3f} L_dm {figures['l_dm'] * 1e9:.3f} "
+          f"L_cm {figures['l_cm'] * 1e9:.3f} nH")
+    assert figures["l_dm"] > figures["l_cm"]
+
+
+def test_reversed_winding_is_caught(text, tmp_path):
+    block = coils.subckt_of(text, "gate_coils")
+    reversed_block, count = re.subn(r"^(Lw_w2) (\S+) (\S+) ", r"\1 \3 \2 ", block, flags=re.M)
+    assert count == 1
+    readback = coils.read_pair(reversed_block, "gate_coils", coils.WINDINGS["gate_coils"],
+                               workdir=tmp_path)
+    figures = readback.figures()
+    print(f"reversed: L_dm {figures['l_dm'] * 1e9:.3f} L_cm {figures['l_cm'] * 1e9:.3f} nH")
+    with pytest.raises(coils.CouplingError):
+        coils.check_coupling(readback, coils.GEOMETRY["gate_coils"].coupling)
+
+
+# Coil targets at 6 GHz
+
+def test_every_single_winding_q_at_most_15(table):
+    for name, row in table.items():
+        print(f"{name}: Q_self {row['q_self']:.2f}")
+        assert 0 < row["q_self"] <= 15.0
+
+
+def test_gate_coils_targets(table):
+    row = table["gate_coils"]
+    # Retuned to the amplifier's simulated input capacitance (doc/notes/gate_coil_retune.md)
+    assert 1.6e-9 <= row["l_self"] <= 2.1e-9
+    assert 0.5 <= row["k"] <= 0.6
+    assert 2.5e-9 <= row["l_dm"] <= 3.3e-9
+    assert row["l_cm"] < row["l_self"] < row["l_dm"]
+
+
+def test_plain_coils_match_gate_coils(table):
+    plain, gate = table["plain_coils"], table["gate_coils"]
+    assert plain["l_dm"] == pytest.approx(gate["l_dm"], rel=0.01)
+    assert plain["q_dm"] == pytest.approx(15.0, abs=0.1)
+    assert abs(plain["k"]) < 0.01
+
+
+def test_source_and_load_targets(table):
+    assert 0.10e-9 <= table["source_coil"]["l_self"] <= 0.22e-9
+    assert 4.2e-9 <= 2.0 * table["load_coil"]["l_dm"] <= 5.4e-9
+    assert 0.0 < table["load_coil"]["k"] <= 0.6
+
+
+def test_q_floor_rejects_a_wide_trace():
+    wide = dataclasses.replace(coils.GEOMETRY["gate_coils"], width_um=20.0, outer_um=400.0)
+    with pytest.raises(coils.CoilDesignError, match="narrow the trace"):
+        coils.gate_netlist(wide)
+
+
+# Generated file
+
+def test_metal_resistors_scale_and_substrate_does_not(text):
+    assert ".param coil_metal_r" not in text
+    for line in text.splitlines():
+        if line.startswith(("Rlead", "Rw_", "Rskin")):
+            assert re.search(r" r=\{[0-9.e+-]+\*coil_metal_r\} tc1=0.0038$", line), line
+        if line.startswith("Rsub"):
+            assert "coil_metal_r" not in line and "tc1" not in line, line
+        if line.startswith("K"):
+            assert 0.0 < float(line.split()[-1]) <= 0.6, line
+
+
+def test_subckt_ports(text):
+    ports = re.findall(r"^\.subckt (.+)$", text, re.M)
+    assert ports == ["gate_coils in_p g_p in_n g_n vss", "plain_coils in_p g_p in_n g_n vss",
+                     "source_coil s vss", "load_coil out_p out_n ct vss"]
+
+
+def test_committed_file_is_regenerated_exactly(text):
+    committed = (ROOT / "circuits" / "coils.spice").read_bytes()
+    assert text.splitlines()[0].startswith("* ") and "mistwine/coils.py" in text.splitlines()[0]
+    assert committed == text.encode()

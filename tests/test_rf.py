@@ -1,0 +1,189 @@
+"""RF measurement tests"""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from mistwine import rf
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+F1, F2 = 6.00e9, 6.05e9
+
+
+# Two-tone intercept
+
+def cubic_two_tone(amplitude, a1, a3, points=4096, window=20e-9):
+    time = window * np.arange(points) / points
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    return time, a1 * x + a3 * x**3
+
+
+def dbm(peak_volts, resistance=50.0):
+    return 10.0 * math.log10(peak_volts**2 / (2.0 * resistance) / 1e-3)
+
+
+def test_iip3_of_cubic_amplifier():
+    # A_IIP3 = sqrt(4/3 * |a1/a3|) = sqrt(40/3) = 3.6515 V peak, 21.25 dBm in 50 Ohm
+    a1, a3, amplitude = 10.0, -1.0, 0.02
+    expected = dbm(math.sqrt(4.0 / 3.0 * abs(a1 / a3)))
+    time, output = cubic_two_tone(amplitude, a1, a3)
+    value = rf.iip3_dbm(time, output, F1, F2, dbm(amplitude))
+    print(f"IIP3 {value:.3f} dBm, expected {expected:.3f} dBm")
+    assert value == pytest.approx(expected, abs=0.05)
+
+
+def test_iip3_after_resampling_a_nonuniform_transient():
+    a1, a3, amplitude = 10.0, -1.0, 0.02
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.5, 1.5, 100000)
+    time = np.concatenate(([0.0], np.cumsum(steps))) * (25e-9 / steps.sum())
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    output = a1 * x + a3 * x**3
+    grid, uniform = rf.resample_uniform(time, output, 5e-9, 25e-9, 8192)
+    value = rf.iip3_dbm(grid, uniform, F1, F2, dbm(amplitude))
+    expected = dbm(math.sqrt(4.0 / 3.0 * abs(a1 / a3)))
+    print(f"resampled IIP3 {value:.3f} dBm, expected {expected:.3f} dBm")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+def test_iip3_takes_the_lower_side():
+    a1, a3, amplitude = 10.0, -1.0, 0.02
+    time, output = cubic_two_tone(amplitude, a1, a3)
+    # Raise the upper IM3 product sixfold
+    output = output - 3e-5 * np.cos(2 * np.pi * (2 * F2 - F1) * time)
+    lower, upper = rf.iip3_sides_dbm(time, output, F1, F2, dbm(amplitude))
+    print(f"sides {lower:.2f} / {upper:.2f} dBm")
+    assert upper < lower - 1.0
+    assert rf.iip3_dbm(time, output, F1, F2, dbm(amplitude)) == pytest.approx(upper)
+
+
+def test_incoherent_window_fails():
+    time, output = cubic_two_tone(0.02, 10.0, -1.0, points=4096, window=21.3e-9)
+    with pytest.raises(rf.SpectrumError, match="coherent"):
+        rf.iip3_dbm(time, output, F1, F2, -35.0)
+
+
+def test_missing_tone_fails():
+    time = 20e-9 * np.arange(4096) / 4096
+    output = np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time)
+    with pytest.raises(rf.SpectrumError, match="IM3"):
+        rf.iip3_dbm(time, output, F1, F2, -35.0)
+
+
+def test_nonuniform_waveform_is_refused():
+    time = np.sort(np.random.default_rng(3).uniform(0, 20e-9, 4096))
+    with pytest.raises(rf.SpectrumError, match="uniform"):
+        rf.iip3_dbm(time, np.cos(2 * np.pi * F1 * time), F1, F2, -35.0)
+
+
+# Stability and gain
+
+def test_rollett_from_tabulated_cases():
+    network = rf.read_touchstone(CASES / "stability.s2p")
+    k, delta = rf.rollett(network.s)
+    # 0.5 GHz: K = (1 - 0.25 - 0.25 + 0.15^2) / (2 * 0.1) = 2.6125, |Delta| = |0.25 - 0.1| = 0.15
+    # 6 GHz: S11 = S22 = 0, S21 S12 = 2: K = (1 + 4) / 4 = 1.25, |Delta| = 2
+    # 20 GHz: K = (1 - 0.81 - 0.81 + 0.21^2) / (2 * 0.6) = -0.47992, |Delta| = 0.21
+    print(f"K {k}, |Delta| {delta}")
+    assert k == pytest.approx([2.6125, 1.25, -0.479917], rel=1e-5)
+    assert delta == pytest.approx([0.15, 2.0, 0.21], rel=1e-6)
+
+
+def test_least_k_and_its_delta():
+    network = rf.read_touchstone(CASES / "stability.s2p")
+    assert rf.least_k(network.f, network.s) == pytest.approx((-0.479917, 0.21, 20e9), rel=1e-5)
+    assert rf.least_k(network.f, network.s, 0.5e9, 6e9) == pytest.approx((1.25, 2.0, 6e9))
+    with pytest.raises(ValueError, match="cover"):
+        rf.least_k(network.f, network.s, 0.1e9, 20e9)
+
+
+def test_s21_db_interpolates():
+    network = rf.read_touchstone(CASES / "stability.s2p")
+    s21 = network.s[:, 1, 0]
+    # |S21| = 2 at 6 GHz and 3 at 20 GHz: 6.0206 dB + 0.5 * (9.5424 - 6.0206) dB at 13 GHz
+    assert rf.s21_db_at(network.f, s21, 6e9) == pytest.approx(6.0206, abs=1e-3)
+    assert rf.s21_db_at(network.f, s21, 13e9) == pytest.approx(7.7815, abs=1e-3)
+    with pytest.raises(ValueError):
+        rf.s21_db_at(network.f, s21, 21e9)
+
+
+# Mixed mode
+
+def ideal_differential_amplifier(gain, reflect, couple):
+    s = np.zeros((4, 4), dtype=complex)
+    s[0, 0] = s[1, 1] = reflect
+    s[0, 1] = s[1, 0] = couple
+    s[2, 0] = s[3, 1] = gain / 2
+    s[2, 1] = s[3, 0] = -gain / 2
+    return s
+
+
+def test_mixed_mode_of_ideal_differential_four_port():
+    gain = 4.0 * np.exp(1j * 0.7)
+    blocks = rf.mixed_mode(ideal_differential_amplifier(gain, 0.2, 0.05))
+    # Sdd21 = (S31 - S32 - S41 + S42) / 2 = (g/2 + g/2 + g/2 + g/2) / 2 = g
+    assert blocks["sdd"][1, 0] == pytest.approx(gain)
+    assert blocks["scc"][1, 0] == pytest.approx(0.0)
+    # Sdd11 = S11 - S12 = 0.15 and Scc11 = S11 + S12 = 0.25
+    assert blocks["sdd"][0, 0] == pytest.approx(0.15)
+    assert blocks["scc"][0, 0] == pytest.approx(0.25)
+    assert np.allclose(blocks["scd"], 0.0) and np.allclose(blocks["sdc"], 0.0)
+
+
+def test_mixed_mode_sees_swapped_outputs():
+    s = ideal_differential_amplifier(4.0, 0.2, 0.05)
+    swapped = s[[0, 1, 3, 2]][:, [0, 1, 3, 2]]
+    assert rf.mixed_mode(swapped)["sdd"][1, 0] == pytest.approx(-4.0)
+
+
+def test_four_port_touchstone_round_trip(tmp_path):
+    freqs = np.array([1e9, 6e9, 20e9])
+    s = np.stack([ideal_differential_amplifier(g, 0.1, 0.02) for g in (2.0, 4.0, 1.0)])
+    path = rf.write_touchstone(tmp_path / "amplifier.s4p", freqs, s)
+    network = rf.read_touchstone(path)
+    assert np.allclose(network.f, freqs)
+    sdd21 = rf.mixed_mode(network.s)["sdd"][:, 1, 0]
+    assert np.allclose(sdd21, [2.0, 4.0, 1.0])
+
+
+# Noise figure
+
+def test_nf_of_a_3_db_amplifier():
+    # Twice the source noise across 100 Ohm at 290 K is 3.0103 dB
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 100)
+    assert rf.nf_db(source * math.sqrt(2), 100.0) == pytest.approx(3.0103, abs=1e-3)
+    with pytest.raises(ValueError):
+        rf.nf_db(source / 2, 100.0)
+
+
+# Worst-case picking
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    values = list({"tt": 13.1, "ss_hot": 11.4, "ff_cold": 14.0}.items())[::order]
+    assert rf.worst(dict(values), "min") == ("ss_hot", 11.4)
+    assert rf.worst(dict(values), "max") == ("ff_cold", 14.0)
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(ValueError):
+        rf.worst({}, "min")
+    with pytest.raises(ValueError):
+        rf.worst({"tt": float("nan")}, "min")
+    with pytest.raises(ValueError):
+        rf.worst({"tt": 1.0}, "lowest")
+
+
+# Bad files
+
+def test_garbled_touchstone_fails():
+    for name in ("garbled.s2p", "truncated.s2p"):
+        with pytest.raises(rf.TouchstoneError, match=name):
+            rf.read_touchstone(CASES / name)
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.s2p"):
+        rf.read_touchstone(tmp_path / "absent.s2p")
