@@ -3,22 +3,28 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
 
-.PHONY: setup coils budget typical check test signoff crossings clean
+.PHONY: setup coils budget typical long check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-coils:
+coils: setup
 	$(PYTHON) -m mistwine.coils
 
-budget:
+budget: setup
 	$(PYTHON) -m mistwine.budget
 
 # Run every bench once at the typical corner and print the table
-typical:
+typical: setup
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim signoff/mistwine.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Records too long for CI: the bias start-up from a 100 us supply ramp
+long: setup
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+		signoff sim benches/long/long.toml slow_ramp --corner $$corner --samples 0 || exit 1; \
 	done
 
 test:
@@ -30,11 +36,9 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
-
-# Crossings of passives against transistors, run outside CI
-crossings:
-	$(PYTHON) benches/crossings.py
+check: setup
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -27,8 +27,9 @@ Xmixer out_p out_n vdd_die 0 mixer_quad
 
 .options method=gear reltol=1e-4
 .control
-* Settle 10 ns, then one 20 ns beat period, which is coherent for both tones
-tran 2p 30n 10n 2p
+* Settle 10 ns, then one 20 ns beat period, which is coherent for both tones.
+* Steps of 1 ps keep the numerical floor under the IM3 products: at 2 ps, ss_cold read 4 dB low.
+tran 1p 30n 10n 1p
 linearize v(out_p) v(out_n)
 let out_diff = v(out_p) - v(out_n)
 set wr_singlescale

@@ -20,8 +20,8 @@ served. Where a finding is still open it says so.
        and Sdd11 of -10 to -4.8 dB.
      - serious
      - The source coil is sized from the block simulation of M1, Ls = (Re(Zin) - Rg - R_coil)/wT_eff.
-       The simulated wT_eff is about 1.6e11 rad/s, so 0.20 nH gives about 31 ohm a side, which keeps
-       Sdd11 near -12 dB and more gain than a 50 ohm match.
+       The simulated wT_eff is about 1.6e11 rad/s, so 0.17 nH gives about 27 ohm a side, which keeps
+       Sdd11 near -10 dB at tt and more gain than a 50 ohm match.
      - sparam bench at every corner (s11, s21); mistwine/budget.py prints wT_eff.
    * - R2
      - The RF model adds 40 ohm of gate resistance per instance, so one instance per side gives an
@@ -100,3 +100,34 @@ served. Where a finding is still open it says so.
      - minor
      - One balun source, 50 ohm a side at 290 K, NF from the input-referred density over 100 ohm.
      - noise bench.
+   * - S1
+     - A reference that never starts leaves M1 on leakage, which settles soon after the ramp and
+       would pass a band taken around its own final value.
+     - serious
+     - The band is taken around M1's current at the live operating point, which must be at least
+       3 mA (row live_bias). startup_us is printed only when the ramped current ends in that band
+       and the bias also comes back after a pd pulse and after a held release with vdd steady,
+       because a 1 us ramp alone was seen to start a reference whose start-up device was removed.
+     - startup bench at every corner; rows startup, live_bias.
+   * - S2
+     - Power-down that does nothing, or a start-up that fires only on a supply edge, passes every
+       row.
+     - serious
+     - Rows pd_off (M1 below 1% of its live current during pd), restart (back within 2% in 2 us
+       after the release) and pd_high_start (a ramp with pd held high, then released).
+     - startup bench at every corner and over mismatch.
+   * - S3
+     - The metal from the sixteen M1 instances to the source pins is in no model, since the core's
+       extraction is capacitance only. About 50 pH of it costs 1.3 dB of S21.
+     - serious
+     - The source coil's reference plane is at the M1 source terminals. Its model carries a 70 um
+       in-core run, an estimate until the layout script gives the drawn length.
+     - sparam bench; the drawn length is open with the layout (signoff/pending).
+   * - S4
+     - The table corners pair slow devices with slow passives only. The constant-gm bias moves
+       most with the resistor against the devices, and the centre-tap feed carries more current.
+     - serious
+     - Corners ss_hot_bcs and ff_cold_wcs are part of the sign-off configuration, so every row is
+       held there. The fast, hot, low-supply crossing (ff_hot_low) is held too. It showed IIP3 of
+       -11.6 dBm with a 7 ohm centre-tap feed, which was cut to about 2 ohm (-9.2 dBm).
+     - sparam, noise, iip3 and startup benches at ss_hot_bcs, ff_cold_wcs and ff_hot_low.

@@ -219,9 +219,7 @@ def write_run_folder(folder, corner, design, r_coil, gm_tt=0.0, r_load_tt=0.0):
 def run_block_bench(folder):
     try:
         result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True,
-                                text=True, timeout=120)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out on {BENCH} in {folder}") from error
+                                text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on the PATH") from error
     (folder / "m1.log").write_text(result.stdout + result.stderr)

@@ -585,7 +585,7 @@ def run_ac(body, probes, workdir=None, points=196, band=BAND_HZ):
         path = pathlib.Path(folder)
         (path / "readback.cir").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "readback.cir"], cwd=path, capture_output=True,
-                             text=True, timeout=120)
+                             text=True)
         log = run.stdout + run.stderr
         data_file = path / "readback.txt"
         failed = run.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I)

@@ -143,3 +143,20 @@ def test_bench_without_a_corner_header_fails(tmp_path):
     print(f"running the M1 block bench in an empty folder {tmp_path}")
     with pytest.raises(budget.SimulationError):
         budget.run_block_bench(tmp_path)
+
+
+# M1 block bench at tt
+
+def test_block_bench_reads_rg_of_eight_instances(tmp_path):
+    # Each RF instance carries 40 ohm of gate resistance, so eight in parallel read near 5 ohm
+    # and a single instance would read 40 ohm or more.
+    design = budget.Design()
+    corner = budget.CORNERS[0]
+    print(f"running the M1 block bench at {corner.name} in {tmp_path}")
+    budget.write_run_folder(tmp_path, corner, design, r_coil=4.5)
+    bench = budget.run_block_bench(tmp_path)
+    result = budget.corner_budget(corner, design, bench)
+    block = result["block"]
+    print(f"Rg {block['rg']:.2f} ohm, wT_eff {block['wt_eff'] / 1e9:.0f} Grad/s")
+    assert 4.0 < block["rg"] < 9.0
+    assert 1.2e11 < block["wt_eff"] < 2.2e11
