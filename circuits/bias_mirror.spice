@@ -18,9 +18,10 @@ XRfilter top filtered vss rppd w=0.5u l=9.5u b=0
 XCfilter filtered vss cap_cmim w=30u l=30u
 
 * Gate feeds
-* About 20.7 kOhm each keeps the feed noise near 0.03 of F - 1.
-XRfeed_p filtered gate_p vss rppd w=0.5u l=40u b=0
-XRfeed_n filtered gate_n vss rppd w=0.5u l=40u b=0
+* About 22.5 kOhm each, and 20.2 kOhm at the low resistor corner, keeps the feed noise near 0.03
+* of F - 1.
+XRfeed_p filtered gate_p vss rppd w=0.5u l=44u b=0
+XRfeed_n filtered gate_n vss rppd w=0.5u l=44u b=0
 
 * Power-down clamp
 * Only the filtered node is clamped. The reference lifts pbias to vdd, which stops the mirror,

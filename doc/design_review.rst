@@ -128,6 +128,7 @@ served. Where a finding is still open it says so.
        most with the resistor against the devices, and the centre-tap feed carries more current.
      - serious
      - Corners ss_hot_bcs and ff_cold_wcs are part of the sign-off configuration, so every row is
-       held there. The fast, hot, low-supply crossing (ff_hot_low) is held too. It showed IIP3 of
-       -11.6 dBm with a 7 ohm centre-tap feed, which was cut to about 2 ohm (-9.2 dBm).
+       held there. The fast, hot, low-supply crossing (ff_hot_low) is held too. It missed IIP3 with a
+       7 ohm centre-tap feed and a 1.3 kohm Rload. The feed was cut to about 2 ohm and Rload to
+       1.1 kohm, which gives -9.2 dBm there.
      - sparam, noise, iip3 and startup benches at ss_hot_bcs, ff_cold_wcs and ff_hot_low.

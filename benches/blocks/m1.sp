@@ -36,7 +36,7 @@ Ls_d sn_b 0 {ls}
 Hdrain_d nout_d 0 Vdn_b 1
 
 * Load resistor at the corner
-XRload vr 0 0 rppd w=2u l=10u b=0
+XRload vr 0 0 rppd w=2u l=8u b=0
 Vr vr 0 1
 
 .csparam id_target={id_target}

@@ -28,26 +28,36 @@ runs are `signoff sim signoff/mistwine.toml BENCH --corner CORNER --samples 0`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Sdd21 at 6 GHz | 12 dB at tt, 10 dB | 12.7 dB | 10.8 dB | 11.1 dB | 13.5 dB | sparam |
+| Sdd21 at 6 GHz | 12 dB at tt, 10 dB | 12.6 dB | 10.7 dB | 11.0 dB | 13.4 dB | sparam |
 | Sdd11 at 6 GHz | -8 dB | -10.1 dB | -8.9 dB | -9.7 dB | -10.0 dB | sparam |
-| NF at 6 GHz, coupled gate coils | 4.0 dB (3.0 dB stretch at tt) | 1.82 dB | 1.67 dB | 2.41 dB | 1.40 dB | noise |
-| NF at 6 GHz, plain coil of the same L_dm and Q = 15 | none | 1.92 dB | 1.74 dB | 2.54 dB | 1.45 dB | noise |
-| IIP3, tones at 6.00 and 6.05 GHz | -10 dBm | -7.9 dBm | -5.1 dBm | -7.6 dBm | -9.4 dBm | iip3 |
-| Least Rollett K, differential, 0.5 to 20 GHz | 1 | 2.6 | 3.6 | 3.5 | 2.1 | sparam |
-| Least Rollett K, common mode | 1 | 2.2 | 2.9 | 2.7 | 2.0 | sparam |
-| Bias start-up from the start of the ramp | 2 us | 1.05 us | 1.34 us | 1.20 us | 0.99 us | startup |
-| Restart after a pd pulse | 2 us | 0.49 us | 0.63 us | 0.60 us | 0.41 us | startup |
-| Supply power | 20 mW at tt | 17.6 mW | 9.2 mW | 15.0 mW | 19.4 mW | startup |
+| NF at 6 GHz, coupled gate coils | 4.0 dB (3.0 dB stretch at tt) | 1.83 dB | 1.67 dB | 2.41 dB | 1.40 dB | noise |
+| NF at 6 GHz, plain coil of the same L_dm and Q = 15 | none | 1.92 dB | 1.75 dB | 2.55 dB | 1.46 dB | noise |
+| IIP3, tones at 6.00 and 6.05 GHz | -10 dBm | -6.7 dBm | -5.1 dBm | -5.8 dBm | -7.1 dBm | iip3 |
+| Least Rollett K, differential, 0.5 to 20 GHz | 1 | 2.9 | 3.9 | 3.8 | 2.4 | sparam |
+| Least Rollett K, common mode | 1 | 2.1 | 2.8 | 2.7 | 1.8 | sparam |
+| Bias start-up from the start of the ramp | 2 us | 1.07 us | 1.38 us | 1.23 us | 0.99 us | startup |
+| Restart after a pd pulse, vdd steady | 2 us | 0.52 us | 0.66 us | 0.63 us | 0.43 us | startup |
+| Supply power | 20 mW at tt | 17.6 mW | 9.3 mW | 15.0 mW | 19.4 mW | startup |
 | M1 current per side | 3 mA at least | 7.0 mA | 4.1 mA | 6.6 mA | 7.0 mA | startup |
 
-The ss_cold, ss_hot and ff_cold columns of NF, IIP3 and start-up were taken before the last change
-to the centre-tap feed, which raised IIP3 at the fast corners. `signoff run` prints the current
-figures of every row at every corner, with the mismatch samples, and the crossings of passives
-against transistors (ss_hot_bcs, ff_cold_wcs) and the fast, hot, low-supply corner (ff_hot_low).
+The same rows are held at three crossings. There, the least S21 is 11.6 dB (ss_hot_bcs), the highest
+S11 is -9.2 dB (ss_hot_bcs), and the lowest IIP3 is -9.2 dBm (ff_hot_low, where the bias runs
+9.7 mA a side from 1.08 V and the supply power is 21.9 mW). `signoff run` prints every row at every
+corner, with the twelve mismatch samples at tt.
+
+| Crossing | Process | Supply | Temperature | Passives and coil metal |
+|---|---|---|---|---|
+| ss_hot_bcs | ss | 1.08 V | 85 C | fast |
+| ff_cold_wcs | ff | 1.32 V | -40 C | slow |
+| ff_hot_low | ff | 1.08 V | 85 C | fast |
 
 The coupled gate coils are worth about 0.1 dB of NF at typical against a plain coil of the same
 differential inductance at Q = 15, because the coil loss is a small share of the noise here. The
 error budget (`make budget`) prints each share per corner.
+
+Each winding's Q is held at or below 15 at 6 GHz, 27 C and typical metal, which the coil generator
+asserts. At ff_cold the metal resistance is about half of that, so the model's Q rises above 15
+there. The records too long for CI are in doc/long_runs.md.
 
 ## Ports
 

@@ -8,5 +8,11 @@ IIP3 is set at the output. Sweeping Rload at tt moved the gain into the mixer ga
 30.8 dB and IIP3 from -1.7 to -8.7 dBm, so their sum stayed at 22.1 dB. Replacing the mixer quad
 with linear capacitors changed IIP3 by only 0.2 dB, so the mixer gates are not the source.
 
-Rload is an rppd of w = 2 um and l = 10 um (about 1.3 kohm). That gives 12.7 dB of S21 and about
--7.9 dBm of IIP3 at tt.
+The worst case is ff at 1.08 V and 85 C, where the constant-gm bias runs 9.7 mA a side and the
+headroom is least. With l = 10 um that corner read -10.5 dBm. Rload is now an rppd of w = 2 um and
+l = 8 um (about 1.1 kohm), which gives 12.6 dB of S21 and -6.7 dBm of IIP3 at tt, and -9.2 dBm at
+ff, 1.08 V, 85 C.
+
+The first IIP3 runs used 2 ps steps. At ss_cold that read -9.9 dBm, against -5.8 dBm at 1 ps and
+-5.8 dBm from -30 dBm tones at 2 ps, so the numerical floor was reaching the IM3 products. The
+bench now steps at 1 ps.
