@@ -2,7 +2,8 @@
 .subckt cascode d_p d_n out_p out_n ct vdd vss
 
 * M2p and M2n, gates on the filtered vcas
-* Same 128 um as M1 keeps Vgs(M2) near 0.6 V, so M1 keeps about 0.5 V of Vds at 1.2 V.
+* Same 128 um as M1 keeps Vgs(M2) near 0.64 V, so M1 keeps about 0.44 V of Vds at 1.2 V and 0.32 V
+* at ss_cold.
 XM2p_1 out_p vcas d_p vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 XM2p_2 out_p vcas d_p vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 XM2p_3 out_p vcas d_p vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
@@ -23,6 +24,7 @@ XM2n_8 out_n vcas d_n vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 * Cascode gate filter
 * The gates must see vss, not the package: fed straight from vdd, the bond inductance made the
 * common-gate stage show negative resistance near 1.2 GHz in common mode (K down to 0.04).
+* About 2.1 kohm and 1.35 pF put the corner near 55 MHz; the gates draw no DC.
 XRcas vdd vcas vss rppd w=1u l=8u b=0
 XCcas vcas vss cap_cmim w=30u l=30u
 

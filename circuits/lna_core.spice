@@ -17,6 +17,7 @@ XCdec_4 vdd damp cap_cmim w=40u l=40u
 XRdamp damp vss vss rppd w=4u l=0.4u b=0
 
 * Estimated wire loads until drawn
+* Runs of 75 to 150 um at about 0.2 fF/um; the coil-side gate nodes add their TopMetal2 pins.
 XCw_gp gate_p vss cparasitic c=15f
 XCw_gn gate_n vss cparasitic c=15f
 XCw_dp d_p vss cparasitic c=20f
