@@ -35,6 +35,8 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 check: setup
 	$(MAKE) --no-print-directory test
