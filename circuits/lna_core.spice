@@ -14,7 +14,7 @@ XCdec_1 vdd vss cap_cmim w=40u l=40u
 XCdec_2 vdd vss cap_cmim w=40u l=40u
 XCdec_3 vdd damp cap_cmim w=40u l=40u
 XCdec_4 vdd damp cap_cmim w=40u l=40u
-XRdamp damp vss vss rppd w=4u l=0.4u b=0
+XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Estimated wire loads until drawn
 * Runs of 75 to 150 um at about 0.2 fF/um; the coil-side gate nodes add their TopMetal2 pins.
