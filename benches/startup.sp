@@ -5,13 +5,24 @@ Mistwine bias start-up and power-down
 .csparam vdd_level={vdd}
 
 * Supply through the package
-* The dc value serves the operating point, the ramp the transient.
+* The dc value serves the live operating point, the ramp the transient.
 Vsupply vbat 0 dc {vdd} pwl(0 0 1u {vdd})
 Rpkg vbat vpkg 0.2
 Lpkg vpkg vdd_die 1n
 
-* Power-down, held low until the control section shapes it
-Vpd pd 0 dc 0 pwl(0 0 1u 0)
+* Power-down driver
+* The buffer has its own supply, ramped like the die's, so i(vsupply) carries the macro's current
+* alone. Below about 0.4 V on that supply the buffer cannot hold pd, which then floats a little.
+Vdriver vdrv 0 dc {vdd} pwl(0 0 1u {vdd})
+Vpd pd_ctl 0 dc 0 pwl(0 0 1u 0)
+Rpd pd_ctl pd_in 1k
+
+* Two inverters, so pd follows Vpd
+* Small devices give pd edges near 200 ps at tt from the 300 ps control edges.
+XMdrv_in_p pd_b pd_in vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
+XMdrv_in_n pd_b pd_in 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMdrv_out_p pd pd_b vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
+XMdrv_out_n pd pd_b 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * Amplifier, its sources and its load
 Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
@@ -24,7 +35,7 @@ Rsource_n in_n 0 50
 .control
 * M1's current is read in the first lead of each source coil, which carries the whole source
 * current of its half and nothing else.
-save v(vbat) i(vsupply) v(pd) l.xdut.xsource_p.llead_si#branch l.xdut.xsource_n.llead_si#branch
+save v(vbat) v(vdd_die) i(vsupply) v(pd) l.xdut.xsource_p.llead_si#branch l.xdut.xsource_n.llead_si#branch
 
 * Take the live current from the operating point
 * The constant-gm reference also rests at zero current, so a live value below 3 mA per side
@@ -41,9 +52,15 @@ if live < live_minimum
 end
 set live_current = $&live
 
+* Start the transients from rest
+* ngspice 45 takes each ramp at time zero for a transient's operating point, which is already 0 V.
+* The dc values go to 0 as well, so both runs start with every node at 0 V on any version.
+alter vsupply dc = 0
+alter vdriver dc = 0
+
 * Shape the ramp run
-* pd stays low through the ramp, is raised at 3.5 us and released at 5.5 us.
-alter @vpd[pwl] = [ 0 0 3.5u 0 3.51u $&vdd_level 5.5u $&vdd_level 5.51u 0 ]
+* pd stays low through the ramp, is raised at 3.5 us and released at 5.5 us, with 300 ps edges.
+alter @vpd[pwl] = [ 0 0 3.5u 0 3.5003u $&vdd_level 5.5u $&vdd_level 5.5003u 0 ]
 
 * Run the supply ramp and the pd pulse
 echo "startup: ramp with pd low, then a pd pulse"
@@ -54,6 +71,10 @@ if ramp_end < 8.49e-6
   quit
 end
 let current = (l.xdut.xsource_p.llead_si#branch + l.xdut.xsource_n.llead_si#branch) / 2
+if abs(v(vdd_die)[0]) > 1e-6 | abs(current[0]) > 1e-9
+  echo "startup: the ramp run does not start from rest, no figures from it"
+  quit
+end
 let deviation = abs(current - $live_current) / $live_current
 
 * Measure idle power once settled, before the pulse
@@ -90,7 +111,7 @@ end
 
 * Shape the held run
 * pd follows the supply up, as a transceiver holds it, and is released at 1.5 us.
-alter @vpd[pwl] = [ 0 0 1u $&vdd_level 1.5u $&vdd_level 1.51u 0 ]
+alter @vpd[pwl] = [ 0 0 1u $&vdd_level 1.5u $&vdd_level 1.5003u 0 ]
 
 * Run the ramp with pd held high
 echo "startup: ramp with pd high, then release"
@@ -101,6 +122,10 @@ if held_end < 3.49e-6
   quit
 end
 let current = (l.xdut.xsource_p.llead_si#branch + l.xdut.xsource_n.llead_si#branch) / 2
+if abs(v(vdd_die)[0]) > 1e-6 | abs(current[0]) > 1e-9
+  echo "startup: the held run does not start from rest, no pd_high_start_us"
+  quit
+end
 let deviation = abs(current - $live_current) / $live_current
 
 * Find the last exit from the band after the release

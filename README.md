@@ -35,8 +35,8 @@ runs are `signoff sim signoff/mistwine.toml BENCH --corner CORNER --samples 0`.
 | IIP3, tones at 6.00 and 6.05 GHz | -10 dBm | -6.7 dBm | -5.1 dBm | -5.8 dBm | -7.1 dBm | iip3 |
 | Least Rollett K, differential, 0.5 to 20 GHz | 1 | 2.9 | 3.9 | 3.8 | 2.4 | sparam |
 | Least Rollett K, common mode | 1 | 2.1 | 2.8 | 2.7 | 1.8 | sparam |
-| Bias start-up from the start of the ramp | 2 us | 1.07 us | 1.38 us | 1.23 us | 0.99 us | startup |
-| Restart after a pd pulse, vdd steady | 2 us | 0.52 us | 0.66 us | 0.63 us | 0.43 us | startup |
+| Bias start-up from the start of the ramp | 2 us | 1.08 us | 1.38 us | 1.23 us | 0.99 us | startup |
+| Restart after a pd pulse, vdd steady | 2 us | 0.52 us | 0.66 us | 0.62 us | 0.42 us | startup |
 | Supply power | 20 mW at tt | 17.6 mW | 9.3 mW | 15.0 mW | 19.4 mW | startup |
 | M1 current per side | 3 mA at least | 7.0 mA | 4.1 mA | 6.6 mA | 7.0 mA | startup |
 
@@ -88,7 +88,8 @@ SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pe
 every row not met and every part not built yet, each with its reason.
 
 Other targets: `make coils` regenerates `circuits/coils.spice` from `mistwine/coils.py`,
-`make budget` prints the error budget from block benches of M1.
+`make budget` prints the error budget from block benches of M1, each biased at the current and
+drain voltage that M1 has in the whole macro at that corner.
 
 ## Layout of the repository
 
