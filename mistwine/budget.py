@@ -17,6 +17,7 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "blocks" / "m1.sp"
+BIAS_BENCH = ROOT / "benches" / "blocks" / "m1_bias.sp"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 OSDI = KIT / "osdi"
@@ -48,6 +49,8 @@ CORNERS = (
     Corner("ss_hot", 1.08, 85.0, "mos_ss", "res_wcs", "cap_wcs", 1.32),
     Corner("ss_cold", 1.08, -40.0, "mos_ss", "res_wcs", "cap_wcs", 1.32),
     Corner("ff_cold", 1.32, -40.0, "mos_ff", "res_bcs", "cap_bcs", 0.68),
+    Corner("ff_hot_high", 1.32, 85.0, "mos_ff", "res_bcs", "cap_bcs", 0.68),
+    Corner("ff_hot_low", 1.08, 85.0, "mos_ff", "res_bcs", "cap_bcs", 0.68),
 )
 
 
@@ -57,7 +60,6 @@ CORNERS = (
 class Design:
     f0: float = 6.0e9
     rs: float = 50.0
-    id_tt: float = 7.0e-3
     ls: float = 0.17e-9
     l_dm: float = 2.8e-9
     k_gate: float = 0.55
@@ -68,7 +70,6 @@ class Design:
     r_port: float = 100.0
     coil_tc: float = 0.0038
     headroom: float = 0.2
-    vds_drop: float = 0.76
 
     @property
     def w0(self):
@@ -184,17 +185,22 @@ def fit_g1_g3(vgs, drain_current, center, window=0.05, order=5):
     return coefficients[1], coefficients[3]
 
 
-# Block bench
+# Block benches
 
+BIAS_FIGURES = ("i_m1", "vg_m1", "vd_m1", "vs_m1", "i_m1_ramp")
 FIGURES = (
     "vgs_bias", "id_bias", "r_load", "gm_ac", "cgg", "re_zin_0", "re_zin_ls", "im_zin_ls", "l_res",
     "gm_match", "im_loop", "id_noise", "vn_match", "cdd",
 )
 
+# The constant-gm reference also rests at zero current, so less than this per side is its dead state.
+LIVE_CURRENT = 1e-3
 
-def write_run_folder(folder, corner, design, r_coil, gm_tt=0.0, r_load_tt=0.0):
+
+def write_run_folder(folder, corner, design, r_coil):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "m1_sweep.data").unlink(missing_ok=True)
+    for name in ("m1_sweep.data", "bias.spice"):
+        (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
         "set ng_nomodcheck\n"
@@ -211,36 +217,75 @@ def write_run_folder(folder, corner, design, r_coil, gm_tt=0.0, r_load_tt=0.0):
         f".temp {corner.celsius}\n"
         f".option seed=1\n"
         f".param vdd={corner.vdd} coil_metal_r={corner.coil_metal_r}\n"
-        f".param vds={corner.vdd - design.vds_drop:.4f} ls={design.ls} rs={design.rs}\n"
-        f".param rcoil={r_coil:.6g} f0={design.f0}\n"
-        f".param id_target={design.id_tt} gm_tt={gm_tt:.8g} r_load_tt={r_load_tt:.8g}\n")
+        f".param ls={design.ls} rs={design.rs}\n"
+        f".param rcoil={r_coil:.6g} f0={design.f0}\n")
 
 
-def run_block_bench(folder):
+def write_bias(folder, bias):
+    """Bias header of the block bench: the macro's M1 current and its Vds."""
+    vds = bias["vd_m1"] - bias["vs_m1"]
+    if bias["i_m1"] <= 0.0 or vds <= 0.0:
+        raise SimulationError(f"M1 has no forward bias to copy: {bias['i_m1'] * 1e3:.3f} mA at "
+                              f"Vds {vds:.3f} V")
+    (folder / "bias.spice").write_text(
+        "* M1 in the macro\n"
+        f".param id_target={bias['i_m1']:.8g} vds={vds:.6f}\n")
+
+
+def run_deck(bench, folder, log_name):
+    log = folder / log_name
     try:
-        result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", str(bench)], cwd=folder, capture_output=True,
                                 text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on the PATH") from error
-    (folder / "m1.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {BENCH} in {folder} (exit {result.returncode}), "
-                              f"see {folder / 'm1.log'}")
+        raise SimulationError(f"ngspice failed on {bench} in {folder} (exit {result.returncode}), "
+                              f"see {log}")
+    return result.stdout
 
+
+def read_figures(text, names, what, log):
+    """Values printed as 'name = number'. A missing, garbled or infinite value raises."""
     values = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)\s*$", line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError as error:
-                raise SimulationError(f"{match.group(1)} is not a number: {line!r}") from error
-    missing = [name for name in FIGURES if name not in values]
+                raise SimulationError(f"{what}: {match.group(1)} is not a number: {line!r}, "
+                                      f"see {log}") from error
+    missing = [name for name in names if name not in values]
     if missing:
-        raise SimulationError(f"the M1 block bench printed no value for {', '.join(missing)}, "
-                              f"see {folder / 'm1.log'}")
+        raise SimulationError(f"{what} printed no value for {', '.join(missing)}, see {log}")
     if not all(math.isfinite(v) for v in values.values()):
-        raise SimulationError(f"the M1 block bench printed a value that is not finite: {values}")
+        raise SimulationError(f"{what} printed a value that is not finite: {values}, see {log}")
+    return values
+
+
+def read_operating_point(text, log="the log"):
+    """M1's current and terminal voltages in the macro, checked against a start from rest."""
+    bias = read_figures(text, BIAS_FIGURES, "the macro's operating point", log)
+    if bias["i_m1"] < LIVE_CURRENT:
+        raise SimulationError(f"M1 carries {bias['i_m1'] * 1e3:.3f} mA a side at the operating point, "
+                              f"so the bias reference is dead, see {log}")
+    if abs(bias["i_m1_ramp"] - bias["i_m1"]) > 0.02 * bias["i_m1"]:
+        raise SimulationError(f"M1 carries {bias['i_m1'] * 1e3:.3f} mA at the operating point but "
+                              f"{bias['i_m1_ramp'] * 1e3:.3f} mA after a supply ramp, see {log}")
+    return bias
+
+
+def run_operating_point(folder):
+    text = run_deck(BIAS_BENCH, folder, "m1_bias.log")
+    return read_operating_point(text, folder / "m1_bias.log")
+
+
+def run_block_bench(folder):
+    log = folder / "m1.log"
+    text = run_deck(BENCH, folder, "m1.log")
+    values = read_figures(text, FIGURES, "the M1 block bench", log)
     if abs(values["im_loop"]) > 1.0:
         raise SimulationError(f"the match bench is {values['im_loop']:.2f} ohm off resonance")
 
@@ -339,10 +384,9 @@ def corner_budget(corner, design, bench, rppd_ratio=1.0):
     linearity["iip3"] = combine_intercepts_dbm(linearity["input"], linearity["output"])
 
     block = {
-        "vgs": bench["vgs_bias"], "id": bench["id_bias"], "gm": gm, "cgg": bench["cgg"], "wt": wt,
-        "wt_eff": wt_eff, "rg": rg, "r_in": r_in, "gm_total": gm_total, "r_coupled": r_coupled,
-        "r_plain": r_plain, "r_load": r_load, "r_tank": r_tank, "l_res": bench["l_res"],
-        "gm_match": bench["gm_match"],
+        "gm": gm, "cgg": bench["cgg"], "wt": wt, "wt_eff": wt_eff, "rg": rg, "r_in": r_in,
+        "gm_total": gm_total, "r_coupled": r_coupled, "r_plain": r_plain, "r_load": r_load,
+        "r_tank": r_tank, "l_res": bench["l_res"], "gm_match": bench["gm_match"],
     }
     return dict(block=block, gain=gain, noise=noise, linearity=linearity)
 
@@ -351,17 +395,24 @@ def corner_budget(corner, design, bench, rppd_ratio=1.0):
 
 def print_tables(results, design):
     print()
-    print("Simulated (M1 block bench, benches/blocks/m1.sp, per corner): bias, gm, Cgg, Rg, wT_eff, "
-          "g1/g3, drain noise, M1 noise at match, Rload (rppd).")
+    print("Simulated per corner: M1's current and voltages in the macro (benches/blocks/m1_bias.sp), "
+          "then at that current and Vds in the M1 block bench (benches/blocks/m1.sp) its gm, Cgg, Rg, "
+          "wT_eff, g1/g3, drain noise, noise at match, and Rload (rppd).")
     print(f"Assumed: Ls {design.ls * 1e9:.2f} nH, gate coils L_dm {design.l_dm * 1e9:.1f} nH at "
           f"k {design.k_gate}, load coil {design.l_load * 1e9:.1f} nH differential, coil Q "
           f"{design.q_coil:.0f} at 27 C scaled by coil_metal_r and {design.coil_tc * 1e6:.0f} ppm/K, "
-          f"feed {design.r_feed / 1e3:.0f} kOhm, Vds(M1) = vdd - {design.vds_drop} V, output swing at "
-          f"1 dB compression vdd - {design.headroom} V per side, mixer load retuned into the tank.")
+          f"feed {design.r_feed / 1e3:.0f} kOhm, output swing at 1 dB compression vdd - "
+          f"{design.headroom} V per side, mixer load retuned into the tank.")
 
     rows = [
+        ("Bias", "bias", [
+            ("I_M1 mA", "i_m1", 1e3, "{:.2f}"), ("Vg V", "vg_m1", 1, "{:.3f}"),
+            ("Vd V", "vd_m1", 1, "{:.3f}"), ("Vs mV", "vs_m1", 1e3, "{:.1f}"),
+            ("Vgs V", "vgs_m1", 1, "{:.3f}"), ("Vds V", "vds_m1", 1, "{:.3f}"),
+            ("Bench Vgs", "vgs_bench", 1, "{:.3f}"), ("Bench mA", "id_bench", 1e3, "{:.2f}"),
+        ]),
         ("Block", "block", [
-            ("Vgs V", "vgs", 1, "{:.3f}"), ("Id mA", "id", 1e3, "{:.2f}"), ("gm mS", "gm", 1e3, "{:.1f}"),
+            ("gm mS", "gm", 1e3, "{:.1f}"),
             ("Cgg fF", "cgg", 1e15, "{:.0f}"), ("wT G/s", "wt", 1e-9, "{:.0f}"),
             ("wT_eff G/s", "wt_eff", 1e-9, "{:.0f}"), ("Rg", "rg", 1, "{:.2f}"),
             ("R_coil", "r_coupled", 1, "{:.2f}"), ("R_plain", "r_plain", 1, "{:.2f}"),
@@ -389,15 +440,16 @@ def print_tables(results, design):
         ]),
     ]
     names = list(results)
+    width = max(9, max(len(name) for name in names) + 1)
     for title, group, columns in rows:
         print()
-        header = f"{title:<9}" + "".join(f"{label:>11}" for label, *_ in columns)
+        header = f"{title:<{width}}" + "".join(f"{label:>11}" for label, *_ in columns)
         print(header)
         print("-" * len(header))
         for name in names:
             values = results[name][group]
             cells = "".join(f"{form.format(values[key] * scale):>11}" for _, key, scale, form in columns)
-            print(f"{name:<9}{cells}")
+            print(f"{name:<{width}}{cells}")
 
 
 # Command
@@ -421,7 +473,7 @@ def run(args):
     folder = args.run_folder or pathlib.Path(tempfile.mkdtemp(prefix="mistwine_budget_"))
     corners = [c for c in CORNERS if c.name == "tt" or c.name in args.corners]
 
-    # bias tt by current, the others at the gm of the constant-gm reference
+    # bias each corner's block bench as M1 runs in the macro
     results = {}
     tt = None
     started = time.monotonic()
@@ -429,17 +481,27 @@ def run(args):
         scaling = dict(metal_r=corner.coil_metal_r, celsius=corner.celsius, tc=design.coil_tc)
         r_coil = gate_coil_resistance(design.w0, design.l_dm, design.q_coil, design.k_gate, **scaling)
         run_folder = folder / corner.name
-        print(f"budget: {corner.name} block bench in {run_folder}", flush=True)
-        if tt is None:
-            write_run_folder(run_folder, corner, design, r_coil)
-        else:
-            write_run_folder(run_folder, corner, design, r_coil, tt["gm_ac"], tt["r_load"])
+        write_run_folder(run_folder, corner, design, r_coil)
+
+        print(f"budget: {corner.name} macro operating point in {run_folder}", flush=True)
+        bias = run_operating_point(run_folder)
+        write_bias(run_folder, bias)
+
+        print(f"budget: {corner.name} block bench at {bias['i_m1'] * 1e3:.2f} mA", flush=True)
         bench = run_block_bench(run_folder)
+        if abs(bench["id_bias"] - bias["i_m1"]) > 0.01 * bias["i_m1"]:
+            raise SimulationError(f"the M1 block bench at {corner.name} runs "
+                                  f"{bench['id_bias'] * 1e3:.3f} mA against the macro's "
+                                  f"{bias['i_m1'] * 1e3:.3f} mA")
         if tt is None:
             tt = bench
         if corner.name in args.corners:
-            results[corner.name] = corner_budget(corner, design, bench, bench["r_load"] / tt["r_load"])
-    print(f"budget: block benches took {time.monotonic() - started:.1f} s", flush=True)
+            result = corner_budget(corner, design, bench, bench["r_load"] / tt["r_load"])
+            result["bias"] = dict(bias, vgs_m1=bias["vg_m1"] - bias["vs_m1"],
+                                  vds_m1=bias["vd_m1"] - bias["vs_m1"],
+                                  vgs_bench=bench["vgs_bias"], id_bench=bench["id_bias"])
+            results[corner.name] = result
+    print(f"budget: macro and block benches took {time.monotonic() - started:.1f} s", flush=True)
 
     print_tables(results, design)
     return 0

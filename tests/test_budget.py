@@ -137,12 +137,63 @@ def test_input_resistance_and_reflection():
     assert budget.reflection_db(r_in, 50.0) == pytest.approx(20 * math.log10(7.5 / 92.5), abs=1e-9)
 
 
-# Block bench
+# Block benches
 
 def test_bench_without_a_corner_header_fails(tmp_path):
     print(f"running the M1 block bench in an empty folder {tmp_path}")
     with pytest.raises(budget.SimulationError):
         budget.run_block_bench(tmp_path)
+
+
+def test_operating_point_without_a_corner_header_fails(tmp_path):
+    print(f"running the macro's operating point in an empty folder {tmp_path}")
+    with pytest.raises(budget.SimulationError):
+        budget.run_operating_point(tmp_path)
+
+
+def test_operating_point_reader_fails_on_a_log_without_values():
+    # An operating point that stopped after the analysis line printed nothing to read
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nNo. of Data Rows : 1\n"
+    with pytest.raises(budget.SimulationError, match="printed no value for i_m1, vg_m1") as error:
+        budget.read_operating_point(log)
+    print(f"empty log: {error.value}")
+
+
+def test_operating_point_reader_fails_on_a_missing_ramp_value():
+    log = "i_m1 = 0.007\nvg_m1 = 0.725\nvd_m1 = 0.441\nvs_m1 = 0.0022\n"
+    with pytest.raises(budget.SimulationError, match="no value for i_m1_ramp") as error:
+        budget.read_operating_point(log)
+    print(f"log without the ramp: {error.value}")
+
+
+def test_operating_point_reader_fails_on_a_garbled_value():
+    log = "i_m1 = 0.007\nvg_m1 = 0.7.25\nvd_m1 = 0.441\nvs_m1 = 0.0022\ni_m1_ramp = 0.007\n"
+    with pytest.raises(budget.SimulationError, match="vg_m1 is not a number") as error:
+        budget.read_operating_point(log)
+    print(f"garbled log: {error.value}")
+
+
+def test_operating_point_reader_refuses_a_dead_reference():
+    log = "i_m1 = 2e-12\nvg_m1 = 0.02\nvd_m1 = 1.2\nvs_m1 = 0\ni_m1_ramp = 2e-12\n"
+    with pytest.raises(budget.SimulationError, match="dead") as error:
+        budget.read_operating_point(log)
+    print(f"dead reference: {error.value}")
+
+
+def test_operating_point_reader_refuses_a_state_the_ramp_does_not_reach():
+    log = "i_m1 = 0.007\nvg_m1 = 0.725\nvd_m1 = 0.441\nvs_m1 = 0.0022\ni_m1_ramp = 0.0064\n"
+    with pytest.raises(budget.SimulationError, match="after a supply ramp") as error:
+        budget.read_operating_point(log)
+    print(f"operating point off the ramp: {error.value}")
+
+
+def test_operating_point_reader_takes_a_full_log():
+    log = "i_m1 = 0.00700443\nvg_m1 = 0.724994\nvd_m1 = 0.441327\nvs_m1 = 0.0022092\n" \
+          "i_m1_ramp = 0.00700443\n"
+    bias = budget.read_operating_point(log)
+    print(f"read {bias}")
+    assert bias["i_m1"] == pytest.approx(7.00443e-3, rel=1e-9)
+    assert bias["vd_m1"] - bias["vs_m1"] == pytest.approx(0.4391178, abs=1e-9)
 
 
 # M1 block bench at tt
@@ -152,9 +203,13 @@ def test_block_bench_reads_rg_of_eight_instances(tmp_path):
     # and a single instance would read 40 ohm or more.
     design = budget.Design()
     corner = budget.CORNERS[0]
-    print(f"running the M1 block bench at {corner.name} in {tmp_path}")
     budget.write_run_folder(tmp_path, corner, design, r_coil=4.5)
+    print(f"running the macro's operating point at {corner.name} in {tmp_path}")
+    bias = budget.run_operating_point(tmp_path)
+    budget.write_bias(tmp_path, bias)
+    print(f"running the M1 block bench at {bias['i_m1'] * 1e3:.2f} mA")
     bench = budget.run_block_bench(tmp_path)
+    assert bench["id_bias"] == pytest.approx(bias["i_m1"], rel=1e-2)
     result = budget.corner_budget(corner, design, bench)
     block = result["block"]
     print(f"Rg {block['rg']:.2f} ohm, wT_eff {block['wt_eff'] / 1e9:.0f} Grad/s")

@@ -1,6 +1,8 @@
 M1 block bench
 * The corner header sits in the run folder and sets the model sections, .temp and the parameters below.
+* The bias header next to it holds M1's current and Vds in the macro at the same corner.
 .include corner.spice
+.include bias.spice
 .include circuits/input_pair.spice
 
 * Gate bias and drain supply
@@ -40,8 +42,6 @@ XRload vr 0 0 rppd w=2u l=8u b=0
 Vr vr 0 1
 
 .csparam id_target={id_target}
-.csparam gm_tt={gm_tt}
-.csparam r_load_tt={r_load_tt}
 .csparam f0={f0}
 .csparam ls={ls}
 
@@ -52,19 +52,11 @@ let w0 = 2*pi*f0
 op
 let r_load = 1/(-i(vr))
 echo "r_load = $&r_load"
-set r_load_value = $&r_load
 
-* Find the gate voltage
-* Every corner after tt holds the gm of the constant-gm reference, which scales as 1/R of its rppd.
+* Find the gate voltage for the macro's M1 current
 dc vbias 0.45 1.0 1m
 let idrain = -i(vdp_a)
-let gm = deriv(idrain)
-if gm_tt > 0
-  let gm_target = gm_tt*r_load_tt/$r_load_value
-  meas dc vgs_bias find v(vb) when gm=gm_target cross=1
-else
-  meas dc vgs_bias find v(vb) when idrain=id_target cross=1
-end
+meas dc vgs_bias find v(vb) when idrain=id_target cross=1
 echo "vgs_bias = $&vgs_bias"
 wrdata m1_sweep.data idrain
 alter vbias dc = vgs_bias
