@@ -26,7 +26,7 @@ XM2n_8 out_n vcas d_n vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 * common-gate stage show negative resistance near 1.2 GHz in common mode (K down to 0.04).
 * About 2.1 kohm and 1.35 pF put the corner near 55 MHz; the gates draw no DC.
 XRcas vdd vcas vss rppd w=1u l=8u b=0
-XCcas vcas vss cap_cmim w=30u l=30u
+XCcas vss vcas cap_cmim w=30u l=30u
 
 * Load resistor across the outputs
 * About 1.1 kohm: S21 into the 100 ohm port needs a light load, but IIP3 is set at the output and
@@ -35,10 +35,14 @@ XRload out_p out_n vss rppd w=2u l=8u b=0
 
 * Tank tuning across the outputs
 * 37 fF trims the resonance, with the M2 drains and the mixer gates at about 0.2 pF a side
-XCtune out_p out_n cap_cmim w=5u l=5u
+XCtune out_n out_p cap_cmim w=5u l=5u
 
 * Centre-tap feed
 * About 2 ohm damps the load coil's common mode with a drop of about 30 mV. Seven ohm cost 0.8 dB of
 * IIP3 at ff, 1.08 V, 85 C, where the constant-gm bias runs 9.6 mA a side and the headroom is least.
-XRct vdd ct vss rppd w=160u l=0.8u b=0
+* Drawn as a comb of four 40 um strips between Metal3 straps
+XRct_1 vdd ct vss rppd w=40u l=0.8u b=0
+XRct_2 vdd ct vss rppd w=40u l=0.8u b=0
+XRct_3 vdd ct vss rppd w=40u l=0.8u b=0
+XRct_4 vdd ct vss rppd w=40u l=0.8u b=0
 .ends cascode

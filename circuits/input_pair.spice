@@ -3,8 +3,8 @@
 
 * DC block from the gate coil
 * 2.4 pF is about 11 ohm at 6 GHz, retuned into the gate coil
-XCc_p g_p gate_p cap_cmim w=40u l=40u
-XCc_n g_n gate_n cap_cmim w=40u l=40u
+XCc_p gate_p g_p cap_cmim w=40u l=40u
+XCc_n gate_n g_n cap_cmim w=40u l=40u
 
 * M1p, eight RF instances
 * The RF model adds a fixed 40 ohm gate resistance per instance, so eight instances give Rg near 5 ohm.

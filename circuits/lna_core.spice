@@ -1,4 +1,9 @@
 * LNA core
+.include input_pair.spice
+.include cascode.spice
+.include gm_reference.spice
+.include bias_mirror.spice
+
 .subckt lna_core g_p g_n s_p s_n out_p out_n ct pd vdd vss
 
 * Blocks
@@ -16,16 +21,4 @@ XCdec_3 vdd damp cap_cmim w=40u l=40u
 XCdec_4 vdd damp cap_cmim w=40u l=40u
 XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
-* Estimated wire loads until drawn
-* Runs of 75 to 150 um at about 0.2 fF/um; the coil-side gate nodes add their TopMetal2 pins.
-XCw_gp gate_p vss cparasitic c=15f
-XCw_gn gate_n vss cparasitic c=15f
-XCw_dp d_p vss cparasitic c=20f
-XCw_dn d_n vss cparasitic c=20f
-XCw_op out_p vss cparasitic c=30f
-XCw_on out_n vss cparasitic c=30f
-XCw_sp s_p vss cparasitic c=20f
-XCw_sn s_n vss cparasitic c=20f
-XCw_cp g_p vss cparasitic c=30f
-XCw_cn g_n vss cparasitic c=30f
 .ends lna_core

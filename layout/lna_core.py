@@ -202,7 +202,7 @@ def main():
     order = "pnnppnnpnppnnppn"
     buses = {
         "p": ((-1.8, -0.6), (7.5, 8.0), (-7.4, -4.4), (17.0, 20.0)),
-        "n": ((-3.6, -2.4), (8.5, 9.0), (-12.1, -9.1), (21.7, 24.7)),
+        "n": ((-4.4, -3.2), (8.5, 9.0), (-12.1, -9.1), (21.7, 24.7)),
         "vcas": (14.6, 15.1),
     }
     row = rf_rows(drawing, order, 0.0, 0.0, buses)
@@ -215,20 +215,33 @@ def main():
         drawing.box("TopMetal1", inner[0], out[0], inner[1], out[1])
     drawing.box("Metal4", row.left, buses["vcas"][0], row.right, buses["vcas"][1])
 
+    # Core outline, pins on its edges
+    core = pya.DBox(-60.0, -30.0, 214.0, 118.0)
+    bottom_edge, top_edge = core.bottom, core.top
+
     # Coupling capacitors beside the row
-    bottom_edge = -16.0
-    for side, x_mim, tab in (("p", row.left - 47.0, (row.left - 6.6, row.left - 3.8)),
-                             ("n", row.right + 7.0, (row.right + 3.8, row.right + 6.6))):
+    # The gate nets take the top plates, so the bottom plate's capacitance to the substrate sits
+    # on the coil side, where the match absorbs it.
+    for side, x_mim, tab in (("p", row.left - 50.0, (row.left - 9.0, row.left - 6.2)),
+                             ("n", row.right + 10.0, (row.right + 6.2, row.right + 9.0))):
         gate = buses[side][0]
         drawing.pcell("cmim", x_mim, -13.0, w="40u", l="40u")
-        # Gate bus onto the bottom plate through a Metal5 tab
+
+        # Gate bus up to the top plate
         reach = (tab[0], row.left) if side == "p" else (row.right, tab[1])
         drawing.stack("Metal4", "Metal5", reach[0], gate[0], reach[1], gate[1])
         drawing.box("Metal5", tab[0], gate[0] - 0.6, tab[1], gate[1] + 0.6)
-        # Top plate down to the coil pin on TopMetal2
+        drawing.vias("TopVia1", tab[0], gate[0] - 0.6, tab[1], gate[1] + 0.6, margin=0.42)
+        plate = (x_mim + 39.53, tab[1] + 0.4) if side == "p" else (tab[0] - 0.4, x_mim + 0.47)
+        drawing.box("TopMetal1", plate[0], gate[0] - 0.6, plate[1], gate[1] + 0.6)
+
+        # Bottom plate down to the coil pin on TopMetal2
         x1, x2 = x_mim + 6.0, x_mim + 34.0
-        drawing.vias("TopVia2", x1, -12.4, x2, -8.4)
-        drawing.box("TopMetal2", x1, bottom_edge, x2, -8.4)
+        drawing.box("Metal5", x1, -21.0, x2, -13.0)
+        drawing.vias("TopVia1", x1, -21.0, x2, -15.0, margin=0.42)
+        drawing.box("TopMetal1", x1, -21.0, x2, -15.0)
+        drawing.vias("TopVia2", x1, -21.0, x2, -15.0)
+        drawing.box("TopMetal2", x1, bottom_edge, x2, -15.0)
         drawing.label("TopMetal2", f"g_{side}", x1, bottom_edge, x2, bottom_edge + 2.0)
 
     # Source pins below the source buses
@@ -240,7 +253,6 @@ def main():
         drawing.label("TopMetal2", f"s_{side}", x1, bottom_edge, x1 + 6.0, bottom_edge + 2.0)
 
     # Output pins above the output buses
-    top_edge = 112.0
     for side, x1 in (("p", inner[0] + 1.5), ("n", inner[1] - 7.5)):
         out = buses[side][3]
         drawing.vias("TopVia2", x1, out[0], x1 + 6.0, out[1])
@@ -285,8 +297,17 @@ def main():
     drawing.box("TopMetal2", ct_pin[0], ct_bus[0], ct_pin[1], top_edge)
     drawing.label("TopMetal2", "ct", ct_pin[0], top_edge - 2.0, ct_pin[1], top_edge)
 
+    # Gate feeds from the bias filter to the gate nets
+    # Each feed drops onto its gate tab beside the row.
+    filtered = (99.5, 100.5)
+    feeds = {"p": -5.5, "n": row.right + 4.9}
+    for side, x in feeds.items():
+        resistor(drawing, x, 10.0, 0.5, 44, "Metal5", "Metal3")
+        drawing.box("Metal5", x + 0.02, buses[side][0][0], x + 0.48, 10.22)
+        drawing.box("Metal3", x + 0.02, 53.78, x + 0.48, filtered[1])
+    drawing.box("Metal3", -8.0, filtered[0], feeds["n"] + 0.48, filtered[1])
+
     # Supply: vss ring and vdd bar on TopMetal1
-    core = pya.DBox(-60.0, -30.0, 214.0, 118.0)
     ring = 4.0
     for x1, y1, x2, y2 in ((core.left, core.bottom, core.right, core.bottom + ring),
                            (core.left, core.top - ring, core.right, core.top),
@@ -318,14 +339,15 @@ def main():
     drawing.box("Metal4", -16.0, 28.4, -0.5, 31.4)
     drawing.pcell("cmim", -45.0, 30.0, w="30u", l="30u")
     drawing.box("Metal5", -14.8, 29.6, -10.0, 31.4)
-    drawing.vias("Via4", -14.6, 28.4, -10.0, 31.4)
+    drawing.vias("Via4", -14.8, 29.6, -10.0, 31.4, margin=0.1)
     drawing.box("TopMetal1", core.left, 36.0, -44.0, 40.0)
 
     # Decoupling: bottom plates on vss next to the ring, on damp in the inner column
     for x in (124.0, 168.0):
         for y in (-22.0, 22.0):
             drawing.pcell("cmim", x, y, w="40u", l="40u")
-        drawing.box("TopMetal1", x + 0.47, -21.53, x + 39.53, vdd_bar[1])
+        for strap in (x + 1.0, x + 27.0):
+            drawing.box("TopMetal1", strap, -21.53, strap + 12.0, vdd_bar[1])
         drawing.box("Metal5", x - 0.6, 17.0, x + 40.6, 23.0)
     drawing.box("Metal5", 208.0, -20.0, core.right - 0.5, 60.0)
     drawing.vias("TopVia1", core.right - ring, -20.0, core.right - 0.5, 60.0, margin=0.42)
