@@ -120,9 +120,11 @@ served. Where a finding is still open it says so.
      - The metal from the sixteen M1 instances to the source pins is in no model, since the core's
        extraction is capacitance only. About 50 pH of it costs 1.3 dB of S21.
      - serious
-     - The source coil's reference plane is at the M1 source terminals. Its model carries a 70 um
-       in-core run, an estimate until the layout script gives the drawn length.
-     - sparam bench; the drawn length is open with the layout (signoff/pending).
+     - Each coil's core-side port is at the transistor end. The source, gate and load coil models
+       carry the drawn in-core runs listed in layout/lna_core_runs.toml, with the kit's sheet
+       resistance and thickness of each metal. The shared source coil takes the mean of both sides.
+     - sparam bench; tests/test_coils.py. The file is written by hand until the layout script
+       writes it (signoff/pending).
    * - S4
      - The table corners pair slow devices with slow passives only. The constant-gm bias moves
        most with the resistor against the devices, and the centre-tap feed carries more current.

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -52,6 +53,18 @@ TC1 = 3.8e-3
 HEIGHT_M = 10e-6
 EPS_OX = 3.9
 
+# Typical sheet resistance and thickness of every routing metal (SG13G2 Process Specification
+# Rev. 1.2, section 2.13 for the sheet resistances and section 2.16 for the thicknesses)
+METALS = {
+    "Metal1": (110e-3, 0.42e-6),
+    "Metal2": (88e-3, 0.49e-6),
+    "Metal3": (88e-3, 0.49e-6),
+    "Metal4": (88e-3, 0.49e-6),
+    "Metal5": (88e-3, 0.49e-6),
+    "TopMetal1": (18e-3, 2.0e-6),
+    "TopMetal2": (SHEET_OHM, THICKNESS_M),
+}
+
 # Substrate fitting constants of the thesis, section 2.3 (eq. 2.11, 2.12). G0 is set to a
 # fifth of its typical 1e-7 S/um2 because the lightly doped substrate here is more resistive
 # than the thesis's CMOS example; C0 is mid-range.
@@ -64,11 +77,13 @@ F0_HZ = 6e9
 Q_LIMIT = 15.0
 BAND_HZ = (0.5e9, 20e9)
 
-# In-core source run, from the M1 sources to the core's s_p and s_n pins
-# The core is extracted for capacitance only, so this metal's inductance and resistance
-# are carried here and the source coil's reference plane is at the M1 source terminals.
-# The length is an estimate until the layout script gives it.
-CORE_RUN_UM = (70.0, 10.0)
+# In-core RF runs, as drawn by the layout script
+# The core is extracted for capacitance only, so the inductance and resistance of these runs
+# are carried by the coil models, and each coil's core-side port sits at the transistor end.
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS_PATH = ROOT / "layout" / "lna_core_runs.toml"
+RUN_NETS = ("s_p", "s_n", "g_p", "g_n", "out_p", "out_n")
+RUN_KEYS = {"net", "metal", "length_um", "width_um"}
 
 # The plain comparison coil is fitted a hair under the limit so that rounding the
 # printed element values cannot lift its Q above 15.
@@ -102,6 +117,10 @@ class CoilDesignError(ValueError):
     pass
 
 
+class RunsFileError(ValueError):
+    pass
+
+
 # Geometry and inductance
 
 def inner_diameter(turns, outer, width, space):
@@ -123,7 +142,8 @@ def spiral_length(turns, outer, inner):
 
 
 def strip_inductance(length, width, thickness=THICKNESS_M):
-    """Straight strip (thesis eq. 3.13), SI units."""
+    """Straight strip, SI units (Greenhouse's stripline self-inductance, eq. 3.13 in section
+    3.2.1 of Quality Factor Enhanced Coupled Inductor Structures)."""
     gmd = width + thickness
     return 2e-7 * length * (math.log(2.0 * length / gmd) + 0.50049 + gmd / (3.0 * length))
 
@@ -134,10 +154,10 @@ def skin_depth(frequency, resistivity=RESISTIVITY):
     return np.sqrt(resistivity / (math.pi * frequency * MU0))
 
 
-def skin_ratio(frequency):
+def skin_ratio(frequency, thickness=THICKNESS_M, resistivity=RESISTIVITY):
     """R(f)/Rdc of a trace of thickness t (thesis eq. 2.8)."""
-    depth = skin_depth(np.asarray(frequency, dtype=float))
-    return THICKNESS_M / (depth * (1.0 - np.exp(-THICKNESS_M / depth)))
+    depth = skin_depth(np.asarray(frequency, dtype=float), resistivity)
+    return thickness / (depth * (1.0 - np.exp(-thickness / depth)))
 
 
 def fit_skin_ladder():
@@ -180,6 +200,98 @@ def ladder_resistance(r_dc, frequency):
     return total
 
 
+# In-core runs
+
+@dataclass(frozen=True)
+class Section:
+    net: str
+    metal: str
+    length_um: float
+    width_um: float
+    inductance: float
+    resistance: float
+    resistance_f0: float
+
+    @property
+    def skin_share(self):
+        """DC resistance that the winding's skin sections add to give this run's 6 GHz loss."""
+        return (self.resistance_f0 - self.resistance) / (ladder_resistance(1.0, F0_HZ) - 1.0)
+
+
+def run_section(net, metal, length_um, width_um):
+    sheet, thickness = METALS[metal]
+    resistance = sheet * length_um / width_um
+    ratio = float(skin_ratio(F0_HZ, thickness, sheet * thickness))
+    inductance = strip_inductance(length_um * 1e-6, width_um * 1e-6, thickness)
+    return Section(net, metal, length_um, width_um, inductance, resistance, resistance * ratio)
+
+
+def load_runs(path=RUNS_PATH):
+    """Sections of every in-core net, in order from the transistors to the pin."""
+    path = pathlib.Path(path)
+    try:
+        with path.open("rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise RunsFileError(
+            f"{path}: no such file; run $PYTHON_EXE layout/lna_core.py to write it") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RunsFileError(f"{path}: not valid TOML ({error})") from None
+
+    if set(data) != {"run"}:
+        raise RunsFileError(
+            f"{path}: expected [[run]] tables and nothing else, found keys {sorted(data)}")
+    entries = data["run"]
+    if not isinstance(entries, list):
+        raise RunsFileError(f"{path}: run must be an array of [[run]] tables, found {entries!r}")
+
+    runs = {}
+    for number, entry in enumerate(entries, start=1):
+        where = f"{path}: run {number}"
+        if not isinstance(entry, dict) or set(entry) != RUN_KEYS:
+            keys = sorted(entry) if isinstance(entry, dict) else entry
+            raise RunsFileError(f"{where} must have exactly {sorted(RUN_KEYS)}, found {keys}")
+        net, metal = entry["net"], entry["metal"]
+        if net not in RUN_NETS:
+            raise RunsFileError(
+                f"{where}: unknown net {net!r}, expected one of {', '.join(RUN_NETS)}")
+        if metal not in METALS:
+            raise RunsFileError(
+                f"{where}: unknown metal {metal!r}, expected one of {', '.join(METALS)}")
+        for key in ("length_um", "width_um"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RunsFileError(f"{where}: {key} {value!r} is not a number")
+            if not 0.0 < value < math.inf:
+                raise RunsFileError(f"{where}: {key} {value!r} must be positive")
+        section = run_section(net, metal, float(entry["length_um"]), float(entry["width_um"]))
+        runs.setdefault(net, []).append(section)
+
+    missing = [net for net in RUN_NETS if net not in runs]
+    if missing:
+        raise RunsFileError(f"{path}: no run for {', '.join(missing)}")
+    return {net: tuple(sections) for net, sections in runs.items()}
+
+
+def mean_sections(net, first, second):
+    """Section by section mean of two sides that share one subcircuit."""
+    if [s.metal for s in first] != [s.metal for s in second]:
+        raise RunsFileError(
+            f"{first[0].net} and {second[0].net} share one {net} model, so they must be drawn with "
+            f"the same metals in the same order: {[s.metal for s in first]} against "
+            f"{[s.metal for s in second]}")
+    return tuple(
+        Section(net, a.metal, (a.length_um + b.length_um) / 2.0, (a.width_um + b.width_um) / 2.0,
+                (a.inductance + b.inductance) / 2.0, (a.resistance + b.resistance) / 2.0,
+                (a.resistance_f0 + b.resistance_f0) / 2.0)
+        for a, b in zip(first, second))
+
+
+def source_sections(runs):
+    # One source_coil subcircuit serves both sides, so it carries the mean of s_p and s_n
+    return mean_sections("source_coil", runs["s_p"], runs["s_n"])
+
+
 # Netlist elements
 
 @dataclass(frozen=True)
@@ -220,6 +332,24 @@ def lead(net, tag, pin, node, length_um, width_um):
     net.inductor(f"Llead_{tag}", f"{tag}_l", node, strip_inductance(length, width_um * 1e-6))
 
 
+def core_run(net, port, sections):
+    """Series sections from a core-side port; returns the node where the coil's own lead starts."""
+    # Runs scale with coil_metal_r and TopMetal2's tc1, as the leads do. The other metals spread
+    # less over the corners and have a lower tc1 (3400 to 3700 ppm/K), so the corners overstate
+    # their change a little.
+    node = port
+    for index, section in enumerate(sections, start=1):
+        tag = f"{port}{index}"
+        net.resistor(f"Rrun_{tag}", node, f"run_{tag}_l", section.resistance, metal=True)
+        net.inductor(f"Lrun_{tag}", f"run_{tag}_l", f"run_{tag}", section.inductance)
+        node = f"run_{tag}"
+    return node
+
+
+def skin_share(sections):
+    return sum(section.skin_share for section in sections)
+
+
 def substrate_end(net, tag, node, area, vss):
     # Per-end pi-model branch (Quality Factor Enhanced Coupled Inductor Structures, section 2.3).
     # Cox keeps only the parallel-plate term of eq. 2.10, because the neighbouring turns a few
@@ -233,7 +363,8 @@ def winding(net, tag, head, tail, vss, length, width, inductance, r_extra_dc):
     """Pi-model winding from head to tail; returns the name of its main inductor.
 
     The skin sections carry the skin effect of the whole path, leads included
-    (r_extra_dc), because eq. 2.8 makes R(f)/Rdc the same for every width.
+    (r_extra_dc), because eq. 2.8 makes R(f)/Rdc the same for every width. In-core runs of
+    other metals enter r_extra_dc scaled so that their own eq. 2.8 loss is met at 6 GHz.
     """
     r_dc = SHEET_OHM * length / width
     r_path = r_dc + r_extra_dc
@@ -302,8 +433,11 @@ def check_q_floor(name, l_self, r_dc_path):
     return q_metal
 
 
-def pair_netlist(name, geometry, pins, l_self, length, width):
-    """Two windings; pins = ((in_a, out_a), (in_b, out_b)) in the order written to SPICE."""
+def pair_netlist(name, geometry, pins, l_self, length, width, runs):
+    """Two windings; pins = ((in_a, out_a), (in_b, out_b)) in the order written to SPICE.
+
+    runs maps a core-side pin to its in-core sections.
+    """
     net = Netlist()
     r_lead, l_lead = lead_figures(geometry)
     r_winding = SHEET_OHM * length / width
@@ -313,10 +447,13 @@ def pair_netlist(name, geometry, pins, l_self, length, width):
     mains = []
     for index, (first, second) in enumerate(pins, start=1):
         tag = f"w{index}"
-        lead(net, f"{tag}i", first, f"{tag}_head", geometry.lead_length_um, geometry.lead_width_um)
+        head_runs, tail_runs = runs.get(first, ()), runs.get(second, ())
+        head = core_run(net, first, head_runs)
+        lead(net, f"{tag}i", head, f"{tag}_head", geometry.lead_length_um, geometry.lead_width_um)
         mains.append(winding(net, tag, f"{tag}_head", f"{tag}_tail", "vss", length, width,
-                             l_self, 2.0 * r_lead))
-        lead(net, f"{tag}o", second, f"{tag}_tail", geometry.lead_length_um, geometry.lead_width_um)
+                             l_self, 2.0 * r_lead + skin_share(head_runs + tail_runs)))
+        tail = core_run(net, second, tail_runs)
+        lead(net, f"{tag}o", tail, f"{tag}_tail", geometry.lead_length_um, geometry.lead_width_um)
 
     if geometry.coupling > 0.0:
         main = next(e for e in net.elements if e.name == mains[0])
@@ -324,15 +461,23 @@ def pair_netlist(name, geometry, pins, l_self, length, width):
     return net
 
 
-def gate_netlist(geometry):
+def gate_netlist(geometry, runs=None):
+    runs = load_runs() if runs is None else runs
     l_self, length = split_spiral(geometry)
     # Winding 2 is written from g_n to in_n, so differential drive enters both dots (+M)
     return pair_netlist("gate_coils", geometry, (("in_p", "g_p"), ("g_n", "in_n")),
-                        l_self, length, geometry.width_um * 1e-6)
+                        l_self, length, geometry.width_um * 1e-6,
+                        {"g_p": runs["g_p"], "g_n": runs["g_n"]})
 
 
-def plain_netlist(geometry, target_inductance):
-    """Uncoupled windings fitted to the gate coils' L_dm and Q = PLAIN_Q_TARGET at 6 GHz."""
+def plain_netlist(geometry, target_inductance, runs=None):
+    """Uncoupled windings fitted to the gate coils' L_dm and Q = PLAIN_Q_TARGET at 6 GHz.
+
+    The gate runs are kept, so swapping the coils leaves the core's own metal in place and the
+    fit covers coil and runs together.
+    """
+    runs = load_runs() if runs is None else runs
+    gate_runs = {"g_p": runs["g_p"], "g_n": runs["g_n"]}
 
     def build(outer_um, width_um):
         shaped = Geometry(geometry.turns, outer_um, width_um, geometry.space_um, 0.0,
@@ -342,10 +487,13 @@ def plain_netlist(geometry, target_inductance):
         r_lead, _ = lead_figures(shaped)
         for index, (first, second) in enumerate((("in_p", "g_p"), ("g_n", "in_n")), start=1):
             tag = f"w{index}"
-            lead(net, f"{tag}i", first, f"{tag}_head", shaped.lead_length_um, shaped.lead_width_um)
+            head_runs, tail_runs = gate_runs.get(first, ()), gate_runs.get(second, ())
+            head = core_run(net, first, head_runs)
+            lead(net, f"{tag}i", head, f"{tag}_head", shaped.lead_length_um, shaped.lead_width_um)
             winding(net, tag, f"{tag}_head", f"{tag}_tail", "vss", length, width_um * 1e-6,
-                    l_self, 2.0 * r_lead)
-            lead(net, f"{tag}o", second, f"{tag}_tail", shaped.lead_length_um, shaped.lead_width_um)
+                    l_self, 2.0 * r_lead + skin_share(head_runs + tail_runs))
+            tail = core_run(net, second, tail_runs)
+            lead(net, f"{tag}o", tail, f"{tag}_tail", shaped.lead_length_um, shaped.lead_width_um)
         return net
 
     def mismatch(params):
@@ -361,24 +509,26 @@ def plain_netlist(geometry, target_inductance):
     return build(*solution), solution
 
 
-def source_netlist(geometry):
+def source_netlist(geometry, runs=None):
+    runs = load_runs() if runs is None else runs
+    sections = source_sections(runs)
     l_loop, length = single_spiral(geometry)
     r_lead, l_lead = lead_figures(geometry)
     net = Netlist()
-    run_length, run_width = CORE_RUN_UM
     r_path = SHEET_OHM * length / (geometry.width_um * 1e-6) + 2.0 * r_lead
     check_q_floor("source_coil", l_loop + 2.0 * l_lead, r_path)
 
-    # In-core run, lead from the pin, one-turn strap, return to vss
-    lead(net, "core", "s", "pin", run_length, run_width)
-    lead(net, "si", "pin", "w1_head", geometry.lead_length_um, geometry.lead_width_um)
+    # In-core runs, lead from the pin, one-turn strap, return to vss
+    pin = core_run(net, "s", sections)
+    lead(net, "si", pin, "w1_head", geometry.lead_length_um, geometry.lead_width_um)
     winding(net, "w1", "w1_head", "w1_tail", "vss", length, geometry.width_um * 1e-6, l_loop,
-            2.0 * r_lead)
+            2.0 * r_lead + skin_share(sections))
     lead(net, "so", "vss", "w1_tail", geometry.lead_length_um, geometry.lead_width_um)
     return net
 
 
-def load_netlist(geometry):
+def load_netlist(geometry, runs=None):
+    runs = load_runs() if runs is None else runs
     l_half, length = split_spiral(geometry)
     r_lead, l_lead = lead_figures(geometry)
     width = geometry.width_um * 1e-6
@@ -387,10 +537,14 @@ def load_netlist(geometry):
     check_q_floor("load_coil", l_half + 2.0 * l_lead, r_path)
 
     # Half A from out_p to the centre, half B from the centre to out_n
-    lead(net, "pi", "out_p", "w1_head", geometry.lead_length_um, geometry.lead_width_um)
-    first = winding(net, "w1", "w1_head", "centre", "vss", length, width, l_half, 2.0 * r_lead)
-    second = winding(net, "w2", "centre", "w2_tail", "vss", length, width, l_half, 2.0 * r_lead)
-    lead(net, "no", "out_n", "w2_tail", geometry.lead_length_um, geometry.lead_width_um)
+    start = core_run(net, "out_p", runs["out_p"])
+    lead(net, "pi", start, "w1_head", geometry.lead_length_um, geometry.lead_width_um)
+    first = winding(net, "w1", "w1_head", "centre", "vss", length, width, l_half,
+                    2.0 * r_lead + skin_share(runs["out_p"]))
+    second = winding(net, "w2", "centre", "w2_tail", "vss", length, width, l_half,
+                     2.0 * r_lead + skin_share(runs["out_n"]))
+    end = core_run(net, "out_n", runs["out_n"])
+    lead(net, "no", end, "w2_tail", geometry.lead_length_um, geometry.lead_width_um)
 
     # Centre tap lead carries common mode only
     lead(net, "ct", "ct", "centre", geometry.lead_length_um, geometry.lead_width_um)
@@ -480,14 +634,20 @@ def subckt_text(name, ports, net, notes):
     return "\n".join(lines) + "\n"
 
 
-def design():
+def runs_note(label, sections):
+    drawn = ", ".join(f"{s.metal} {s.length_um:g} x {s.width_um:g} um" for s in sections)
+    return f"in-core run {label}: {drawn}"
+
+
+def design(runs=None):
     """Netlists and their notes, keyed by subcircuit name."""
+    runs = load_runs() if runs is None else runs
     gate = GEOMETRY["gate_coils"]
-    gate_net = gate_netlist(gate)
+    gate_net = gate_netlist(gate, runs)
     gate_dm = one_port_impedance(gate_net.elements, {"in_p": 1.0, "in_n": -1.0},
                                  ("g_p", "g_n", "vss"), F0_HZ)
     l_dm = gate_dm.imag / (2.0 * math.pi * F0_HZ)
-    plain_net, (plain_outer, plain_width) = plain_netlist(GEOMETRY["plain_coils"], l_dm)
+    plain_net, (plain_outer, plain_width) = plain_netlist(GEOMETRY["plain_coils"], l_dm, runs)
 
     source = GEOMETRY["source_coil"]
     load = GEOMETRY["load_coil"]
@@ -496,29 +656,37 @@ def design():
             f"intertwined octagonal windings, {gate.turns:g} turns in all, outer {gate.outer_um:g} um,"
             f" width {gate.width_um:g} um, space {gate.space_um:g} um, k {gate.coupling:g}",
             "winding 2 runs from g_n to in_n, so differential drive sees +M",
+            runs_note("g_p", runs["g_p"]),
+            runs_note("g_n", runs["g_n"]),
         ]),
         "plain_coils": (GATE_PORTS, plain_net, [
             f"uncoupled octagonal coils, {GEOMETRY['plain_coils'].turns:g} turns,"
             f" outer {plain_outer:.2f} um, width {plain_width:.3f} um,"
-            f" fitted to L {l_dm * 1e9:.4f} nH and Q {PLAIN_Q_TARGET:g} at 6 GHz",
+            f" fitted to L {l_dm * 1e9:.4f} nH and Q {PLAIN_Q_TARGET:g} at 6 GHz"
+            " with the gate runs",
         ]),
-        "source_coil": (SOURCE_PORTS, source_netlist(source), [
+        "source_coil": (SOURCE_PORTS, source_netlist(source, runs), [
             f"one-turn strap, outer {source.outer_um:g} um, width {source.width_um:g} um,"
             f" leads {source.lead_length_um:g} x {source.lead_width_um:g} um to s and vss",
+            runs_note("mean of s_p and s_n", source_sections(runs)),
         ]),
-        "load_coil": (LOAD_PORTS, load_netlist(load), [
+        "load_coil": (LOAD_PORTS, load_netlist(load, runs), [
             f"centre-tapped octagonal spiral, {load.turns:g} turns, outer {load.outer_um:g} um,"
             f" width {load.width_um:g} um, space {load.space_um:g} um, k {load.coupling:g}",
+            runs_note("out_p", runs["out_p"]),
+            runs_note("out_n", runs["out_n"]),
         ]),
     }
 
 
-def coils_text():
+def coils_text(runs=None):
     """Full text of circuits/coils.spice."""
     blocks = [HEADER,
               "* Lumped pi models of the coils on TopMetal2 (11 mOhm/sq, 3 um, 10 um over substrate).\n"
+              "* Rrun and Lrun carry the drawn in-core runs of layout/lna_core_runs.toml, from each\n"
+              "* core-side port to the coil's own lead.\n"
               "* Metal resistors scale with coil_metal_r, which the including deck defines.\n"]
-    for name, (ports, net, notes) in design().items():
+    for name, (ports, net, notes) in design(runs).items():
         blocks.append("\n" + subckt_text(name, ports, net, notes))
     return "".join(blocks)
 
@@ -684,6 +852,19 @@ def report(text=None, workdir=None, stream=sys.stdout):
     return rows
 
 
+def print_sections(runs, stream=sys.stdout):
+    """Print every in-core section at 6 GHz, 27 C and coil_metal_r = 1."""
+    print(f"in-core runs of {RUNS_PATH.relative_to(ROOT)} at 27 C", file=stream)
+    print(f"{'net':12} {'metal':10} {'length um':>10} {'width um':>9} {'L pH':>7} {'R dc ohm':>9} "
+          f"{'R 6 GHz ohm':>12}", file=stream)
+    rows = [(net, section) for net in RUN_NETS for section in runs[net]]
+    rows += [("source_coil", section) for section in source_sections(runs)]
+    for label, s in rows:
+        print(f"{label:12} {s.metal:10} {s.length_um:10.2f} {s.width_um:9.2f} "
+              f"{s.inductance * 1e12:7.2f} {s.resistance:9.4f} {s.resistance_f0:12.4f}",
+              file=stream)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write circuits/coils.spice")
     parser.add_argument("--report", action="store_true", help="read the coils back through ngspice")
@@ -691,7 +872,10 @@ def main(argv=None):
                                                 / "circuits" / "coils.spice"))
     args = parser.parse_args(argv)
 
-    text = coils_text()
+    runs = load_runs()
+    print_sections(runs)
+
+    text = coils_text(runs)
     pathlib.Path(args.output).write_text(text)
     print(f"wrote {args.output}")
     if args.report:

@@ -87,7 +87,9 @@ configuration. The last line of `signoff run` is its verdict, and only SIGNOFF P
 SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which holds
 every row not met and every part not built yet, each with its reason.
 
-Other targets: `make coils` regenerates `circuits/coils.spice` from `mistwine/coils.py`,
+Other targets: `make coils` regenerates `circuits/coils.spice` from `mistwine/coils.py` and
+prints the in-core runs of `layout/lna_core_runs.toml`, which the coil models carry between each
+core-side port and the coil's own lead.
 `make budget` prints the error budget from block benches of M1, each biased at the current and
 drain voltage that M1 has in the whole macro at that corner.
 
