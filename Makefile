@@ -1,9 +1,10 @@
 # Mistwine
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
 
-.PHONY: setup coils budget typical long check test signoff clean
+.PHONY: setup coils budget layout rules typical long check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -13,6 +14,14 @@ coils: setup
 
 budget: setup
 	$(PYTHON) -m mistwine.budget
+
+# Draw lna_core with the PDK's PCells; also rewrites layout/lna_core_runs.toml
+layout:
+	$(PYTHON_EXE) layout/lna_core.py
+
+# LU.b and the space beside wide lines on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
 # Run every bench once at the typical corner and print the table
 typical: setup
@@ -39,7 +48,9 @@ signoff:
 	@cat signoff/pending
 
 check: setup
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -30,13 +30,13 @@ class Geometry:
 # takes half its turns and length. plain_coils gives the start point of its fit.
 # Retune gate_coils L_dm with its outer_um and load_coil L with its outer_um.
 GEOMETRY = {
-    "gate_coils": Geometry(turns=5, outer_um=232, width_um=9.0, space_um=4.0,
+    "gate_coils": Geometry(turns=5, outer_um=216, width_um=9.0, space_um=4.0,
                            coupling=0.55, lead_length_um=40.0, lead_width_um=10.0),
     "plain_coils": Geometry(turns=3, outer_um=240.0, width_um=6.0, space_um=3.0,
                             coupling=0.0, lead_length_um=40.0, lead_width_um=10.0),
-    "source_coil": Geometry(turns=1, outer_um=76, width_um=12.0, space_um=0.0,
+    "source_coil": Geometry(turns=1, outer_um=100, width_um=12.0, space_um=0.0,
                             coupling=0.0, lead_length_um=30.0, lead_width_um=15.0),
-    "load_coil": Geometry(turns=3, outer_um=310, width_um=10.0, space_um=4.0,
+    "load_coil": Geometry(turns=3, outer_um=330, width_um=10.0, space_um=4.0,
                           coupling=0.5, lead_length_um=40.0, lead_width_um=10.0),
 }
 
@@ -471,15 +471,14 @@ def gate_netlist(geometry, runs=None):
 
 
 def plain_netlist(geometry, target_inductance, runs=None):
-    """Uncoupled windings fitted to the gate coils' L_dm and Q = PLAIN_Q_TARGET at 6 GHz.
+    """Uncoupled windings fitted to the gate coils' own L_dm and Q = PLAIN_Q_TARGET at 6 GHz.
 
-    The gate runs are kept, so swapping the coils leaves the core's own metal in place and the
-    fit covers coil and runs together.
+    The fit covers the coil alone, as the Q limit does. The gate runs are then added, so swapping
+    the coils leaves the core's own metal in place.
     """
     runs = load_runs() if runs is None else runs
-    gate_runs = {"g_p": runs["g_p"], "g_n": runs["g_n"]}
 
-    def build(outer_um, width_um):
+    def build(outer_um, width_um, gate_runs):
         shaped = Geometry(geometry.turns, outer_um, width_um, geometry.space_um, 0.0,
                           geometry.lead_length_um, geometry.lead_width_um)
         l_self, length = single_spiral(shaped)
@@ -497,7 +496,7 @@ def plain_netlist(geometry, target_inductance, runs=None):
         return net
 
     def mismatch(params):
-        net = build(*params)
+        net = build(*params, {})
         z = one_port_impedance(net.elements, {"in_p": 1.0}, ("g_p", "vss"), F0_HZ)
         return [z.imag / (2.0 * math.pi * F0_HZ) / target_inductance - 1.0,
                 (z.imag / z.real) / PLAIN_Q_TARGET - 1.0]
@@ -506,7 +505,7 @@ def plain_netlist(geometry, target_inductance, runs=None):
         mismatch, [geometry.outer_um, geometry.width_um], full_output=True, xtol=1e-12)
     if status != 1 or max(abs(v) for v in info["fvec"]) > 1e-6:
         raise CoilDesignError(f"plain_coils fit failed: {message}")
-    return build(*solution), solution
+    return build(*solution, {"g_p": runs["g_p"], "g_n": runs["g_n"]}), solution
 
 
 def source_netlist(geometry, runs=None):
@@ -647,7 +646,13 @@ def design(runs=None):
     gate_dm = one_port_impedance(gate_net.elements, {"in_p": 1.0, "in_n": -1.0},
                                  ("g_p", "g_n", "vss"), F0_HZ)
     l_dm = gate_dm.imag / (2.0 * math.pi * F0_HZ)
-    plain_net, (plain_outer, plain_width) = plain_netlist(GEOMETRY["plain_coils"], l_dm, runs)
+
+    # Fit the plain coils to the gate coils' own L_dm, without the core's runs
+    bare = gate_netlist(gate, {**runs, "g_p": (), "g_n": ()})
+    bare_dm = one_port_impedance(bare.elements, {"in_p": 1.0, "in_n": -1.0},
+                                 ("g_p", "g_n", "vss"), F0_HZ)
+    plain_net, (plain_outer, plain_width) = plain_netlist(
+        GEOMETRY["plain_coils"], bare_dm.imag / (2.0 * math.pi * F0_HZ), runs)
 
     source = GEOMETRY["source_coil"]
     load = GEOMETRY["load_coil"]
@@ -662,8 +667,8 @@ def design(runs=None):
         "plain_coils": (GATE_PORTS, plain_net, [
             f"uncoupled octagonal coils, {GEOMETRY['plain_coils'].turns:g} turns,"
             f" outer {plain_outer:.2f} um, width {plain_width:.3f} um,"
-            f" fitted to L {l_dm * 1e9:.4f} nH and Q {PLAIN_Q_TARGET:g} at 6 GHz"
-            " with the gate runs",
+            f" fitted alone to L {bare_dm.imag / (2.0 * math.pi * F0_HZ) * 1e9:.4f} nH and"
+            f" Q {PLAIN_Q_TARGET:g} at 6 GHz, then given the gate runs",
         ]),
         "source_coil": (SOURCE_PORTS, source_netlist(source, runs), [
             f"one-turn strap, outer {source.outer_um:g} um, width {source.width_um:g} um,"
