@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
 
-.PHONY: setup coils budget layout rules typical long check test signoff clean
+.PHONY: setup coils budget layout runs rules typical long check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -15,9 +15,14 @@ coils: setup
 budget: setup
 	$(PYTHON) -m mistwine.budget
 
-# Draw lna_core with the PDK's PCells; also rewrites layout/lna_core_runs.toml
+# Draw lna_core with the PDK's PCells
 layout:
 	$(PYTHON_EXE) layout/lna_core.py
+
+# Take the drawn in-core runs into the coil models
+runs: layout
+	cp build/gds/lna_core_runs.toml layout/lna_core_runs.toml
+	$(MAKE) --no-print-directory coils
 
 # LU.b and the space beside wide lines on the drawn core
 rules: layout

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "lna_core.gds"
-RUNS = ROOT / "layout" / "lna_core_runs.toml"
+RUNS = ROOT / "build" / "gds" / "lna_core_runs.toml"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
