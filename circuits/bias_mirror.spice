@@ -2,8 +2,8 @@
 .subckt bias_mirror pbias gate_p gate_n pd vdd vss
 
 * Mirror PMOS
-* Four times the reference diode puts about 0.44 mA in the replica.
-XMp_mirror top pbias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+* Four times the reference diode puts about 0.44 mA in the replica. L = 1 um as in the reference.
+XMp_mirror top pbias vdd vdd sg13_lv_pmos w=160u l=1u ng=32
 
 * Cascode copy and replica, 1/16 of M2 and M1
 * Same 2 um fingers and l as M2 and M1, so M1 carries 16 times the replica current.

@@ -2,9 +2,10 @@
 .subckt gm_reference pbias pd vdd vss
 
 * PMOS mirror, 1:1
-* L = 0.5 um keeps the 4x copy in the bias mirror within about 1% over its lower Vds.
-XMp_diode pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XMp_copy ndiode pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+* L = 1 um halves the output conductance of the 0.5 um devices, so the 4x copy in the bias mirror
+* holds its ratio over the supply. W doubles with L to keep the gate drive and the headroom at 1.08 V.
+XMp_diode pbias pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMp_copy ndiode pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * NMOS pair, 1:4
 * Long channels keep the pair near square law, so its gm follows 1/R.
@@ -13,7 +14,11 @@ XMn_wide pbias ndiode nsource vss sg13_lv_nmos w=40u l=1u ng=8
 
 * Degeneration resistor
 * About 1.15 kOhm sets 0.11 mA at typical, so M1 gets 7.0 mA through the 4x and 16x mirrors.
-XR nsource vss vss rppd w=2u l=8.52u b=0
+* Two thirds of it is rsil (+3100 ppm/K), so the resistor rises with temperature and cancels part
+* of the mobility's fall. rppd alone let M1 run 4.1 mA at ss_cold and 11.2 mA at ff_hot_high.
+XR nsource nsilicide vss rppd w=2u l=3.2u b=0
+XRsil_1 nsilicide nsilicide_mid vss rsil w=0.5u l=24.5u b=0
+XRsil_2 nsilicide_mid vss vss rsil w=0.5u l=24.5u b=0
 
 * Power-down inverter
 XMinv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u

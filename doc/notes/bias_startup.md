@@ -39,18 +39,78 @@ at tt or ss_cold and says why.
 
 ## Current over corners
 
-The reference holds the replica ratio to within 1% of 16 at every corner, but the M1 current still
-follows the reference, which runs in moderate inversion. The table lists the operating point of one
-M1 side.
+The reference is a constant-gm loop, so its current follows 1/(mu R^2), and M1 (L = 0.13 um) needs
+less extra current when hot than the long-channel pair asks for. The degeneration resistor is now
+two thirds rsil, whose +3100 ppm/K raises R with temperature and cancels part of the mobility's
+fall. The PMOS mirrors run at L = 1 um. The table lists one M1 side and the supply power, from the
+operating point and the averaged supply current of the startup testbench on the schematic
+(`signoff sim signoff/mistwine.toml startup --corner CORNER --samples 0`).
 
-| Corner | M1 current | M1 gm, eight instances |
+| Corner | M1 current, rppd alone | Power, rppd alone | M1 current, now | Power, now |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 7.00 mA | 17.6 mW | 7.01 mA | 17.6 mW |
+| ss_cold, 1.08 V, -40 C | 4.09 mA | 9.3 mW | 4.89 mA | 11.1 mW |
+| ss_hot, 1.08 V, 85 C | 6.64 mA | 15.0 mW | 5.81 mA | 13.2 mW |
+| ff_cold, 1.32 V, -40 C | 7.03 mA | 19.4 mW | 8.48 mA | 23.4 mW |
+| ss_hot_bcs, 1.08 V, 85 C | 8.46 mA | 19.2 mW | 8.04 mA | 18.2 mW |
+| ff_cold_wcs, 1.32 V, -40 C | 5.41 mA | 14.9 mW | 6.13 mA | 16.9 mW |
+| ff_hot_low, 1.08 V, 85 C | 9.67 mA | 21.9 mW | 8.85 mA | 20.0 mW |
+| ff_hot_high, 1.32 V, 85 C | 11.20 mA | 31.0 mW | 10.00 mA | 27.6 mW |
+| ratio ff_hot_high / ss_cold | 2.74 | | 2.05 | |
+
+The binding rows moved as follows. All figures are from the schematic, run with `signoff sim` at
+one corner each and no mismatch samples.
+
+| Figure | Corner | rppd alone | Now | Limit |
+|---|---|---|---|---|
+| Sdd21 | ss_cold | 10.68 dB | 11.34 dB | at least 10 dB |
+| Sdd21 | ss_hot | 11.00 dB | 10.70 dB | at least 10 dB |
+| Sdd21 | tt | 12.61 dB | 12.61 dB | at least 12 dB |
+| IIP3 | ff_hot_high | -10.03 dBm | -9.53 dBm | at least -10 dBm |
+| IIP3 | ff_hot_low | -9.19 dBm | -8.91 dBm | at least -10 dBm |
+| IIP3 | ff_cold | -7.10 dBm | -8.14 dBm | at least -10 dBm |
+| startup_us | ss_cold | 1.38 us | 1.43 us | at most 2 us |
+
+The least Sdd21 is now at ss_hot rather than ss_cold, at the same 10.7 dB, while IIP3 at
+ff_hot_high gained 0.5 dB. Start-up, restart and pd_high_start stay between 0.42 and 1.43 us at
+every corner, and pd_off stays below 0.003% of the live current. NF reads 2.42 dB at ss_hot, the
+corner with the least current.
+
+### What sets the remaining spread
+
+At ff and 85 C the supply alone still moves M1 by 13% between 1.08 and 1.32 V (16% before). It
+comes from the NMOS pair of the reference, not from the PMOS mirrors. The drain of XMn_wide follows
+the supply through pbias, and these halo devices keep a high output conductance even when long: at
+ff_hot_high gds/ids was 0.27 /V on XMn_wide at L = 2 um against 0.026 /V on XMp_copy at L = 1 um.
+In the rppd design the reference current rose 10.8%, the 4x mirror ratio 3.7% and the M1 to
+replica ratio 0.7% over that supply step.
+
+rsil spreads 6.02 to 7.98 ohm/sq over the resistor corners against 234 to 286 ohm/sq for rppd, so
+the resistor corner now moves M1 by 1.38 (ss_hot against ss_hot_bcs) where it moved it by 1.27.
+The corner table pairs slow devices with high resistors, which puts that spread on top of the
+process spread at both ends.
+
+### Attempts
+
+Each attempt below was run at all eight corners from the operating point of the same testbench
+netlist, with the current at tt brought back near 7 mA where it moved.
+
+| Change | Ratio | Result |
 |---|---|---|
-| tt, 1.20 V, 27 C | 7.0 mA | 49 mS |
-| ss_cold, 1.08 V, -40 C | 4.1 mA | 38 mS |
-| ss_hot, 1.08 V, 85 C | 6.6 mA | 42 mS |
-| ff_cold, 1.32 V, -40 C | 7.0 mA | 54 mS |
-| ff, 1.08 V, 85 C (hand run) | 9.7 mA | not measured |
+| PMOS mirrors at L = 1 um, same W | 2.64 | supply step at ff, 85 C grew to 17.6%, because the 4x copy lost headroom at 1.08 V |
+| PMOS mirrors at L = 1 um, W doubled | 2.66 | supply step 13.3%, kept |
+| NMOS pair at L = 2 um as well | 2.75 | supply step 11.4%, but ss_cold fell to 3.9 mA, dropped |
+| NMOS pair as stacked pairs of L = 1 um devices | 2.85 | ndiode rose to 0.8 V and the upper device of the wide side left saturation at 1.08 V (tt 10.3 mA, ff_hot_high 16.7 mA), dropped |
+| NMOS pair at 1:16, R scaled | 2.70 | the larger drop on R left XMn_wide less Vds, supply step 25%, dropped |
+| NMOS cascode over XMn_wide, its gate from a diode fed by a PMOS copy | 2.75 to 3.51 | see below, dropped |
+| rppd with rsil in series, rsil share 0.3, 0.5 and 0.7 | 2.42, 2.24, 2.08 | kept at two thirds with the wider PMOS |
 
-Short-channel reference pairs (L = 0.13 and 0.3 um) were also tried. None held M1's gm closer at
-the slow corners, and they raised the ff_cold current to 7.7 to 8.7 mA, so the long-channel pair was
-kept.
+The NMOS cascode failed for a reason worth knowing. With a small bias diode its gate followed the
+supply and nothing was gained (2.75). With wider bias diodes the cascode held the drain of XMn_wide
+at 0.12 to 0.22 V at ss_cold, well below the 0.5 V of the diode side, and the pair's effective
+ratio then fell most at the cold corners (ss_cold 2.7 to 3.5 mA). Holding the drain near 0.5 V instead needs a cascode gate near
+1.0 V, which 1.08 V does not allow. Its gate node also needed its own kick device, since a cascode
+gate fed from the reference has a dead state of its own.
+
+A larger rsil share cuts the ratio further (2.08 at 0.7 with the 0.5 um mirrors) but lowers Sdd21 at
+ss_hot, which was 10.52 dB there. The two thirds kept hold ss_cold and ss_hot near the same margin.
