@@ -3,7 +3,14 @@
 
 * Mirror PMOS
 * Four times the reference diode puts about 0.44 mA in the replica. L = 1 um as in the reference.
-XMp_mirror top pbias vdd vdd sg13_lv_pmos w=160u l=1u ng=32
+XMp_mirror_1 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_2 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_3 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_4 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_5 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_6 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_7 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_mirror_8 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * Cascode copy and replica, 1/16 of M2 and M1
 * Same 2 um fingers and l as M2 and M1, so M1 carries 16 times the replica current.

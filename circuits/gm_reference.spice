@@ -4,13 +4,19 @@
 * PMOS mirror, 1:1
 * L = 1 um halves the output conductance of the 0.5 um devices, so the 4x copy in the bias mirror
 * holds its ratio over the supply. W doubles with L to keep the gate drive and the headroom at 1.08 V.
-XMp_diode pbias pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-XMp_copy ndiode pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+* Units of 20 um match the bias mirror's, which the layout interleaves with these.
+XMp_diode_1 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_diode_2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_copy_1 ndiode pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMp_copy_2 ndiode pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * NMOS pair, 1:4
 * Long channels keep the pair near square law, so its gm follows 1/R.
 XMn_diode ndiode ndiode vss vss sg13_lv_nmos w=10u l=1u ng=2
-XMn_wide pbias ndiode nsource vss sg13_lv_nmos w=40u l=1u ng=8
+XMn_wide_1 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
+XMn_wide_2 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
+XMn_wide_3 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
+XMn_wide_4 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
 
 * Degeneration resistor
 * About 1.15 kOhm sets 0.11 mA at typical, so M1 gets 7.0 mA through the 4x and 16x mirrors.
