@@ -194,6 +194,243 @@ def resistor(drawing, x, y, w, l, bottom_stack, top_stack):
     return ends
 
 
+# Bias blocks
+
+def bias_blocks(drawing):
+    """Draw gm_reference and bias_mirror, less the two gate feeds, in x -56 to -6 and y 62 to 101."""
+
+    def pad(layer, x, y, width=0.3, height=0.3):
+        drawing.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via(x, y, lower, upper):
+        """Drop vias from one metal up to another at one point, with pads on the way."""
+        for level in range(METALS.index(lower), METALS.index(upper)):
+            metal = METALS[level]
+            pad(metal, x, y, 0.3, 0.3 if level == METALS.index(lower) else 0.5)
+            drawing.box(VIA_BETWEEN[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        pad(upper, x, y, 0.3, 0.5)
+
+    def mos(kind, x, y, gate="below", contacts=None, **params):
+        """Place a device with its Activ corner at (x, y) and join its gates with a poly bar.
+
+        The kit's nmos and pmos draw no gate contact, so the bar and its contacts are drawn here.
+        Returns the strip centres, the strips' vertical span and the centre of the first gate contact.
+        """
+        cell = drawing.layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        strips, gates = set(), set()
+        for layer, found in (("Metal1", strips), ("GatPoly", gates)):
+            shapes = cell.begin_shapes_rec(drawing.index[layer])
+            while not shapes.at_end():
+                box = shapes.shape().dbbox().transformed(shapes.dtrans())
+                found.add((round(box.left, 3), round(box.right, 3), round(box.bottom, 3), round(box.top, 3)))
+                shapes.next()
+        columns = sorted({(left + right) / 2 for left, right, _, _ in strips})
+        span = (min(b for _, _, b, _ in strips) + y, max(t for _, _, _, t in strips) + y)
+        fingers = sorted({(left, right) for left, right, _, _ in gates})
+        edge = min(b for _, _, b, _ in gates) if gate == "below" else max(t for _, _, _, t in gates)
+        sign = -1 if gate == "below" else 1
+        bar = sorted((y + edge, y + edge + sign * 0.42))
+        drawing.box("GatPoly", x + fingers[0][0] - 0.1, bar[0], x + fingers[-1][1] + 0.1, bar[1])
+        centres = contacts or [(left + right) / 2 for left, right in fingers]
+        contact = y + edge + sign * 0.25
+        for centre in centres:
+            drawing.box("Cont", x + centre - 0.08, contact - 0.08, x + centre + 0.08, contact + 0.08)
+        row = (contact - 0.13, contact + 0.13)
+        drawing.box("Metal1", x + centres[0] - 0.13, row[0], x + centres[-1] + 0.13, row[1])
+        return [x + c for c in columns], span, (x + centres[0], contact)
+
+    # Place the filter capacitor over the mirrors, bottom plate on vss
+    drawing.pcell("cmim", -36.7, 65.6, w="30u", l="30u")
+
+    # Strap vss from the bottom plate onto the left ring
+    drawing.box("Metal5", -59.9, 62.2, -36.5, 65.6)
+    drawing.vias("TopVia1", -60.0, 62.2, -56.0, 65.6, margin=0.42)
+
+    # Extend the vdd bar towards the ring and stack vdd onto it
+    # The bar stops 2 um short of the vss ring at x = -56, since a bar drawn up to the ring shorts them.
+    drawing.box("TopMetal1", -54.0, 104.0, -4.0, 110.0)
+    drawing.stack("Metal3", "TopMetal1", -35.0, 104.4, -32.6, 106.6, onto_bus=True)
+
+    # Interleave the PMOS mirrors
+    # Twelve 20 um units in two rows put the reference diode (D), its copy (C) and the replica
+    # mirror (M) on one centroid. Each row's buses run over the fingers to Metal3 columns at the ends.
+    rails = {"vdd": (-34.0, -33.6), "pbias": (-34.8, -34.4), "ndiode": (-35.6, -35.2)}
+    right = {"top": (-11.0, -10.6), "vdd": (-10.3, -9.9)}
+    nets = {"D": "pbias", "C": "ndiode", "M": "top"}
+    bus_ends = {"vdd": (-34.0, -9.9), "pbias": (-34.8, -11.4), "ndiode": (-35.6, -11.4), "top": (-33.2, -10.6)}
+    for row_y, order in ((68.6, "MMDCMM"), (81.0, "MMCDMM")):
+        bus_y = {"vdd": row_y + 1.2, "pbias": row_y + 2.4, "ndiode": row_y + 3.6, "top": row_y + 4.8}
+        for net, (x1, x2) in bus_ends.items():
+            drawing.box("Metal2", x1, bus_y[net] - 0.2, x2, bus_y[net] + 0.2)
+            for column in (rails.get(net), right.get(net)):
+                if column:
+                    via((column[0] + column[1]) / 2, bus_y[net], "Metal2", "Metal3")
+        for k, unit in enumerate(order):
+            strips, _, _ = mos("pmos", -33.0 + 3.66 * k, row_y, w="20u", l="1u", ng=2)
+            for strip, net in zip(strips, ("vdd", nets[unit], "vdd")):
+                via(strip, bus_y[net], "Metal1", "Metal2")
+        drawing.box("pSD", -33.18, row_y - 0.3, -11.46, row_y + 10.3)
+        drawing.box("Metal1", -34.85, row_y - 0.56, -11.8, row_y - 0.30)
+        via(-34.6, row_y - 0.43, "Metal1", "Metal3")
+
+    # Tap the well above each row, so every P+ area lies within 20 um of a tap (LU.a)
+    drawing.pcell("ntap1", -33.0, 79.1, w="21.36u", l="1u")
+    drawing.box("Metal1", -34.0, 79.3, -32.7, 79.9)
+    via(-33.8, 79.6, "Metal1", "Metal3")
+    drawing.pcell("ntap1", -33.0, 91.6, w="21.36u", l="1u")
+    drawing.box("Metal2", -34.0, 91.95, -32.4, 92.25)
+    via(-32.6, 92.1, "Metal1", "Metal2")
+    via(-33.8, 92.1, "Metal2", "Metal3")
+    drawing.box("NWell", -33.62, 67.8, -11.02, 92.9)
+
+    # Run the mirror columns
+    for net, (x1, x2) in rails.items():
+        drawing.box("Metal3", x1, 62.3 if net == "ndiode" else 65.8, x2, 104.4 if net == "vdd" else 84.8)
+    for net, (x1, x2) in right.items():
+        drawing.box("Metal3", x1, 68.92 if net == "top" else 69.6, x2, 86.0 if net == "top" else 82.4)
+
+    # Interleave the 1:4 NMOS pair, diode unit in the middle
+    pair_y = {"nsource": 64.0, "vss": 65.0, "pbias": 66.0, "ndiode": 67.0}
+    pair_ends = {"nsource": (-52.1, -35.5), "vss": (-55.9, -42.2), "pbias": (-52.2, -34.4), "ndiode": (-45.6, -35.2)}
+    for net, (x1, x2) in pair_ends.items():
+        drawing.box("Metal2", x1, pair_y[net] - 0.2, x2, pair_y[net] + 0.2)
+    via(-34.6, pair_y["pbias"], "Metal2", "Metal3")
+    via(-35.4, pair_y["ndiode"], "Metal2", "Metal3")
+    for k, unit in enumerate("WWDWW"):
+        strips, _, _ = mos("nmos", -52.2 + 3.4 * k, 63.0, w="10u", l="1u", ng=2)
+        source, drain = ("nsource", "pbias") if unit == "W" else ("vss", "ndiode")
+        for strip, net in zip(strips, (source, drain, source)):
+            via(strip, pair_y[net], "Metal1", "Metal2")
+    drawing.box("Metal1", -52.2, 62.44, -35.15, 62.7)
+    via(-35.4, 62.57, "Metal1", "Metal3")
+
+    # Tie the pair's substrate and vss up to the strap
+    drawing.pcell("ptap1", -53.6, 63.0, w="1u", l="5u")
+    via(-53.1, pair_y["vss"], "Metal1", "Metal2")
+    drawing.stack("Metal2", "Metal5", -55.9, 63.9, -54.9, 65.2)
+
+    # Chain the degeneration resistor, rppd into two rsil
+    drawing.pcell("rsil", -55.5, 69.8, w="0.5u", l="24.5u")
+    drawing.pcell("rsil", -54.3, 69.8, w="0.5u", l="24.5u")
+    drawing.pcell("rppd", -52.9, 70.6, w="2u", l="3.2u", b=0)
+    drawing.box("Metal1", -55.48, 94.37, -53.82, 94.63)
+    drawing.box("Metal1", -54.28, 69.47, -52.6, 70.47)
+    via(-55.25, 69.6, "Metal1", "Metal2")
+    drawing.box("Metal2", -55.38, 64.8, -55.12, 69.75)
+    via(-51.8, 74.08, "Metal1", "Metal3")
+    drawing.box("Metal3", -52.0, 63.85, -51.6, 74.23)
+    via(-51.8, pair_y["nsource"], "Metal2", "Metal3")
+
+    # Route the start-up and power-down devices through a channel of tracks between their rows
+    tracks = {"vss": (77.2, "Metal3"), "ndiode": (77.9, "Metal3"), "kick": (78.6, "Metal3"),
+              "pd_b": (79.3, "Metal3"), "pd": (80.0, "Metal4"), "vdd": (80.7, "Metal4"),
+              "pbias": (81.4, "Metal4")}
+    reach = {"vss": [-50.4], "ndiode": [-35.2], "pd": [-59.85, -9.3], "vdd": [-33.6], "pbias": [-34.4]}
+    devices = [
+        ("nmos", -48.3, 72.0, "below", dict(w="4u"), ("ndiode", "vss", "kick")),
+        ("nmos", -46.7, 72.0, "below", dict(w="0.5u"), ("pd", "vss", "kick")),
+        ("nmos", -45.1, 72.0, "below", dict(w="1u"), ("kick", "ndiode", "vdd")),
+        ("nmos", -43.5, 72.0, "below", dict(w="1u"), ("pd", "vss", "ndiode")),
+        ("nmos", -41.9, 72.0, "below", dict(w="0.5u"), ("pd", "vss", "pd_b")),
+        ("pmos", -40.3, 82.6, "above", dict(w="1u"), ("pd", "vdd", "pd_b")),
+        ("pmos", -38.7, 82.6, "above", dict(w="1u", l="0.5u"), ("pd_b", "vdd", "pbias")),
+    ]
+    for kind, x, y, side, params, (gate_net, source_net, drain_net) in devices:
+        params = dict(dict(l="0.13u", ng=1), **params)
+        strips, span, (gate_x, gate_y) = mos(kind, x, y, gate=side, **params)
+        end = span[1] - 0.15 if side == "below" else span[0] + 0.15
+
+        # Bring the gate to a riser beside the device
+        via(gate_x, gate_y, "Metal1", "Metal2")
+        drawing.box("Metal2", x - 0.55, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+        taps = [(x - 0.42, gate_y, gate_net)] + [(s, end, n) for s, n in zip(strips, (source_net, drain_net))]
+        for tap_x, tap_y, net in taps:
+            if tap_y != gate_y:
+                via(tap_x, tap_y, "Metal1", "Metal2")
+            drawing.box("Metal2", tap_x - 0.13, min(tap_y, tracks[net][0]) - 0.15,
+                        tap_x + 0.13, max(tap_y, tracks[net][0]) + 0.15)
+            via(tap_x, tracks[net][0], "Metal2", tracks[net][1])
+            reach.setdefault(net, []).append(tap_x)
+
+    # Tie the start-up pull-up's source up to its well tap
+    strips, span, (gate_x, gate_y) = mos("pmos", -52.4, 86.0, gate="above", contacts=[1.0], w="0.15u", l="10u")
+    drawing.box("Metal1", strips[0] - 0.2, span[0], strips[0] + 0.3, 87.7)
+    via(gate_x, gate_y, "Metal1", "Metal2")
+    drawing.box("Metal2", -52.95, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+    for tap_x, tap_y, net in ((-52.82, gate_y, "pd"), (strips[1], span[0] + 0.13, "kick"), (-46.0, 88.1, "vdd")):
+        if tap_y != gate_y:
+            via(tap_x, tap_y, "Metal1", "Metal2")
+        drawing.box("Metal2", tap_x - 0.13, tracks[net][0] - 0.15, tap_x + 0.13, tap_y + 0.15)
+        via(tap_x, tracks[net][0], "Metal2", tracks[net][1])
+        reach[net].append(tap_x)
+    drawing.pcell("ntap1", -52.4, 87.6, w="10.4u", l="1u")
+    drawing.box("NWell", -53.0, 82.2, -37.1, 88.9)
+
+    # Draw the tracks and drop vss to the pair's bus
+    for net, xs in reach.items():
+        y, metal = tracks[net]
+        drawing.box(metal, min(xs) - 0.15, y - 0.2, max(xs) + 0.15, y + 0.2)
+    drawing.box("Metal3", -50.4, 64.8, -50.0, 77.4)
+    via(-50.2, pair_y["vss"], "Metal2", "Metal3")
+    via(-34.6, tracks["pbias"][0], "Metal3", "Metal4")
+    via(-33.8, tracks["vdd"][0], "Metal3", "Metal4")
+
+    # Label pd where its track meets the core edge
+    drawing.label("Metal4", "pd", -60.0, 79.8, -59.6, 80.2)
+
+    # Clamp the filter output in power-down, beside a substrate tie
+    drawing.pcell("ptap1", -7.9, 66.4, w="1.6u", l="1u")
+    drawing.stack("Metal1", "Metal5", -7.7, 66.45, -6.8, 67.35)
+    strips, _, (gate_x, gate_y) = mos("nmos", -9.0, 66.4, w="1u", l="0.13u", ng=1)
+    drawing.box("Metal1", strips[1] - 0.08, 66.6, -7.6, 67.2)
+    via(gate_x, gate_y, "Metal1", "Metal2")
+    drawing.box("Metal2", -9.6, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+    via(-9.45, gate_y, "Metal2", "Metal4")
+    drawing.box("Metal4", -9.6, gate_y - 0.15, -9.3, 80.2)
+    via(strips[0], 67.25, "Metal1", "Metal2")
+    drawing.box("Metal2", strips[0] - 0.13, 67.1, strips[0] + 0.13, 68.3)
+    via(strips[0], 68.15, "Metal2", "Metal3")
+    drawing.box("Metal3", strips[0] - 0.15, 68.0, -7.6, 68.3)
+    drawing.box("Metal3", -8.0, 68.0, -7.6, 99.5)
+
+    # Stack the replica and its cascode copy beside the mirrors
+    replica = ((69.5, "top", ("vss", "mid")), (74.0, "vdd", ("mid", "top")))
+    for y, gate_net, (source_net, drain_net) in replica:
+        strips, _, (gate_x, gate_y) = mos("nmos", -9.3, y, w="8u", l="0.13u", ng=4)
+        bus_y = {source_net: y + 0.4, drain_net: y + 1.6}
+        for net, bus in bus_y.items():
+            ends = {"vss": (-9.3, -7.0), "mid": (-9.3, -6.1), "top": (-11.0, -6.96)}[net]
+            drawing.box("Metal2", ends[0], bus - 0.15, ends[1], bus + 0.15)
+        for k, strip in enumerate(strips):
+            via(strip, bus_y[(source_net, drain_net)[k % 2]], "Metal1", "Metal2")
+        via(gate_x, gate_y, "Metal1", "Metal2")
+        column = right[gate_net]
+        drawing.box("Metal2", column[0], gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+        via((column[0] + column[1]) / 2, gate_y, "Metal2", "Metal3")
+        if "mid" in bus_y:
+            via(-6.3, bus_y["mid"], "Metal2", "Metal3")
+        if "top" in bus_y:
+            via(-10.8, bus_y["top"], "Metal2", "Metal3")
+    drawing.box("Metal3", -6.5, 70.85, -6.1, 74.55)
+    drawing.box("Metal2", -7.3, 67.1, -7.0, 70.05)
+
+
+    # Run the filter resistor from top up to the filter output
+    drawing.pcell("rppd", -8.05, 78.0, w="0.5u", l="9.5u", b=0)
+    via(-7.8, 77.72, "Metal1", "Metal2")
+    drawing.box("Metal2", -11.0, 77.57, -7.65, 77.87)
+    via(-10.8, 77.72, "Metal2", "Metal3")
+    via(-7.8, 87.78, "Metal1", "Metal3")
+
+    # Bring the filter output from the top plate down to the Metal3 stub that the core continues
+    drawing.box("TopMetal1", -9.6, 94.9, -7.2, 100.9)
+    drawing.box("Metal5", -9.6, 97.0, -7.2, 100.9)
+    drawing.vias("TopVia1", -9.6, 97.0, -7.2, 99.0, margin=0.42)
+    drawing.stack("Metal3", "Metal5", -9.6, 99.3, -7.2, 100.7)
+    drawing.box("Metal3", -8.0, 99.5, -6.0, 100.5)
+
+
 def main():
     drawing = Drawing("lna_core")
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
@@ -337,6 +574,8 @@ def main():
     drawing.stack("Metal2", "Metal5", 140.02, -29.6, 144.98, -24.08)
     drawing.vias("TopVia1", 140.02, core.bottom, 144.98, core.bottom + ring, margin=0.42)
     drawing.stack("Metal2", "Metal5", 140.02, -23.42, 144.98, -21.0)
+
+    bias_blocks(drawing)
 
     drawing.layout.write(str(OUTPUT))
     print(f"wrote {OUTPUT}")

@@ -42,20 +42,20 @@ at tt or ss_cold and says why.
 The reference is a constant-gm loop, so its current follows 1/(mu R^2), and M1 (L = 0.13 um) needs
 less extra current when hot than the long-channel pair asks for. The degeneration resistor is now
 two thirds rsil, whose +3100 ppm/K raises R with temperature and cancels part of the mobility's
-fall. The PMOS mirrors run at L = 1 um. The table lists one M1 side and the supply power, from the
+fall. The PMOS mirrors run at L = 1 um, in 20 um units that the layout interleaves. The table lists one M1 side and the supply power, from the
 operating point and the averaged supply current of the startup testbench on the schematic
 (`signoff sim signoff/mistwine.toml startup --corner CORNER --samples 0`).
 
 | Corner | M1 current, rppd alone | Power, rppd alone | M1 current, now | Power, now |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 7.00 mA | 17.6 mW | 7.01 mA | 17.6 mW |
-| ss_cold, 1.08 V, -40 C | 4.09 mA | 9.3 mW | 4.89 mA | 11.1 mW |
-| ss_hot, 1.08 V, 85 C | 6.64 mA | 15.0 mW | 5.81 mA | 13.2 mW |
-| ff_cold, 1.32 V, -40 C | 7.03 mA | 19.4 mW | 8.48 mA | 23.4 mW |
-| ss_hot_bcs, 1.08 V, 85 C | 8.46 mA | 19.2 mW | 8.04 mA | 18.2 mW |
-| ff_cold_wcs, 1.32 V, -40 C | 5.41 mA | 14.9 mW | 6.13 mA | 16.9 mW |
-| ff_hot_low, 1.08 V, 85 C | 9.67 mA | 21.9 mW | 8.85 mA | 20.0 mW |
-| ff_hot_high, 1.32 V, 85 C | 11.20 mA | 31.0 mW | 10.00 mA | 27.6 mW |
+| tt, 1.20 V, 27 C | 7.00 mA | 17.6 mW | 7.00 mA | 17.6 mW |
+| ss_cold, 1.08 V, -40 C | 4.09 mA | 9.3 mW | 4.88 mA | 11.0 mW |
+| ss_hot, 1.08 V, 85 C | 6.64 mA | 15.0 mW | 5.80 mA | 13.1 mW |
+| ff_cold, 1.32 V, -40 C | 7.03 mA | 19.4 mW | 8.47 mA | 23.4 mW |
+| ss_hot_bcs, 1.08 V, 85 C | 8.46 mA | 19.2 mW | 8.02 mA | 18.1 mW |
+| ff_cold_wcs, 1.32 V, -40 C | 5.41 mA | 14.9 mW | 6.12 mA | 16.9 mW |
+| ff_hot_low, 1.08 V, 85 C | 9.67 mA | 21.9 mW | 8.83 mA | 20.0 mW |
+| ff_hot_high, 1.32 V, 85 C | 11.20 mA | 31.0 mW | 9.99 mA | 27.6 mW |
 | ratio ff_hot_high / ss_cold | 2.74 | | 2.05 | |
 
 The binding rows moved as follows. All figures are from the schematic, run with `signoff sim` at
@@ -63,12 +63,12 @@ one corner each and no mismatch samples.
 
 | Figure | Corner | rppd alone | Now | Limit |
 |---|---|---|---|---|
-| Sdd21 | ss_cold | 10.68 dB | 11.34 dB | at least 10 dB |
+| Sdd21 | ss_cold | 10.68 dB | 11.33 dB | at least 10 dB |
 | Sdd21 | ss_hot | 11.00 dB | 10.70 dB | at least 10 dB |
 | Sdd21 | tt | 12.61 dB | 12.61 dB | at least 12 dB |
 | IIP3 | ff_hot_high | -10.03 dBm | -9.53 dBm | at least -10 dBm |
 | IIP3 | ff_hot_low | -9.19 dBm | -8.91 dBm | at least -10 dBm |
-| IIP3 | ff_cold | -7.10 dBm | -8.14 dBm | at least -10 dBm |
+| IIP3 | ff_cold | -7.10 dBm | -8.10 dBm | at least -10 dBm |
 | startup_us | ss_cold | 1.38 us | 1.43 us | at most 2 us |
 
 The least Sdd21 is now at ss_hot rather than ss_cold, at the same 10.7 dB, while IIP3 at
@@ -114,3 +114,29 @@ gate fed from the reference has a dead state of its own.
 
 A larger rsil share cuts the ratio further (2.08 at 0.7 with the 0.5 um mirrors) but lowers Sdd21 at
 ss_hot, which was 10.52 dB there. The two thirds kept hold ss_cold and ss_hot near the same margin.
+
+## Layout
+
+layout/lna_core.py draws both blocks, less the gate feeds XRfeed_p and XRfeed_n, in the box x -56
+to -6 um and y 62 to 101 um of the core. The filter capacitor sits over the PMOS mirrors with its
+bottom plate on vss. The twelve PMOS units are interleaved in two rows (MMDCMM over MMCDMM), so the
+reference diode, its copy and the replica mirror share one centroid. The NMOS pair is one row of
+five units with the diode unit in the middle. The schematic repeats the same units, so every drawn
+device has its own instance with the same w, l and ng.
+
+| Net | Where it leaves the blocks |
+|---|---|
+| vdd | a stack onto the TopMetal1 vdd bar, which now reaches x = -54 um |
+| vss | a Metal5 strap from the capacitor's bottom plate onto the left ring |
+| pd | a Metal4 track to the core edge at x = -60 um, labelled there |
+| filtered | a Metal3 stub at x -8 to -6 um, y 99.5 to 100.5 um, for the gate feeds |
+
+The vdd bar must stop short of the ring. Drawn up to x = -56 um it touches the vss ring and shorts
+the supplies, which DRC does not report but extraction does.
+
+The blocks add no DRC error (`signoff run signoff/lna_core.toml --only drc`). The core still has 27
+M5.c1 errors at the cascode gate filter and 2 Slt.c.TM1 errors on the decoupling plates, which were
+there before the bias blocks were drawn. LVS of the whole core cannot pass until the gate feeds are
+drawn. A scratch run of `signoff extract` against a copy of the schematic without the feeds matched
+only after the plates of XCcas and XCtune were also swapped in that copy, because the layout draws
+both capacitors with their plates the other way round from circuits/cascode.spice.
