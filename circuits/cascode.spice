@@ -31,7 +31,7 @@ XCcas vss vcas cap_cmim w=30u l=30u
 * Load resistor across the outputs
 * About 1.1 kohm: S21 into the 100 ohm port needs a light load, but IIP3 is set at the output and
 * falls one for one with the gain into the mixer gates alone (ff, 1.08 V, 85 C is the worst case).
-XRload out_p out_n vss rppd w=2u l=8u b=0
+XRload out_p out_n vss rppd w=2u l=6.5u b=0
 
 * Tank tuning across the outputs
 * 37 fF trims the resonance, with the M2 drains and the mixer gates at about 0.2 pF a side

@@ -23,8 +23,8 @@ XMn_wide_4 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
 * Two thirds of it is rsil (+3100 ppm/K), so the resistor rises with temperature and cancels part
 * of the mobility's fall. rppd alone let M1 run 4.1 mA at ss_cold and 11.2 mA at ff_hot_high.
 XR nsource nsilicide vss rppd w=2u l=3.2u b=0
-XRsil_1 nsilicide nsilicide_mid vss rsil w=0.5u l=24.5u b=0
-XRsil_2 nsilicide_mid vss vss rsil w=0.5u l=24.5u b=0
+XRsil_1 nsilicide nsilicide_mid vss rsil w=0.5u l=21u b=0
+XRsil_2 nsilicide_mid vss vss rsil w=0.5u l=21u b=0
 
 * Power-down inverter
 XMinv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u

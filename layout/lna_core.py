@@ -331,10 +331,11 @@ def bias_blocks(drawing):
     drawing.stack("Metal2", "Metal5", -55.9, 63.9, -54.9, 65.2)
 
     # Chain the degeneration resistor, rppd into two rsil
-    drawing.pcell("rsil", -55.5, 69.8, w="0.5u", l="24.5u")
-    drawing.pcell("rsil", -54.3, 69.8, w="0.5u", l="24.5u")
+    silicide = 21.0
+    drawing.pcell("rsil", -55.5, 69.8, w="0.5u", l=f"{silicide}u")
+    drawing.pcell("rsil", -54.3, 69.8, w="0.5u", l=f"{silicide}u")
     drawing.pcell("rppd", -52.9, 70.6, w="2u", l="3.2u", b=0)
-    drawing.box("Metal1", -55.48, 94.37, -53.82, 94.63)
+    drawing.box("Metal1", -55.48, 69.87 + silicide, -53.82, 70.13 + silicide)
     drawing.box("Metal1", -54.28, 69.47, -52.6, 70.47)
     via(-55.25, 69.6, "Metal1", "Metal2")
     drawing.box("Metal2", -55.38, 64.8, -55.12, 69.75)
@@ -458,8 +459,8 @@ def main():
     # Pair row
     order = "pnnppnnpnppnnppn"
     buses = {
-        "p": ((-1.8, -0.6), (7.5, 8.0), (-7.4, -4.4), (17.0, 20.0)),
-        "n": ((-4.4, -3.2), (8.5, 9.0), (-12.1, -9.1), (21.7, 24.7)),
+        "p": ((-1.8, -0.6), (7.5, 8.0), (-9.6, -6.6), (17.0, 20.0)),
+        "n": ((-5.6, -4.4), (8.5, 9.0), (-14.3, -11.3), (21.7, 24.7)),
         "vcas": (14.6, 15.1),
     }
     row = rf_rows(drawing, order, 0.0, 0.0, buses)
@@ -551,11 +552,11 @@ def main():
     drawing.vias("TopVia1", gap + 2.6, buses["p"][3][0] + 0.2, gap + 4.6, buses["p"][3][1] - 0.2, margin=0.1)
 
     # Load resistor from out_p to out_n
-    x_load = 10 * PITCH_X + 2.3
-    resistor(drawing, x_load, 18.6, 2, 8, "Metal5", "Metal5")
-    drawing.vias("TopVia1", x_load, 17.82, x_load + 2.0, 18.82, margin=0.1)
-    drawing.box("TopMetal1", x_load - 0.5, buses["n"][3][1], x_load + 2.5, 27.9)
-    drawing.vias("TopVia1", x_load, 26.38, x_load + 2.0, 27.38, margin=0.1)
+    x_load, y_load, load = 10 * PITCH_X + 2.3, 18.6, 6.5
+    resistor(drawing, x_load, y_load, 2, load, "Metal5", "Metal5")
+    drawing.vias("TopVia1", x_load, y_load - 0.78, x_load + 2.0, y_load + 0.22, margin=0.1)
+    drawing.box("TopMetal1", x_load - 0.5, buses["n"][3][1], x_load + 2.5, y_load + load + 1.3)
+    drawing.vias("TopVia1", x_load, y_load + load - 0.22, x_load + 2.0, y_load + load + 0.78, margin=0.1)
 
     # Centre-tap feed, four rppd in parallel between comb straps
     comb_x, comb_rows = 12.0, (38.0, 41.0, 44.0, 47.0)
