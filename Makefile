@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
 
-.PHONY: setup coils budget layout runs rules typical long check test signoff clean
+.PHONY: setup coils budget layout runs picture rules typical long check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -23,6 +23,10 @@ layout:
 runs: layout
 	cp build/gds/lna_core_runs.toml layout/lna_core_runs.toml
 	$(MAKE) --no-print-directory coils
+
+# Picture of the drawn core in doc/
+picture: layout
+	klayout -zz -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core.png -r layout/render.py
 
 # LU.b and the space beside wide lines on the drawn core
 rules: layout

@@ -4,7 +4,8 @@ Design review
 The plan of Mistwine was reviewed before design work by readers who had no part in it. Each finding
 below has a failing case, a severity, the fix taken and the test or run that covers it. A second
 reading of the plan found cases S1 to S4, which were then simulated at one corner each where that
-served. Where a finding is still open it says so.
+served. The first cut, met on the schematic, was reviewed again before the core was drawn, which
+gave cases C1 to C10. Where a finding is still open it says so.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +124,8 @@ served. Where a finding is still open it says so.
      - Each coil's core-side port is at the transistor end. The source, gate and load coil models
        carry the drawn in-core runs listed in layout/lna_core_runs.toml, with the kit's sheet
        resistance and thickness of each metal. The shared source coil takes the mean of both sides.
-     - sparam bench; tests/test_coils.py. The file is written by hand until the layout script
-       writes it (signoff/pending).
+     - sparam bench; tests/test_coils.py; the rebuilt check of signoff/lna_core.toml compares the
+       committed file with the one layout/lna_core.py writes.
    * - S4
      - The table corners pair slow devices with slow passives only. The constant-gm bias moves
        most with the resistor against the devices, and the centre-tap feed carries more current.
@@ -134,3 +135,75 @@ served. Where a finding is still open it says so.
        7 ohm centre-tap feed and a 1.3 kohm Rload. The feed was cut to about 2 ohm and Rload to
        1.1 kohm, which gives -9.2 dBm there.
      - sparam, noise, iip3 and startup benches at ss_hot_bcs, ff_cold_wcs and ff_hot_low.
+   * - C1
+     - M1 ran 4.1 mA a side at ss_cold and 11.2 mA at ff, 1.32 V, 85 C, where IIP3 read -10.03 dBm
+       and no configured corner held it.
+     - serious
+     - ff_hot_high is a corner of signoff/mistwine.toml. Two thirds of the reference resistor is rsil,
+       which rises with temperature, and the PMOS mirrors run at L = 1 um, which cut the ratio of
+       M1's current between the ends from 2.74 to 2.07 (doc/notes/bias_startup.md). The margin went
+       to Sdd21 at the slow end and, with Rload cut to 0.9 kohm, to IIP3 at ff_hot_high
+       (-8.2 dBm extracted).
+     - every bench at ff_hot_high; startup bench (M1 current and power at every corner).
+   * - C2
+     - The extraction simulates every finger, with more gate capacitance than the schematic's
+       instances, so Sdd21 would fall 1 to 1.6 dB.
+     - serious
+     - The pair and cascodes were drawn and extracted first. Sdd21 did not fall with the fingers
+       alone (12.77 dB against 12.61 dB at tt), but 38 fF of wiring on each gate net did. The Cc
+       top plates went onto the gate nets, the gate buses were moved apart, and the bias current
+       rose by 10% within the 20 mW at tt (doc/notes/extracted_retune.md).
+     - sparam bench on the extracted core at every corner and over mismatch.
+   * - C3
+     - Re(Zin) held near 27 ohm a side falls with the extraction's low gate resistance and its
+       gate wiring, and Sdd11 rises above -8 dB.
+     - serious
+     - The source coil grew from 76 to 106 um (Ls 0.17 to 0.24 nH with the drawn runs) and the
+       gate coils were retuned on the extracted core's input impedance. The least margin is at
+       ss_hot_bcs (-8.33 dB).
+     - sparam bench on the extracted core at every corner and over mismatch.
+   * - C4
+     - The budget biased its M1 block bench at 5.64 mA at ss_cold against the circuit's 4.09 mA.
+     - minor
+     - The budget takes each corner's bias from an operating point of the whole macro
+       (doc/notes/budget_bias.md).
+     - tests/test_budget.py; make budget.
+   * - C5
+     - XRdamp was an rppd of l = 0.4 um, under the kit's 0.5 um, which LVS would not see.
+     - minor
+     - l = 0.5 um and w = 5 um.
+     - drc check of signoff/lna_core.toml, which runs the kit's rules on the drawn resistor.
+   * - C6
+     - A drain strip per stack gives eight d_p nets, and a second row of stacks cannot reach the
+       source edge.
+     - minor
+     - One row of sixteen stacks with an end dummy on each side. Each side's drains are strapped on
+       Metal4 into one d_p or d_n, and every source reaches its TopMetal1 bus below the row.
+     - lvs check of signoff/lna_core.toml; the cross-strapped drain fault.
+   * - C7
+     - The in-core source metal was modelled as TopMetal2, at a tenth of Metal3's sheet resistance.
+     - minor
+     - The layout script writes the drawn runs with their metals, and the coil models take the
+       kit's sheet resistance and thickness of each.
+     - tests/test_coils.py; the rebuilt check of signoff/lna_core.toml.
+   * - C8
+     - A patch to a core block's schematic no longer reaches the simulation once the core is drawn.
+     - minor
+     - The circuit fault patches circuits/mistwine.spice (the gate winding). The layout fault patches
+       layout/lna_core.py and is rebuilt with make layout.
+     - faults of signoff/mistwine.toml and signoff/lna_core.toml.
+   * - C9
+     - The extracted amplifier has 312 MOS instances, and one unfolded two-tone run at ss_cold did
+       not end within 15 minutes.
+     - minor
+     - The iip3 bench folds fingers that share their nets and sizes into one instance with m
+       (benches/iip3_run.py), which leaves 23 instances and keeps the 1 ps step. The kit's
+       mismatch scales with 1/sqrt(m), so the folded threshold spread equals the fingers'.
+     - iip3 bench at every corner and over mismatch; the folded and unfolded runs are compared in
+       doc/notes/extracted_retune.md.
+   * - C10
+     - The startup bench drove pd from an ideal source.
+     - minor
+     - pd is driven through 1 kohm and two inverters of kit devices with their own supply, and the
+       transients start from rest.
+     - startup bench at every corner.

@@ -54,17 +54,17 @@ CORNERS = (
 )
 
 
-# Design values of the first cut
+# Design values, with the coils retuned on the extracted core (make coils prints them)
 
 @dataclasses.dataclass(frozen=True)
 class Design:
     f0: float = 6.0e9
     rs: float = 50.0
-    ls: float = 0.17e-9
-    l_dm: float = 2.8e-9
+    ls: float = 0.224e-9
+    l_dm: float = 2.54e-9
     k_gate: float = 0.55
     q_coil: float = 15.0
-    l_load: float = 4.9e-9
+    l_load: float = 5.58e-9
     c_couple: float = 2.4e-12
     r_feed: float = 20e3
     r_port: float = 100.0
@@ -299,6 +299,14 @@ def run_block_bench(folder):
     return values
 
 
+# Extracted input pair
+# signoff extract of one w = 16 um, ng = 8 rfnmos at tt gave 26.9 fF of Cgg against 23.9 fF for the
+# schematic instance, and the extraction of the drawn lna_core puts 72 fF of wiring on gate_p (38 fF
+# of it to vss). The extracted columns scale the bench's Cgg by the first and add the second.
+EXTRACTED_CGG_RATIO = 26.9 / 23.9
+GATE_WIRING_F = 72e-15
+
+
 # Budget of one corner
 
 def corner_budget(corner, design, bench, rppd_ratio=1.0):
@@ -310,6 +318,7 @@ def corner_budget(corner, design, bench, rppd_ratio=1.0):
     wt = gm / bench["cgg"]
     rg = bench["re_zin_0"]
     wt_eff = (bench["re_zin_ls"] - rg) / design.ls
+    cgg_extracted = bench["cgg"] * EXTRACTED_CGG_RATIO + GATE_WIRING_F
     g1, g3 = fit_g1_g3(bench["sweep_vgs"], bench["sweep_id"], bench["vgs_bias"])
     a_gate = gate_intercept(g1, g3)
 
@@ -385,6 +394,7 @@ def corner_budget(corner, design, bench, rppd_ratio=1.0):
 
     block = {
         "gm": gm, "cgg": bench["cgg"], "wt": wt, "wt_eff": wt_eff, "rg": rg, "r_in": r_in,
+        "cgg_extracted": cgg_extracted, "wt_extracted": gm / cgg_extracted,
         "gm_total": gm_total, "r_coupled": r_coupled, "r_plain": r_plain, "r_load": r_load,
         "r_tank": r_tank, "l_res": bench["l_res"], "gm_match": bench["gm_match"],
     }
@@ -414,7 +424,8 @@ def print_tables(results, design):
         ("Block", "block", [
             ("gm mS", "gm", 1e3, "{:.1f}"),
             ("Cgg fF", "cgg", 1e15, "{:.0f}"), ("wT G/s", "wt", 1e-9, "{:.0f}"),
-            ("wT_eff G/s", "wt_eff", 1e-9, "{:.0f}"), ("Rg", "rg", 1, "{:.2f}"),
+            ("wT_eff G/s", "wt_eff", 1e-9, "{:.0f}"), ("Cgg ext fF", "cgg_extracted", 1e15, "{:.0f}"),
+            ("wT ext G/s", "wt_extracted", 1e-9, "{:.0f}"), ("Rg", "rg", 1, "{:.2f}"),
             ("R_coil", "r_coupled", 1, "{:.2f}"), ("R_plain", "r_plain", 1, "{:.2f}"),
             ("Re Zin", "r_in", 1, "{:.1f}"), ("Gm mS", "gm_total", 1e3, "{:.1f}"),
             ("Gm held mS", "gm_match", 1e3, "{:.1f}"), ("L_res nH", "l_res", 1e9, "{:.2f}"),

@@ -17,41 +17,64 @@ less loss, which raises the coils' differential Q and lowers the noise figure.
 ```
 
 The core (lna_core) holds the input pair, the cascode with its load resistor and tuning capacitor,
-the constant-gm reference, the bias mirror, the supply decoupling and, until it is drawn, estimated
-wire loads. The coils sit outside the core as lumped models made by `mistwine/coils.py`.
+the constant-gm reference, the bias mirror and the supply decoupling. It is drawn by
+`layout/lna_core.py` with the PDK's PCells (picture below) and signed off from its extraction. The
+coils sit outside the core as lumped models made by `mistwine/coils.py`, which also carry the drawn
+metal runs inside the core from the transistors to the coil pins.
+
+![lna_core as drawn](doc/lna_core.png)
 
 ## Results
 
-Every figure below is from the schematic (transistors with the kit's models, the generated coil
-models and estimated wire loads). Nothing is extracted yet, because the core is not drawn. The
-runs are `signoff sim signoff/mistwine.toml BENCH --corner CORNER --samples 0`.
+Every figure below is from the extracted layout of lna_core (Magic's capacitance extraction,
+finger by finger), with the generated coil models. Where the schematic differs it stands beside in
+parentheses. The runs are `signoff sim signoff/mistwine.toml BENCH --samples 0` for the extracted
+core and the same with `--schematic` for the schematic.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Sdd21 at 6 GHz | 12 dB at tt, 10 dB | 12.6 dB | 10.7 dB | 11.0 dB | 13.4 dB | sparam |
-| Sdd11 at 6 GHz | -8 dB | -10.1 dB | -8.9 dB | -9.7 dB | -10.0 dB | sparam |
-| NF at 6 GHz, coupled gate coils | 4.0 dB (3.0 dB stretch at tt) | 1.83 dB | 1.67 dB | 2.41 dB | 1.40 dB | noise |
-| NF at 6 GHz, plain coil of the same L_dm and Q = 15 | none | 1.92 dB | 1.75 dB | 2.55 dB | 1.46 dB | noise |
-| IIP3, tones at 6.00 and 6.05 GHz | -10 dBm | -6.7 dBm | -5.1 dBm | -5.8 dBm | -7.1 dBm | iip3 |
-| Least Rollett K, differential, 0.5 to 20 GHz | 1 | 2.9 | 3.9 | 3.8 | 2.4 | sparam |
-| Least Rollett K, common mode | 1 | 2.1 | 2.8 | 2.7 | 1.8 | sparam |
-| Bias start-up from the start of the ramp | 2 us | 1.08 us | 1.38 us | 1.23 us | 0.99 us | startup |
-| Restart after a pd pulse, vdd steady | 2 us | 0.52 us | 0.66 us | 0.62 us | 0.42 us | startup |
-| Supply power | 20 mW at tt | 17.6 mW | 9.3 mW | 15.0 mW | 19.4 mW | startup |
-| M1 current per side | 3 mA at least | 7.0 mA | 4.1 mA | 6.6 mA | 7.0 mA | startup |
+| Corner | Sdd21 | Sdd11 | NF | NF, plain coil | IIP3 | Least K, dm / cm | Power | M1 current |
+|---|---|---|---|---|---|---|---|---|
+| Limit | 12 dB at tt, else 10 dB | -8 dB | 4.0 dB (3.0 dB stretch at tt) | none | -10 dBm | 1 / 1 | 20 mW at tt | 3 mA |
+| tt | 12.23 dB (12.25) | -10.0 dB (-11.3) | 1.64 dB (2.04) | 1.72 dB (2.10) | -5.5 dBm (-5.6) | 4.2 / 2.6 | 19.3 mW | 7.7 mA |
+| ss_cold | 11.07 dB (11.22) | -9.2 dB (-11.3) | 1.49 dB (1.80) | 1.56 dB (1.85) | -4.2 dBm (-5.0) | 5.0 / 3.1 | 12.1 mW | 5.3 mA |
+| ss_hot | 10.16 dB (10.36) | -9.9 dB (-10.6) | 2.34 dB (2.73) | 2.46 dB (2.82) | -4.3 dBm (-4.6) | 5.3 / 3.3 | 14.4 mW | 6.4 mA |
+| ff_cold | 13.75 dB (13.65) | -10.1 dB (-12.1) | 1.15 dB (1.49) | 1.19 dB (1.53) | -6.8 dBm (-6.9) | 3.5 / 2.2 | 25.6 mW | 9.3 mA |
+| ss_hot_bcs | 10.76 dB (10.93) | -8.3 dB (-9.7) | 2.13 dB (2.53) | 2.22 dB (2.59) | -4.7 dBm (-5.0) | 4.3 / 2.8 | 19.7 mW | 8.7 mA |
+| ff_cold_wcs | 12.39 dB (12.41) | -10.2 dB (-12.7) | 1.35 dB (1.68) | 1.41 dB (1.73) | -5.4 dBm (-5.8) | 4.2 / 2.6 | 18.4 mW | 6.6 mA |
+| ff_hot_low | 12.00 dB (12.08) | -9.3 dB (-11.3) | 1.88 dB (2.32) | 1.96 dB (2.39) | -7.6 dBm (-7.7) | 3.5 / 2.3 | 22.1 mW | 9.7 mA |
+| ff_hot_high | 13.12 dB (13.05) | -10.4 dB (-11.4) | 1.71 dB (2.19) | 1.80 dB (2.25) | -8.2 dBm (-8.2) | 3.3 / 2.2 | 30.5 mW | 11.0 mA |
 
-The same rows are held at three crossings. There, the least S21 is 11.6 dB (ss_hot_bcs), the highest
-S11 is -9.2 dB (ss_hot_bcs), and the lowest IIP3 is -9.2 dBm (ff_hot_low, where the bias runs
-9.7 mA a side from 1.08 V and the supply power is 21.9 mW). `signoff run` prints every row at every
-corner, with the twelve mismatch samples at tt.
+The power and M1 current come from the startup bench, whose start-up figures on the extracted core
+are 0.98 to 1.44 us from the start of the ramp (limit 2 us, worst at ss_cold) and 0.42 to 0.68 us
+after a pd pulse. Over the twelve mismatch samples at tt, Sdd21 reads 12.01 to 12.36 dB, Sdd11
+-10.1 to -9.9 dB, NF 1.63 to 1.66 dB and IIP3 -5.8 to -5.3 dBm. `signoff run` prints every row at
+every corner.
 
-| Crossing | Process | Supply | Temperature | Passives and coil metal |
+The schematic's NF is the conservative figure. Its RF instances carry the model's own gate
+resistance, while the extraction connects every finger and gives a lower gate resistance, so the
+extracted NF reads 0.3 to 0.5 dB lower. The schematic has no wiring capacitance, so its Sdd11 reads
+better than the drawn core's.
+
+On the drawn core, `make rules` measures the farthest N+ area outside a well at 17.06 um from a
+substrate tie (LU.b, limit 20 um). The least space beside a wide line is 0.36 um on Metal1 (limit
+0.22 um) and 0.24 to 0.40 um on Metal2 to Metal5 (limit 0.24 um). No line passes the 10 um width
+and run of the 0.6 um rule with a neighbour under 1.2 um, and no TopMetal2 line passes the 5 um
+width and 50 um run with a neighbour under 10 um.
+
+The iip3 bench runs the extracted core with the fingers that share their nets and sizes folded into
+one instance each (`benches/iip3_run.py`), because 312 separate fingers made one two-tone run at
+ss_cold take longer than 15 minutes with the 1 ps step that the IM3 floor needs.
+
+| Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_cold, ss_hot | ss | 1.08 V | -40 C, 85 C | slow |
+| ff_cold | ff | 1.32 V | -40 C | fast |
 | ss_hot_bcs | ss | 1.08 V | 85 C | fast |
 | ff_cold_wcs | ff | 1.32 V | -40 C | slow |
 | ff_hot_low | ff | 1.08 V | 85 C | fast |
+| ff_hot_high | ff | 1.32 V | 85 C | fast |
 
-The coupled gate coils are worth about 0.1 dB of NF at typical against a plain coil of the same
+The coupled gate coils are worth about 0.08 dB of NF at typical against a plain coil of the same
 differential inductance at Q = 15, because the coil loss is a small share of the noise here. The
 error budget (`make budget`) prints each share per corner.
 
@@ -72,7 +95,8 @@ there. The records too long for CI are in doc/long_runs.md.
 
 You need the tools of the chip machine on PATH (ngspice 45, the IHP SG13G2 kit under
 `$PDK_ROOT`) and `signoff`, the project's sign-off command. Both commands below install the
-Python packages first (numpy, scipy, scikit-rf, matplotlib and pytest, from PyPI).
+Python packages first (numpy, scipy, scikit-rf, matplotlib, klayout and pytest, from PyPI). The
+layout script runs in `$PYTHON_EXE`, whose klayout module loads the PDK's PCells.
 
 Run every bench of the amplifier once at the typical corner and print its figures:
 
@@ -82,12 +106,17 @@ Pass the tests, then sign off every configuration in `signoff/`:
 
     make check
 
-`make check` is the test command that CI runs. It runs pytest and then `signoff run` whole on each
-configuration. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+`make check` is the test command that CI runs. It draws the core (`make layout`, which writes
+build/gds/lna_core.gds), runs pytest, measures the two kit rules that the specification names on the
+drawn core (`make rules`), and then runs `signoff run` whole on each configuration:
+signoff/mistwine.toml holds every row of the specification on the extracted core, and
+signoff/lna_core.toml holds DRC, LVS, the extraction, the start-up row and the layout fault. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which holds
 every row not met and every part not built yet, each with its reason.
 
-Other targets: `make coils` regenerates `circuits/coils.spice` from `mistwine/coils.py` and
+Other targets: `make runs` copies the in-core runs that the layout script measured into
+`layout/lna_core_runs.toml` and regenerates the coils, and `make picture` redraws
+`doc/lna_core.png`. `make coils` regenerates `circuits/coils.spice` from `mistwine/coils.py` and
 prints the in-core runs of `layout/lna_core_runs.toml`, which the coil models carry between each
 core-side port and the coil's own lead.
 `make budget` prints the error budget from block benches of M1, each biased at the current and
@@ -100,6 +129,7 @@ drain voltage that M1 has in the whole macro at that corner.
 | circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
 | benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
 | mistwine/ | coil generator, RF measurements, error budget |
+| layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the design review table and short notes on each design failure |

@@ -1,0 +1,53 @@
+# Retune on the extracted core
+
+The first extraction of the drawn core moved the input well away from the schematic. Re(Zin) fell
+from about 27 to 20 ohm a side and the input resonated low, so Sdd11 read -6.8 dB at tt. This note
+records each attempt that brought the match and the gain back, in order, with the run that gave
+its figures. Every figure is Sdd21 and Sdd11 at 6 GHz from the sparam bench
+(`signoff sim signoff/mistwine.toml sparam --corner CORNER --samples 0`).
+
+Attempts 0 to 4 were run before the bias blocks were drawn. Their netlist is the extraction of the
+rest of the core, with the schematic of gm_reference and bias_mirror beside it. From attempt 5 on,
+every figure is from the extraction of the whole core.
+
+## Where the input went
+
+The extraction simulates every finger on its own and carries the wiring capacitance. On the gate
+nets that came to about 38 fF to vss a side, of which about 27 fF sits inside the row (the
+PCells' gate rings and the gate bus over the row). A shunt capacitance at the gate divides the
+source degeneration's real part down, so Re(Zin) fell faster than wT. Removing wiring
+capacitance net by net in the extracted netlist showed which nets cost the most.
+
+| Wiring capacitance removed (attempt 2 netlist) | Sdd21 peak | Least Sdd11 |
+|---|---|---|
+| none | 12.87 dB | -8.82 dB |
+| on d_p and d_n | 12.97 dB | -8.98 dB |
+| on out_p and out_n | 12.68 dB | -8.93 dB |
+| on s_p and s_n | 13.07 dB | -9.33 dB |
+| on gate_p and gate_n | 13.16 dB | -15.4 dB |
+
+The drain to source (40 fF) and drain to output (40 fF) couplings sit between the PCells' own
+alternating strips. Narrowing the Metal3 bars that strap them from 0.71 to 0.40 um moved them by
+only 3 fF and Sdd21 by 0.02 dB (attempt 3), so they were left as drawn.
+
+## Attempts
+
+| Attempt | Change | tt Sdd21 / Sdd11 | Worst other corner | Kept |
+|---|---|---|---|---|
+| 0 | first extraction, coils as on the schematic (gate coils outer 232 um, source coil 76 um, load 310 um) | 12.48 / -6.78 dB, Zin 20.3+14.1j | not run | no |
+| 1 | gate coils 210 um, source coil 95 um | 12.25 / -8.10 dB, Zin 22.3-7.4j | not run | no |
+| 2 | Cc top plates on the gate nets (the bottom plate's substrate capacitance moves to the coil side), gate buses 1.4 um apart instead of 0.6 um, gate coils 216 um | 12.37 / -8.71 dB | ss_cold 10.61 / -7.78 dB | layout kept |
+| 3 | Metal3 bars 0.40 um wide | 12.01 / -9.24 dB (source coil 110 um) | not run | kept, no effect |
+| 4 | drawn in-core runs in the coil models (source coil Q 8.9 to 5.5, gate coil Q 12.6 to 9.3), source coil 100 um, load 330 um | 12.14 / -8.92 dB | ss_cold 10.37 / -8.10 dB | yes |
+| 5 | whole core extracted, bias drawn with the narrower current spread | 12.14 / -8.91 dB | ss_hot_bcs -7.75 dB (Sdd11), ss_hot 10.13 dB | no, Sdd11 missed |
+| 6 | Rload 1.1 to 0.9 kohm and 10% more bias current (rsil 24.5 to 21 um) | 12.34 / -9.12 dB | ss_hot_bcs -7.64 dB | yes |
+| 7 | gate_n bus 2.6 um from gate_p and clear of the s_p source bus, which removed 6.6 fF gate to gate and 7.3 fF gate_n to s_p | 12.37 / -9.38 dB | ss_hot_bcs -7.86 dB | yes |
+| 8 | gate coils 220 um, source coil 106 um | 12.23 / -10.03 dB | ss_hot_bcs 10.75 / -8.33 dB, ss_hot 10.16 dB | yes |
+
+Attempt 6 trades the load for current. Sdd21 into the 100 ohm port hardly depends on Rload, because
+the port loads the output far more, but the gain into the mixer gates alone does, and IIP3 follows
+it. On the schematic, IIP3 at ff_hot_high rose from -9.49 to -8.42 dBm with the two changes
+together, while Sdd21 at tt rose by 0.2 dB and the power at tt went from 17.2 to 19.4 mW.
+
+Sdd11 at ss_hot_bcs is the least margin of the match. That corner pairs slow transistors with the
+low resistor corner, so the coils' own resistance (coil_metal_r = 0.68) adds least to Re(Zin).
