@@ -61,8 +61,10 @@ and run of the 0.6 um rule with a neighbour under 1.2 um, and no TopMetal2 line 
 width and 50 um run with a neighbour under 10 um.
 
 The iip3 bench runs the extracted core with the fingers that share their nets and sizes folded into
-one instance each (`benches/iip3_run.py`), because 312 separate fingers made one two-tone run at
-ss_cold take longer than 15 minutes with the 1 ps step that the IM3 floor needs.
+one instance each (`benches/iip3_run.py`), 23 MOS instances in place of 312. One unfolded two-tone
+run at ss_cold took 36 minutes on one thread with the 1 ps step that the IM3 floor needs, against
+under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
+`.ci/run` took 10 minutes 22 seconds on 8 cores.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
