@@ -51,8 +51,9 @@ gave cases C1 to C10. Where a finding is still open it says so.
    * - R6
      - A model fed by schematic blocks against an extracted amplifier differs by 1.2 dB in S21.
      - serious
-     - The model takes gm, Cgs, Cgd and Rg from Y-parameter runs of the same core netlist.
-     - Open: the model bench is not built yet (signoff/pending).
+     - The model takes the g pin impedance, the degenerated stage's transfer, M1's gate admittance
+       and the core's output admittance from AC runs of the extracted core that the amplifier uses.
+     - model bench at every corner (row model_s21); the swapped load tap fault.
    * - R7
      - A 5 kohm gate feed adds 0.11 to F - 1.
      - minor

@@ -84,6 +84,40 @@ Each winding's Q is held at or below 15 at 6 GHz, 27 C and typical metal, which 
 asserts. At ff_cold the metal resistance is about half of that, so the model's Q rises above 15
 there. The records too long for CI are in doc/long_runs.md.
 
+## Model
+
+`mistwine/model.py` gives the amplifier's gain, match, noise and distortion from the equations of
+its half circuit. The source drives Rs, the gate coil and the core's g pin in series, the degenerated
+stage turns the g pin voltage into an output current, and that current sees the core's output
+(Rload, Ctune, M2), the load coil, the mixer gates and, for Sdd21, the 50 ohm side of the port. NF
+adds the shares of the gate coil, Rg, the drain noise of M1 with the cascode and Rload, the gate
+feed and the load coil. IIP3 and P1dB come from M1's cubic in its gate voltage and from the output
+swing, taken as a cubic with its 1 dB compression at vdd - 0.2 V.
+
+Its parameters come from the model bench (`signoff sim signoff/mistwine.toml model`), which runs
+AC, noise and DC runs of the extracted core with M1's gate nets brought out, and AC runs of the
+coils and the mixer gates alone, at the same corner. The bench then runs the whole amplifier for
+the transistors' own Sdd21. The table is from that bench at every corner. The model reads IIP3 1 to
+2 dB higher than the transistors at the fast corners, because its output cubic takes a fixed
+0.2 V of headroom, so the IIP3 row is judged on the transistors alone.
+
+| Corner | Sdd21, model | Sdd21, transistors | Difference (limit 1 dB) | NF | Least IIP3, 5.5 to 6.5 GHz | P1dB | Blocker for 1 dB desense, 100 MHz away | wT_eff |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.52 dB | 12.23 dB | 0.29 dB | 1.85 dB | -7.1 dBm | -16.4 dBm | -19.1 dBm | 84 Grad/s |
+| ss_cold | 11.34 dB | 11.06 dB | 0.27 dB | 1.64 dB | -8.1 dBm | -17.2 dBm | -19.8 dBm | 72 Grad/s |
+| ss_hot | 10.49 dB | 10.16 dB | 0.33 dB | 2.66 dB | -6.9 dBm | -15.9 dBm | -18.6 dBm | 67 Grad/s |
+| ff_cold | 14.01 dB | 13.75 dB | 0.26 dB | 1.21 dB | -7.0 dBm | -16.5 dBm | -19.4 dBm | 101 Grad/s |
+| ss_hot_bcs | 11.10 dB | 10.76 dB | 0.35 dB | 2.41 dB | -6.7 dBm | -16.0 dBm | -18.8 dBm | 70 Grad/s |
+| ff_cold_wcs | 12.66 dB | 12.38 dB | 0.27 dB | 1.47 dB | -6.6 dBm | -15.7 dBm | -18.3 dBm | 85 Grad/s |
+| ff_hot_low | 12.35 dB | 11.99 dB | 0.36 dB | 2.14 dB | -7.5 dBm | -16.8 dBm | -19.6 dBm | 82 Grad/s |
+| ff_hot_high | 13.44 dB | 13.12 dB | 0.32 dB | 1.96 dB | -6.3 dBm | -15.7 dBm | -18.5 dBm | 95 Grad/s |
+
+P1dB is a stretch row (at least -18 dBm, from the model), met at every corner. The wT_eff that
+sets Re(Zin) is about half of M1's gm/Cgg (155 Grad/s at tt), because the 72 fF of wiring on each
+gate net shunts the gate instead of sitting across gate and source.
+
+Mistwine has no logic, so it has no logic bench, no digital flow and no logic fault.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -130,7 +164,7 @@ drain voltage that M1 has in the whole macro at that corner.
 |---|---|
 | circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
 | benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
-| mistwine/ | coil generator, RF measurements, error budget |
+| mistwine/ | coil generator, RF measurements, error budget, behavioural model |
 | layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
