@@ -50,5 +50,19 @@ noise v(out_p_plain,out_n_plain) Vs_plain lin 1 6G 6G
 setplot noise2
 let nf_plain = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
 echo "nf_plain_db = $&nf_plain"
+
+* Sweep both amplifiers from 4 to 8 GHz for the datasheet
+* A noise run of more than one point adds an integrated-noise plot after its spectrum, so the
+* spectra land in noise3 and noise5.
+noise v(out_p,out_n) Vs lin 21 4G 8G
+setplot noise3
+let nf_sweep = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+noise v(out_p_plain,out_n_plain) Vs_plain lin 21 4G 8G
+setplot noise5
+let nf_coupled_db = noise3.nf_sweep
+let nf_plain_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sweep.data nf_coupled_db nf_plain_db
 .endc
 .end
