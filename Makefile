@@ -3,8 +3,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
+DATASHEET_RUNS ?= build/signoff/mistwine
+DATASHEET_OPTIONS ?=
 
-.PHONY: setup coils budget layout runs picture rules typical long check test signoff clean
+.PHONY: setup coils budget layout runs picture rules typical long datasheet check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -44,6 +46,10 @@ long: setup
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 		signoff sim benches/long/long.toml slow_ramp --corner $$corner --samples 0 || exit 1; \
 	done
+
+# Datasheet from a sign-off run
+datasheet: setup
+	$(PYTHON) -m mistwine.datasheet $(DATASHEET_OPTIONS) $(DATASHEET_RUNS)
 
 test:
 	$(PYTHON) -m pytest -v

@@ -123,6 +123,11 @@ prints the in-core runs of `layout/lna_core_runs.toml`, which the coil models ca
 core-side port and the coil's own lead.
 `make budget` prints the error budget from block benches of M1, each biased at the current and
 drain voltage that M1 has in the whole macro at that corner.
+`make datasheet` writes the datasheet (doc/datasheet.md) and its plots in doc/datasheet/ from the
+last `signoff run signoff/mistwine.toml`, with its prose taken from doc/datasheet_template.md. It
+needs the model bench's parameters, or `DATASHEET_OPTIONS=--no-model`, which leaves the model's
+curves out and says so. `DATASHEET_RUNS` names other sign-off folders, such as the `signoff sim`
+folders of every bench.
 
 ## Layout of the repository
 
@@ -130,8 +135,8 @@ drain voltage that M1 has in the whole macro at that corner.
 |---|---|
 | circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
 | benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
-| mistwine/ | coil generator, RF measurements, error budget |
+| mistwine/ | coil generator, RF measurements, error budget, datasheet generator |
 | layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table and short notes on each design failure |
+| doc/ | the datasheet with its template and plots, the design review table and short notes on each design failure |
