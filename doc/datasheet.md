@@ -79,12 +79,12 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 | `nf` | NF at 6 GHz from .noise, 290 K source, every corner, extracted | at most 4 dB | 2.34 dB | ss_hot | met | extracted core | signoff run |
 | `nf_typical_stretch` | NF at 6 GHz, typical, extracted (stretch) | at most 3 dB | 1.64 dB | tt | met (stretch) | extracted core | signoff run |
 | `iip3` | IIP3, tones at 6.00 and 6.05 GHz, every corner, schematic or extracted | at least -10 dBm | -8.21 dBm | ff_hot_high | met | extracted core | signoff run |
-| `p1db_stretch` | input P1dB at 6 GHz, from the model (stretch) | at least -18 dBm |  |  | not measured, the model bench has not been run (stretch) | model |  |
+| `p1db_stretch` | input P1dB at 6 GHz, from the model (stretch) | at least -18 dBm | -17.17 dBm | ss_cold | met (stretch) | model | signoff run |
 | `k_differential` | least Rollett K, differential mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 3.31 | ff_hot_high | met | extracted core | signoff run |
 | `k_common` | least Rollett K, common mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 2.15 | ff_cold | met | extracted core | signoff run |
 | `startup` | bias settled after the supply ramp, every corner, extracted | at most 2 us | 1.44 us | ss_cold | met | extracted core | signoff run |
 | `power` | supply power, idle, typical | at most 20 mW | 19.34 mW | tt | met | extracted core | signoff run |
-| `model_s21` | \|model - extracted transistors\| on Sdd21 at 6 GHz, every corner | at most 1 dB |  |  | not measured, the model bench has not been run | model |  |
+| `model_s21` | \|model - extracted transistors\| on Sdd21 at 6 GHz, every corner | at most 1 dB | 0.36 dB | ff_hot_low | met | model | signoff run |
 | `s21_mismatch` | Sdd21 at 6 GHz over mismatch samples | at least 10 dB | 12.01 dB | tt sample 1 | met | extracted core | signoff run |
 | `s11_mismatch` | Sdd11 at 6 GHz over mismatch samples | at most -8 dB | -9.87 dB | tt sample 1 | met | extracted core | signoff run |
 | `nf_mismatch` | NF at 6 GHz over mismatch samples | at most 4 dB | 1.66 dB | tt sample 1 | met | extracted core | signoff run |
@@ -109,9 +109,11 @@ coils. `live_bias` is the current of M1 per side, in the source coil's lead.
 | `s11` | dB | -10.03 | -9.19 | -9.89 | -10.09 | -8.33 | -10.24 | -9.30 | -10.39 |
 | `nf` | dB | 1.64 | 1.49 | 2.34 | 1.15 | 2.13 | 1.35 | 1.88 | 1.71 |
 | `iip3` | dBm | -5.50 | -4.19 | -4.30 | -6.80 | -4.75 | -5.38 | -7.56 | -8.21 |
+| `p1db_stretch` | dBm | -16.38 | -17.17 | -15.90 | -16.52 | -15.97 | -15.69 | -16.79 | -15.71 |
 | `k_differential` |  | 4.15 | 4.98 | 5.32 | 3.46 | 4.30 | 4.15 | 3.46 | 3.31 |
 | `k_common` |  | 2.60 | 3.11 | 3.29 | 2.15 | 2.85 | 2.61 | 2.32 | 2.16 |
 | `startup` | us | 1.12 | 1.44 | 1.30 | 0.99 | 1.15 | 1.14 | 1.04 | 0.98 |
+| `model_s21` | dB | 0.29 | 0.27 | 0.33 | 0.26 | 0.35 | 0.27 | 0.36 | 0.32 |
 | `restart` | us | 0.54 | 0.68 | 0.66 | 0.43 | 0.46 | 0.63 | 0.43 | 0.42 |
 | `pd_high_start` | us | 0.54 | 0.68 | 0.66 | 0.43 | 0.46 | 0.62 | 0.43 | 0.42 |
 | `pd_off` |  | 6e-05 | 2.1e-05 | 8.5e-05 | 1.9e-05 | 6.1e-05 | 2.7e-05 | 0.0022 | 0.0022 |
@@ -154,7 +156,40 @@ The behavioural model takes its parameters from block simulations of the extract
 corner. It carries the figures that are too long to simulate on transistors at every corner:
 P1dB, IIP3 across the band, NF against the gate coils' Q and blocker desense.
 
-The model's curves are left out of this edition, which was made with `--no-model`. Its rows above are listed as not measured.
+The model's figures are from `signoff run signoff/mistwine.toml`, in build/signoff/mistwine, with the parameters of the model bench at each corner.
+
+![Sdd21 of the model and the extracted core](datasheet/model_sdd21.png)
+
+Sdd21 of the model (dashed) beside the extracted core (solid) at tt, ss_hot and ff_cold, and the model's gain into the mixer gates at tt. The extracted curves are from `signoff run signoff/mistwine.toml`.
+
+![NF against gate coil Q, model](datasheet/model_nf_q.png)
+
+NF at 6 GHz against the Q of the gate coils, coupled and plain, from the model at tt.
+
+![IIP3 across the band, model](datasheet/model_iip3.png)
+
+IIP3 from 5.5 to 6.5 GHz from the model at tt, ff_hot_high and ss_cold.
+
+![Compression at 6 GHz, model](datasheet/model_compression.png)
+
+Gain into the mixer gates against input power at 6 GHz, from the model at tt.
+
+![Blocker desense, model](datasheet/model_desense.png)
+
+Gain lost by a small wanted tone at 6 GHz against the power of a blocker 100 MHz and 500 MHz away, from the model at tt.
+
+The shares of F - 1 at 6 GHz, from the model at every corner:
+
+| Corner | gate coil | Rg | M1, cascode and Rload | gate feed | load coil |
+|---|---|---|---|---|---|
+| tt | 0.14 | 0.079 | 0.30 | 0.01 | 0.0049 |
+| ss_cold | 0.10 | 0.07 | 0.27 | 0.008 | 0.0051 |
+| ss_hot | 0.22 | 0.11 | 0.49 | 0.013 | 0.012 |
+| ff_cold | 0.071 | 0.055 | 0.19 | 0.0076 | 0.002 |
+| ss_hot_bcs | 0.15 | 0.092 | 0.48 | 0.012 | 0.0073 |
+| ff_cold_wcs | 0.10 | 0.063 | 0.22 | 0.008 | 0.0038 |
+| ff_hot_low | 0.15 | 0.085 | 0.39 | 0.012 | 0.0055 |
+| ff_hot_high | 0.15 | 0.083 | 0.33 | 0.012 | 0.0043 |
 
 ## Regenerating this datasheet
 
