@@ -54,10 +54,11 @@ datasheet: setup
 test:
 	$(PYTHON) -m pytest -v
 
+# The whole specification stands, so every configuration is run with the release bars
 signoff:
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "== signoff run --release $$config"; \
+		signoff run --release $$config || exit 1; \
 	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending

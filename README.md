@@ -143,12 +143,16 @@ Pass the tests, then sign off every configuration in `signoff/`:
     make check
 
 `make check` is the test command that CI runs. It draws the core (`make layout`, which writes
-build/gds/lna_core.gds), runs pytest, measures the two kit rules that the specification names on the
-drawn core (`make rules`), and then runs `signoff run` whole on each configuration:
-signoff/mistwine.toml holds every row of the specification on the extracted core, and
-signoff/lna_core.toml holds DRC, LVS, the extraction, the start-up row and the layout fault. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which holds
-every row not met and every part not built yet, each with its reason.
+build/gds/lna_core.gds), runs pytest, measures the two kit rules that the specification names on
+the drawn core (`make rules`), and then runs `signoff run --release` on each configuration.
+signoff/mistwine.toml holds every row of the specification on the extracted core, with the model
+and the two circuit faults, and signoff/lna_core.toml holds DRC, LVS, the extraction, the start-up
+row and the layout fault.
+
+`signoff` is a tool that the project needs, and the last line of each `signoff run` is its verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list
+in `signoff/pending`, which holds every row not met and every part not built yet, each with its
+reason. With `--release` nothing may be open, and the list is empty now.
 
 Other targets: `make runs` copies the in-core runs that the layout script measured into
 `layout/lna_core_runs.toml` and regenerates the coils, and `make picture` redraws
