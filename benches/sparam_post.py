@@ -21,7 +21,7 @@ def main():
     network = rf.read_touchstone(touchstone)
 
     # Mixed-mode figures at 6 GHz
-    modes = rf.mixed_mode(network.s)
+    modes = rf.mixed_mode(network)
     sdd, scc = modes["sdd"], modes["scc"]
     freqs = network.f
     s21_db = rf.s21_db_at(freqs, sdd[:, 1, 0], F0)

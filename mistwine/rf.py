@@ -115,21 +115,40 @@ def read_wrdata_wave(path):
 
 # Mixed-mode S
 
-def mixed_mode(s4):
-    """Mixed-mode blocks of a 4-port with ports in_p, in_n, out_p, out_n (Bockelman).
+def as_network(s, z0=50.0):
+    """Network of S data of shape (F, N, N) or (N, N), or a copy of a Network.
 
-    Returns a dict of 2x2 blocks sdd, scc, sdc, scd, indexed [output, input] as usual,
-    so sdd[..., 1, 0] = (S31 - S32 - S41 + S42) / 2.
+    Bare S data gets placeholder frequencies of 1 to F Hz, which neither the mixed-mode
+    conversion nor K reads.
     """
-    s = np.asarray(s4, dtype=complex)
-    if s.shape[-2:] != (4, 4):
-        raise ValueError(f"mixed_mode needs 4-port S data, got shape {s.shape}")
-    half = 1.0 / math.sqrt(2.0)
-    transform = half * np.array([[1, -1, 0, 0],
-                                 [0, 0, 1, -1],
-                                 [1, 1, 0, 0],
-                                 [0, 0, 1, 1]], dtype=complex)
-    mixed = transform @ s @ transform.T
+    if isinstance(s, skrf.Network):
+        return s.copy()
+    s = np.asarray(s, dtype=complex)
+    if s.ndim == 2:
+        s = s[np.newaxis]
+    if s.ndim != 3 or s.shape[1] != s.shape[2]:
+        raise ValueError(f"S data of shape {s.shape} is not square")
+    frequency = skrf.Frequency.from_f(np.arange(1, s.shape[0] + 1, dtype=float), unit="hz")
+    return skrf.Network(frequency=frequency, s=s, z0=z0)
+
+
+def mixed_mode(s4, z0=50.0):
+    """Mixed-mode blocks of a 4-port with ports in_p, in_n, out_p, out_n.
+
+    s4 is a Network or S data of shape (F, 4, 4) or (4, 4) on z0 a port. Returns a dict of
+    2x2 blocks sdd, scc, sdc, scd, indexed [output, input] as usual and shaped like the input,
+    so sdd[..., 1, 0] = (S31 - S32 - S41 + S42) / 2. The modes are referred to 2 z0 and z0 / 2.
+    """
+    network = as_network(s4, z0)
+    if network.nports != 4:
+        raise ValueError(f"mixed_mode needs 4-port S data, got {network.nports} ports")
+
+    # Convert the copy in place
+    # se2gmm pairs ports 0 with 1 and 2 with 3, and orders the result d1, d2, c1, c2.
+    network.se2gmm(p=2)
+    mixed = network.s
+    if not isinstance(s4, skrf.Network) and np.ndim(s4) == 2:
+        mixed = mixed[0]
     return {"sdd": mixed[..., 0:2, 0:2], "sdc": mixed[..., 0:2, 2:4],
             "scd": mixed[..., 2:4, 0:2], "scc": mixed[..., 2:4, 2:4]}
 
@@ -137,16 +156,18 @@ def mixed_mode(s4):
 # Stability
 
 def rollett(s2):
-    """Rollett K and |Delta| over frequency for S data of shape (F, 2, 2) or (2, 2)."""
-    s = np.asarray(s2, dtype=complex)
-    if s.shape[-2:] != (2, 2):
-        raise ValueError(f"rollett needs 2-port S data, got shape {s.shape}")
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    delta = np.abs(s11 * s22 - s12 * s21)
-    loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
+    """Rollett K and |Delta| over frequency for a 2-port Network or S data of shape (F, 2, 2) or (2, 2)."""
+    network = as_network(s2)
+    if network.nports != 2:
+        raise ValueError(f"rollett needs 2-port S data, got {network.nports} ports")
+    s = network.s
+    if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
         raise ValueError("rollett: S12 S21 is zero, so K is undefined")
-    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2.0 * loop)
+
+    k = network.stability
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    if not isinstance(s2, skrf.Network) and np.ndim(s2) == 2:
+        return k[0], delta[0]
     return k, delta
 
 

@@ -148,6 +148,69 @@ def test_four_port_touchstone_round_trip(tmp_path):
     assert np.allclose(sdd21, [2.0, 4.0, 1.0])
 
 
+def test_mixed_mode_leaves_its_network_alone():
+    network = rf.read_touchstone(CASES / "sparam_tt.s4p")
+    before = network.s.copy()
+    rf.mixed_mode(network)
+    assert np.array_equal(network.s, before)
+    assert np.allclose(network.z0, 50.0)
+
+
+def test_mixed_mode_and_rollett_refuse_other_port_counts():
+    with pytest.raises(ValueError, match="4-port"):
+        rf.mixed_mode(np.zeros((3, 2, 2)))
+    with pytest.raises(ValueError, match="2-port"):
+        rf.rollett(np.ones((3, 4, 4)))
+
+
+# Library against the textbook formulas
+
+def bockelman(s4):
+    half = 1.0 / math.sqrt(2.0)
+    transform = half * np.array([[1, -1, 0, 0],
+                                 [0, 0, 1, -1],
+                                 [1, 1, 0, 0],
+                                 [0, 0, 1, 1]], dtype=complex)
+    mixed = transform @ s4 @ transform.T
+    return mixed[..., 0:2, 0:2], mixed[..., 2:4, 2:4]
+
+
+def textbook_least_k(freqs, s2):
+    s11, s12, s21, s22 = s2[:, 0, 0], s2[:, 0, 1], s2[:, 1, 0], s2[:, 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2.0 * np.abs(s12 * s21))
+    worst = np.argmin(k)
+    return k[worst], delta[worst], freqs[worst]
+
+
+def test_library_agrees_with_textbook_on_a_sparam_run():
+    network = rf.read_touchstone(CASES / "sparam_tt.s4p")
+    freqs = network.f
+    modes = rf.mixed_mode(network.s)
+    sdd, scc = bockelman(network.s)
+
+    # Compare each printed figure
+    figures = {
+        "Sdd21 dB": (rf.s21_db_at(freqs, modes["sdd"][:, 1, 0], 6e9), rf.s21_db_at(freqs, sdd[:, 1, 0], 6e9)),
+        "Sdd11 dB": (rf.s21_db_at(freqs, modes["sdd"][:, 0, 0], 6e9), rf.s21_db_at(freqs, sdd[:, 0, 0], 6e9)),
+    }
+    for mode, library, textbook in (("dm", modes["sdd"], sdd), ("cm", modes["scc"], scc)):
+        least, delta, frequency = rf.least_k(freqs, library)
+        reference = textbook_least_k(freqs, textbook)
+        figures[f"least K {mode}"] = (least, reference[0])
+        figures[f"Delta {mode}"] = (delta, reference[1])
+        figures[f"least K {mode} GHz"] = (frequency / 1e9, reference[2] / 1e9)
+    for name, (library, textbook) in figures.items():
+        print(f"{name}: library {library:.4f}, textbook {textbook:.4f}")
+        assert library == pytest.approx(textbook, abs=1e-6)
+
+    # Check the figures that the sparam bench printed at tt
+    printed = {"Sdd21 dB": 12.2315, "Sdd11 dB": -10.0253, "least K dm": 4.1506, "Delta dm": 0.6904,
+               "least K dm GHz": 2.85, "least K cm": 2.5977, "Delta cm": 0.5452, "least K cm GHz": 1.5}
+    for name, value in printed.items():
+        assert figures[name][0] == pytest.approx(value, abs=1e-4), name
+
+
 # Noise figure
 
 def test_nf_of_a_3_db_amplifier():

@@ -80,6 +80,13 @@ The coupled gate coils are worth about 0.08 dB of NF at typical against a plain 
 differential inductance at Q = 15, because the coil loss is a small share of the noise here. The
 error budget (`make budget`) prints each share per corner.
 
+The sparam bench takes the mixed-mode blocks and Rollett K from scikit-rf (`Network.se2gmm` with
+p = 2, and `Network.stability`), with the modes referred to 100 ohm and 25 ohm. On the extracted
+sparam runs at tt, ss_cold and ff_hot_low these gave the same Sdd21, Sdd11 and least K in both
+modes as the Bockelman transform and the Rollett formula written out by hand, to four decimals.
+tests/test_rf.py keeps those formulas as the reference on six frequencies of the tt run
+(tests/cases/sparam_tt.s4p).
+
 Each winding's Q is held at or below 15 at 6 GHz, 27 C and typical metal, which the coil generator
 asserts. At ff_cold the metal resistance is about half of that, so the model's Q rises above 15
 there. The records too long for CI are in doc/long_runs.md.
