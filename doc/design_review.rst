@@ -193,11 +193,11 @@ gave cases C1 to C10. Where a finding is still open it says so.
        layout/lna_core.py and is rebuilt with make layout.
      - faults of signoff/mistwine.toml and signoff/lna_core.toml.
    * - C9
-     - The extracted amplifier has 312 MOS instances, and one unfolded two-tone run at ss_cold took
+     - The extracted amplifier has 339 MOS instances, and one unfolded two-tone run at ss_cold took
        36 minutes on one thread.
      - minor
      - The iip3 bench folds fingers that share their nets and sizes into one instance with m
-       (benches/iip3_run.py), which leaves 23 instances and keeps the 1 ps step. The kit's
+       (benches/iip3_run.py), which leaves 29 instances and keeps the 1 ps step. The kit's
        mismatch scales with 1/sqrt(m), so the folded threshold spread equals the fingers'.
      - iip3 bench at every corner and over mismatch; the folded and unfolded runs are compared in
        doc/notes/extracted_retune.md.

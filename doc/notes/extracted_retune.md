@@ -54,13 +54,14 @@ low resistor corner, so the coils' own resistance (coil_metal_r = 0.68) adds lea
 
 ## Two-tone run time
 
-The extracted amplifier has 312 MOS instances, one a finger. The first two-tone run on it, at
-ss_cold, did not end within the bench's 15 minutes. Run by hand on one thread, the same deck took
-36.0 minutes, because its PSP NQS fingers cost about 30 ms a time step and the 1 ps step that the
-IM3 floor needs gives about 46,000 steps. The KLU solver only halved the time.
+The extracted amplifier has 339 MOS instances (312 NMOS and 27 PMOS), one a finger. The first
+two-tone run on it, at ss_cold, did not end within the bench's 15 minutes. Run by hand on one
+thread, the same deck took 36.0 minutes, because its PSP NQS fingers cost about 30 ms a time step
+and the 1 ps step that the IM3 floor needs gives about 46,000 steps. The KLU solver only halved the
+time.
 
 Fingers on the same four nets with the same sizes are exact parallel copies, so benches/iip3_run.py
-folds them into one instance with m before the run. That leaves 23 instances. The kit's mismatch
+folds them into one instance with m before the run. That leaves 29 instances. The kit's mismatch
 model divides the threshold and mobility spread by sqrt(m), so the folded spread equals that of the
 separate fingers. On the same netlist at ss_cold (before attempt 6), the unfolded run read
 -4.57 dBm and 29.09 dB into the mixer gates, and the folded run -4.44 dBm and 29.09 dB. The
