@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
 
-.PHONY: setup coils budget layout runs picture rules typical long check test signoff clean
+.PHONY: setup coils budget layout runs picture rules typical long long-ramp long-p1db long-iip3 check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -39,11 +39,22 @@ typical: setup
 		signoff sim signoff/mistwine.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# Records too long for CI: the bias start-up from a 100 us supply ramp
-long: setup
+# Records too long for CI, in doc/long_runs.md
+long: long-ramp long-p1db long-iip3
+
+# Bias start-up from a 100 us supply ramp, on the schematic
+long-ramp: setup
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 		signoff sim benches/long/long.toml slow_ramp --corner $$corner --samples 0 || exit 1; \
 	done
+
+# Input P1dB at 6 GHz on the extracted core
+long-p1db: setup layout
+	signoff sim benches/long/long_core.toml p1db --corner tt --samples 0
+
+# IIP3 at 5.5, 6.0 and 6.5 GHz on the extracted core
+long-iip3: setup layout
+	signoff sim benches/long/long_core.toml iip3_band --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -v

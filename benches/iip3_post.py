@@ -11,21 +11,24 @@ F2 = 6.05e9
 WINDOW = (10e-9, 30e-9)
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    data = os.path.join(run, "iip3.data")
-
+def figures(data, f1=F1, f2=F2, pin_dbm=PIN_DBM):
+    """IIP3 and the gain into the mixer gates from a two-tone wrdata file."""
     # Read the coherent window
     print(f"reading {data}", file=sys.stderr)
     time, out_diff = rf.read_wrdata_wave(data)
     time, out_diff = rf.resample_uniform(time, out_diff, WINDOW[0], WINDOW[1], 10000)
-    iip3 = rf.iip3_dbm(time, out_diff, F1, F2, PIN_DBM)
+    iip3 = rf.iip3_dbm(time, out_diff, f1, f2, pin_dbm)
 
     # Gain from the incident wave into the mixer gates
-    incident = rf.incident_amplitude(PIN_DBM, 100.0)
-    fundamental = min(rf.tone_amplitudes(time, out_diff, (F1, F2)))
+    incident = rf.incident_amplitude(pin_dbm, 100.0)
+    fundamental = min(rf.tone_amplitudes(time, out_diff, (f1, f2)))
     gain_db = 20 * math.log10(fundamental / incident)
+    return iip3, gain_db
 
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    iip3, gain_db = figures(os.path.join(run, "iip3.data"))
     print(f"iip3_dbm = {iip3:.4f}")
     print(f"gain_mixer_db = {gain_db:.4f}")
 

@@ -80,52 +80,81 @@ def macro_without_core():
                                     f".include {ROOT / 'circuits' / 'coils.spice'}") + "\n"
 
 
-def bench_body():
-    # Keep the deck's stimulus and analysis; the header sets the corner's parameters
-    lines = BENCH.read_text().splitlines()[1:]
+def bench_body(bench=BENCH, params=None):
+    """The deck's stimulus and analysis, with the .param lines named in params set anew."""
+    params = dict(params or {})
+    lines = pathlib.Path(bench).read_text().splitlines()[1:]
     body = []
     for line in lines:
         if re.match(r"\s*\.include\s+circuits/mistwine\.spice", line):
             continue
+
+        # Drop the hand-run default, since the header sets the corner's value
         if re.match(r"\s*\.param\s+coil_metal_r\s*=", line):
             continue
+
+        found = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*\S+\s*", line)
+        if found and found.group(1) in params:
+            line = f".param {found.group(1)}={params.pop(found.group(1))}"
         body.append(line.replace(".include benches/", f".include {ROOT / 'benches'}/"))
+    if params:
+        raise BenchError(f"{bench} sets no .param {', '.join(params)}")
     return "\n".join(body) + "\n"
 
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
+def signoff_paths():
+    """Header, netlist and run folder that signoff hands a command bench."""
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
-        print(f"iip3_run: {missing} is not set; run this through signoff", file=sys.stderr)
-        return 2
+        raise BenchError(f"{missing} is not set; run this through signoff") from None
     for path in (header, netlist):
         if not path.is_file():
-            print(f"iip3_run: {path} is missing", file=sys.stderr)
-            return 2
+            raise BenchError(f"{path} is missing")
+    return header, netlist, run
 
-    # Merge the extracted fingers
+
+def fold_core(header, netlist, run):
+    """Write the folded core and the macro around it into run, and return the deck's includes."""
     text = netlist.read_text()
     merged, instances = merge_fingers(text)
     print(f"merged {count_mos(text)} MOS instances of {netlist.name} into {instances}")
     (run / "merged.spice").write_text(merged)
     (run / "macro.spice").write_text(macro_without_core())
+    return f".include {header}\n.include {run / 'merged.spice'}\n.include {run / 'macro.spice'}\n"
 
-    # Write and run the deck
-    deck = run / "iip3_run.sp"
-    deck.write_text("Mistwine two-tone IIP3 into the mixer gates, extracted core\n"
-                    f".include {header}\n.include {run / 'merged.spice'}\n"
-                    f".include {run / 'macro.spice'}\n" + bench_body())
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True)
-    (run / "ngspice.log").write_text(result.stdout + result.stderr)
+
+def run_ngspice(deck, data, log):
+    """Run one deck in its own folder; a failed run or a missing data file raises."""
+    data.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M)
-    if failed or not (run / "iip3.data").is_file():
+    if failed or not data.is_file():
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
-        print(f"iip3_run: ngspice failed (exit {result.returncode}):\n{tail}", file=sys.stderr)
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        header, netlist, run = signoff_paths()
+    except BenchError as error:
+        print(f"iip3_run: {error}", file=sys.stderr)
+        return 2
+
+    # Merge the extracted fingers and run the deck
+    try:
+        includes = fold_core(header, netlist, run)
+        deck = run / "iip3_run.sp"
+        deck.write_text("Mistwine two-tone IIP3 into the mixer gates, extracted core\n"
+                        + includes + bench_body())
+        print(f"running ngspice on {deck}")
+        run_ngspice(deck, run / "iip3.data", run / "ngspice.log")
+    except BenchError as error:
+        print(f"iip3_run: {error}", file=sys.stderr)
         return 1
 
     # Take the figures from the coherent window

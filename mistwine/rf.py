@@ -276,6 +276,40 @@ def iip3_dbm(time, values, f1, f2, pin_dbm):
     return min(iip3_sides_dbm(time, values, f1, f2, pin_dbm))
 
 
+# Compression
+
+def p1db_dbm(pin_dbm, gain_db, small_signal_tolerance_db=0.1):
+    """(input P1dB, small-signal gain) from the gain at rising input powers.
+
+    The small-signal gain is the gain at the lowest power, and P1dB is where the gain first lies
+    1 dB below it, interpolated linearly between the two powers around that point.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    if pin.ndim != 1 or pin.shape != gain.shape or pin.size < 3:
+        raise ValueError(f"need at least three powers with one gain each, got {pin.shape} and {gain.shape}")
+    if not np.all(np.isfinite(pin)) or not np.all(np.isfinite(gain)):
+        raise ValueError("a power or a gain is not a number")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("the input powers must rise")
+
+    # Check that the sweep starts in small signal
+    small = gain[0]
+    if abs(gain[1] - small) > small_signal_tolerance_db:
+        raise ValueError(f"the gain moves {gain[1] - small:+.3f} dB from {pin[0]:g} to {pin[1]:g} dBm, "
+                         "so the sweep does not start in small signal")
+
+    # Interpolate at the first point 1 dB down
+    target = small - 1.0
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise ValueError(f"the gain falls at most {small - gain.min():.3f} dB up to {pin[-1]:g} dBm, "
+                         "so P1dB lies above the sweep")
+    index = below[0]
+    share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(pin[index - 1] + share * (pin[index] - pin[index - 1])), float(small)
+
+
 # Worst-case picking
 
 def worst(values_by_label, sense):

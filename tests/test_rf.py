@@ -78,6 +78,52 @@ def test_nonuniform_waveform_is_refused():
         rf.iip3_dbm(time, np.cos(2 * np.pi * F1 * time), F1, F2, -35.0)
 
 
+# Compression
+
+def cubic_gain_sweep(a1, a3, powers_dbm, points=4096, window=20e-9):
+    time = window * np.arange(points) / points
+    gains = []
+    for power in powers_dbm:
+        amplitude = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (power / 10))
+        x = amplitude * np.cos(2 * np.pi * F1 * time)
+        (fundamental,) = rf.tone_amplitudes(time, a1 * x + a3 * x**3, (F1,))
+        gains.append(20 * math.log10(fundamental / amplitude))
+    return gains
+
+
+def test_p1db_of_cubic_amplifier():
+    # 1 + 3/4 (a3/a1) A^2 = 10^(-1/20) at A^2 = 4/3 (1 - 10^(-1/20)) |a1/a3| = 1.4500 V^2, 11.61 dBm
+    a1, a3 = 10.0, -1.0
+    expected = dbm(math.sqrt(4.0 / 3.0 * (1 - 10 ** -0.05) * abs(a1 / a3)))
+    powers = np.arange(-10.0, 21.0, 1.0)
+    p1db, small = rf.p1db_dbm(powers, cubic_gain_sweep(a1, a3, powers))
+    print(f"P1dB {p1db:.3f} dBm, expected {expected:.3f} dBm, small-signal gain {small:.3f} dB")
+    assert p1db == pytest.approx(expected, abs=0.05)
+    assert small == pytest.approx(20.0, abs=0.01)
+
+
+def test_p1db_needs_compression_and_a_small_signal_start():
+    powers = np.arange(-10.0, 21.0, 1.0)
+    gains = cubic_gain_sweep(10.0, -1.0, powers)
+    with pytest.raises(ValueError, match="above the sweep"):
+        rf.p1db_dbm(powers[:15], gains[:15])
+    with pytest.raises(ValueError, match="small signal"):
+        rf.p1db_dbm(powers[18:], gains[18:])
+    with pytest.raises(ValueError, match="rise"):
+        rf.p1db_dbm(powers[::-1], gains[::-1])
+    with pytest.raises(ValueError, match="not a number"):
+        rf.p1db_dbm(powers, gains[:-1] + [float("nan")])
+
+
+def test_p1db_ignores_expansion_before_compression():
+    # Gain rises 0.05 dB, then falls through 1 dB below the first point between -14 and -13 dBm
+    powers = [-20.0, -18.0, -16.0, -15.0, -14.0, -13.0]
+    gains = [20.0, 20.03, 20.05, 19.6, 19.2, 18.6]
+    p1db, small = rf.p1db_dbm(powers, gains)
+    assert small == 20.0
+    assert p1db == pytest.approx(-14.0 + 0.2 / 0.6)
+
+
 # Stability and gain
 
 def test_rollett_from_tabulated_cases():

@@ -1,0 +1,37 @@
+Mistwine single-tone compression into the mixer gates
+.include circuits/mistwine.spice
+.include benches/mixer_quad.spice
+.param coil_metal_r=1.0
+
+* One tone at 6 GHz, available from 100 ohm differential
+.param pin_dbm=-40
+.param emf={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
+
+* Supply through the package
+Vsupply vbat 0 {vdd}
+Rpkg vbat vpkg 0.2
+Lpkg vpkg vdd_die 1n
+Vpd pd 0 0
+
+* Source balun, 50 ohm a side
+Vtone src 0 dc 0 sin(0 {emf} 6.00G)
+Ep ep 0 src 0 0.5
+En en 0 src 0 -0.5
+Rsp ep in_p 50
+Rsn en in_n 50
+
+* Amplifier into the mixer gates alone
+Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xmixer out_p out_n vdd_die 0 mixer_quad
+
+.options method=gear reltol=1e-4
+.control
+* Settle 10 ns, then a 20 ns window of 120 periods
+tran 1p 30n 10n 1p
+linearize v(out_p) v(out_n)
+let out_diff = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.data out_diff
+.endc
+.end

@@ -61,7 +61,7 @@ and run of the 0.6 um rule with a neighbour under 1.2 um, and no TopMetal2 line 
 width and 50 um run with a neighbour under 10 um.
 
 The iip3 bench runs the extracted core with the fingers that share their nets and sizes folded into
-one instance each (`benches/iip3_run.py`), 23 MOS instances in place of 312. One unfolded two-tone
+one instance each (`benches/iip3_run.py`), 29 MOS instances in place of 339. One unfolded two-tone
 run at ss_cold took 36 minutes on one thread with the 1 ps step that the IM3 floor needs, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
 `.ci/run` took 10 minutes 22 seconds on 8 cores.
@@ -130,6 +130,9 @@ prints the in-core runs of `layout/lna_core_runs.toml`, which the coil models ca
 core-side port and the coil's own lead.
 `make budget` prints the error budget from block benches of M1, each biased at the current and
 drain voltage that M1 has in the whole macro at that corner.
+`make long` runs the records too long for CI, which doc/long_runs.md keeps: `make long-ramp` (the
+slow supply ramp on the schematic), `make long-p1db` (input P1dB at 6 GHz on the extracted core,
+about 45 minutes) and `make long-iip3` (IIP3 at 5.5, 6.0 and 6.5 GHz on the extracted core).
 
 ## Layout of the repository
 
@@ -137,8 +140,9 @@ drain voltage that M1 has in the whole macro at that corner.
 |---|---|
 | circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
 | benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
+| benches/long/ | the records too long for CI, with their own configurations |
 | mistwine/ | coil generator, RF measurements, error budget |
 | layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table and short notes on each design failure |
+| doc/ | the design review table, the records too long for CI and short notes on each design failure |

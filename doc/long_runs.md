@@ -1,13 +1,73 @@
 # Records too long for CI
 
-These runs are `make long` targets. Their figures are from the schematic and are recorded here
-when they are run again.
+These records are make targets outside CI, and `make long` runs all of them. The start-up record
+runs the schematic (benches/long/long.toml). The compression and band IIP3 records run the extracted
+lna_core through signoff (benches/long/long_core.toml) with its parallel fingers folded into one
+instance each, as the iip3 bench does, and with the 1 ps step that the IM3 floor needs. The
+behavioural model is compared on the same figures, and its column is filled in when the model bench
+exists.
+
+## Input P1dB at 6 GHz
+
+One tone at 6 GHz is fed from a 100 ohm differential source at available powers from -40 to
+-10 dBm, in 2 dB steps up to -24 dBm and 1 dB steps above. Each power is its own 30 ns transient.
+The gain is the fundamental of v(out_p) - v(out_n) at the mixer gates over the 20 ns window after
+10 ns, referred to the peak voltage of the incident wave. The small-signal gain is the gain at
+-40 dBm, and P1dB is the input power at which the gain has fallen 1 dB below it, interpolated
+between the two powers around it.
+
+The figures below are from the extracted core at tt, made by `make long-p1db`, which runs
+`signoff sim benches/long/long_core.toml p1db --corner tt --samples 0`.
+
+| Figure | Extracted core | Model |
+|---|---|---|
+| Small-signal gain into the mixer gates | 28.92 dB | model figure follows the model bench |
+| Input P1dB | -17.58 dBm | model figure follows the model bench |
+
+| Available power | Gain, extracted core |
+|---|---|
+| -40 dBm | 28.924 dB |
+| -30 dBm | 28.899 dB |
+| -24 dBm | 28.799 dB |
+| -20 dBm | 28.466 dB |
+| -18 dBm | 28.042 dB |
+| -17 dBm | 27.759 dB |
+| -15 dBm | 27.086 dB |
+| -10 dBm | 24.879 dB |
+
+The whole target took 42 minutes, one ngspice run at a time on one thread each. Powers up to
+-23 dBm took 31 to 47 s each, and from -21 dBm upward 164 to 198 s each, because ngspice cuts its
+step below 1 ps there. The 20 ns window held 20,000 time points at -40 dBm and 67,000 to 94,000 from
+-21 dBm upward. Allow an hour for the target (the bench's own limit is 90 minutes).
+The specification's stretch row holds the model's P1dB to -18 dBm, so the transistors clear it by
+0.4 dB at tt.
+
+## IIP3 across the band
+
+Two tones of -35 dBm each, 50 MHz apart, are fed as in the iip3 bench, and IIP3 is taken from the
+same coherent 20 ns window. The lower of the two sides is reported. The 6.00 GHz pair repeats the
+iip3 bench and reads the same as it does.
+
+The figures below are from the extracted core at tt, made by `make long-iip3`, which runs
+`signoff sim benches/long/long_core.toml iip3_band --corner tt --samples 0`.
+
+| Tones | IIP3, extracted core | Gain into the mixer gates, extracted core | IIP3, model |
+|---|---|---|---|
+| 5.50 and 5.55 GHz | -6.45 dBm | 29.45 dB | model figure follows the model bench |
+| 6.00 and 6.05 GHz | -5.50 dBm | 28.71 dB | model figure follows the model bench |
+| 6.50 and 6.55 GHz | -2.50 dBm | 26.12 dB | model figure follows the model bench |
+
+The target took 111 s, 32 to 34 s for each pair. IIP3 is set at the output, so it falls as the gain
+into the mixer gates rises toward the low end of the band. Their sum stays between 23.0 and 23.6 dB.
+
+No run of either target has failed.
 
 ## Start-up from a 100 us supply ramp
 
 The supply ramps from 0 to vdd in 100 us through the package model, with pd low. The figure is the
 last exit of M1's current from a 2% band around its live operating current, counted from the start
-of the ramp (`signoff sim benches/long/long.toml slow_ramp --corner CORNER --samples 0`).
+of the ramp. The figures are from the schematic, made by `make long-ramp`, which runs
+`signoff sim benches/long/long.toml slow_ramp --corner CORNER --samples 0`.
 
 | Corner | M1 current | Last band exit |
 |---|---|---|
