@@ -115,21 +115,40 @@ def read_wrdata_wave(path):
 
 # Mixed-mode S
 
-def mixed_mode(s4):
-    """Mixed-mode blocks of a 4-port with ports in_p, in_n, out_p, out_n (Bockelman).
+def as_network(s, z0=50.0):
+    """Network of S data of shape (F, N, N) or (N, N), or a copy of a Network.
 
-    Returns a dict of 2x2 blocks sdd, scc, sdc, scd, indexed [output, input] as usual,
-    so sdd[..., 1, 0] = (S31 - S32 - S41 + S42) / 2.
+    Bare S data gets placeholder frequencies of 1 to F Hz, which neither the mixed-mode
+    conversion nor K reads.
     """
-    s = np.asarray(s4, dtype=complex)
-    if s.shape[-2:] != (4, 4):
-        raise ValueError(f"mixed_mode needs 4-port S data, got shape {s.shape}")
-    half = 1.0 / math.sqrt(2.0)
-    transform = half * np.array([[1, -1, 0, 0],
-                                 [0, 0, 1, -1],
-                                 [1, 1, 0, 0],
-                                 [0, 0, 1, 1]], dtype=complex)
-    mixed = transform @ s @ transform.T
+    if isinstance(s, skrf.Network):
+        return s.copy()
+    s = np.asarray(s, dtype=complex)
+    if s.ndim == 2:
+        s = s[np.newaxis]
+    if s.ndim != 3 or s.shape[1] != s.shape[2]:
+        raise ValueError(f"S data of shape {s.shape} is not square")
+    frequency = skrf.Frequency.from_f(np.arange(1, s.shape[0] + 1, dtype=float), unit="hz")
+    return skrf.Network(frequency=frequency, s=s, z0=z0)
+
+
+def mixed_mode(s4, z0=50.0):
+    """Mixed-mode blocks of a 4-port with ports in_p, in_n, out_p, out_n.
+
+    s4 is a Network or S data of shape (F, 4, 4) or (4, 4) on z0 a port. Returns a dict of
+    2x2 blocks sdd, scc, sdc, scd, indexed [output, input] as usual and shaped like the input,
+    so sdd[..., 1, 0] = (S31 - S32 - S41 + S42) / 2. The modes are referred to 2 z0 and z0 / 2.
+    """
+    network = as_network(s4, z0)
+    if network.nports != 4:
+        raise ValueError(f"mixed_mode needs 4-port S data, got {network.nports} ports")
+
+    # Convert the copy in place
+    # se2gmm pairs ports 0 with 1 and 2 with 3, and orders the result d1, d2, c1, c2.
+    network.se2gmm(p=2)
+    mixed = network.s
+    if not isinstance(s4, skrf.Network) and np.ndim(s4) == 2:
+        mixed = mixed[0]
     return {"sdd": mixed[..., 0:2, 0:2], "sdc": mixed[..., 0:2, 2:4],
             "scd": mixed[..., 2:4, 0:2], "scc": mixed[..., 2:4, 2:4]}
 
@@ -137,16 +156,18 @@ def mixed_mode(s4):
 # Stability
 
 def rollett(s2):
-    """Rollett K and |Delta| over frequency for S data of shape (F, 2, 2) or (2, 2)."""
-    s = np.asarray(s2, dtype=complex)
-    if s.shape[-2:] != (2, 2):
-        raise ValueError(f"rollett needs 2-port S data, got shape {s.shape}")
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    delta = np.abs(s11 * s22 - s12 * s21)
-    loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
+    """Rollett K and |Delta| over frequency for a 2-port Network or S data of shape (F, 2, 2) or (2, 2)."""
+    network = as_network(s2)
+    if network.nports != 2:
+        raise ValueError(f"rollett needs 2-port S data, got {network.nports} ports")
+    s = network.s
+    if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
         raise ValueError("rollett: S12 S21 is zero, so K is undefined")
-    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2.0 * loop)
+
+    k = network.stability
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    if not isinstance(s2, skrf.Network) and np.ndim(s2) == 2:
+        return k[0], delta[0]
     return k, delta
 
 
@@ -253,6 +274,40 @@ def incident_amplitude(power_dbm, r_ohm):
 def iip3_dbm(time, values, f1, f2, pin_dbm):
     """IIP3 = Pin + (P_fund - P_im3) / 2, the worse (lower) of the two sides."""
     return min(iip3_sides_dbm(time, values, f1, f2, pin_dbm))
+
+
+# Compression
+
+def p1db_dbm(pin_dbm, gain_db, small_signal_tolerance_db=0.1):
+    """(input P1dB, small-signal gain) from the gain at rising input powers.
+
+    The small-signal gain is the gain at the lowest power, and P1dB is where the gain first lies
+    1 dB below it, interpolated linearly between the two powers around that point.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    if pin.ndim != 1 or pin.shape != gain.shape or pin.size < 3:
+        raise ValueError(f"need at least three powers with one gain each, got {pin.shape} and {gain.shape}")
+    if not np.all(np.isfinite(pin)) or not np.all(np.isfinite(gain)):
+        raise ValueError("a power or a gain is not a number")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("the input powers must rise")
+
+    # Check that the sweep starts in small signal
+    small = gain[0]
+    if abs(gain[1] - small) > small_signal_tolerance_db:
+        raise ValueError(f"the gain moves {gain[1] - small:+.3f} dB from {pin[0]:g} to {pin[1]:g} dBm, "
+                         "so the sweep does not start in small signal")
+
+    # Interpolate at the first point 1 dB down
+    target = small - 1.0
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise ValueError(f"the gain falls at most {small - gain.min():.3f} dB up to {pin[-1]:g} dBm, "
+                         "so P1dB lies above the sweep")
+    index = below[0]
+    share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(pin[index - 1] + share * (pin[index] - pin[index - 1])), float(small)
 
 
 # Worst-case picking

@@ -78,6 +78,52 @@ def test_nonuniform_waveform_is_refused():
         rf.iip3_dbm(time, np.cos(2 * np.pi * F1 * time), F1, F2, -35.0)
 
 
+# Compression
+
+def cubic_gain_sweep(a1, a3, powers_dbm, points=4096, window=20e-9):
+    time = window * np.arange(points) / points
+    gains = []
+    for power in powers_dbm:
+        amplitude = math.sqrt(2 * 50.0 * 1e-3 * 10 ** (power / 10))
+        x = amplitude * np.cos(2 * np.pi * F1 * time)
+        (fundamental,) = rf.tone_amplitudes(time, a1 * x + a3 * x**3, (F1,))
+        gains.append(20 * math.log10(fundamental / amplitude))
+    return gains
+
+
+def test_p1db_of_cubic_amplifier():
+    # 1 + 3/4 (a3/a1) A^2 = 10^(-1/20) at A^2 = 4/3 (1 - 10^(-1/20)) |a1/a3| = 1.4500 V^2, 11.61 dBm
+    a1, a3 = 10.0, -1.0
+    expected = dbm(math.sqrt(4.0 / 3.0 * (1 - 10 ** -0.05) * abs(a1 / a3)))
+    powers = np.arange(-10.0, 21.0, 1.0)
+    p1db, small = rf.p1db_dbm(powers, cubic_gain_sweep(a1, a3, powers))
+    print(f"P1dB {p1db:.3f} dBm, expected {expected:.3f} dBm, small-signal gain {small:.3f} dB")
+    assert p1db == pytest.approx(expected, abs=0.05)
+    assert small == pytest.approx(20.0, abs=0.01)
+
+
+def test_p1db_needs_compression_and_a_small_signal_start():
+    powers = np.arange(-10.0, 21.0, 1.0)
+    gains = cubic_gain_sweep(10.0, -1.0, powers)
+    with pytest.raises(ValueError, match="above the sweep"):
+        rf.p1db_dbm(powers[:15], gains[:15])
+    with pytest.raises(ValueError, match="small signal"):
+        rf.p1db_dbm(powers[18:], gains[18:])
+    with pytest.raises(ValueError, match="rise"):
+        rf.p1db_dbm(powers[::-1], gains[::-1])
+    with pytest.raises(ValueError, match="not a number"):
+        rf.p1db_dbm(powers, gains[:-1] + [float("nan")])
+
+
+def test_p1db_ignores_expansion_before_compression():
+    # Gain rises 0.05 dB, then falls through 1 dB below the first point between -14 and -13 dBm
+    powers = [-20.0, -18.0, -16.0, -15.0, -14.0, -13.0]
+    gains = [20.0, 20.03, 20.05, 19.6, 19.2, 18.6]
+    p1db, small = rf.p1db_dbm(powers, gains)
+    assert small == 20.0
+    assert p1db == pytest.approx(-14.0 + 0.2 / 0.6)
+
+
 # Stability and gain
 
 def test_rollett_from_tabulated_cases():
@@ -146,6 +192,69 @@ def test_four_port_touchstone_round_trip(tmp_path):
     assert np.allclose(network.f, freqs)
     sdd21 = rf.mixed_mode(network.s)["sdd"][:, 1, 0]
     assert np.allclose(sdd21, [2.0, 4.0, 1.0])
+
+
+def test_mixed_mode_leaves_its_network_alone():
+    network = rf.read_touchstone(CASES / "sparam_tt.s4p")
+    before = network.s.copy()
+    rf.mixed_mode(network)
+    assert np.array_equal(network.s, before)
+    assert np.allclose(network.z0, 50.0)
+
+
+def test_mixed_mode_and_rollett_refuse_other_port_counts():
+    with pytest.raises(ValueError, match="4-port"):
+        rf.mixed_mode(np.zeros((3, 2, 2)))
+    with pytest.raises(ValueError, match="2-port"):
+        rf.rollett(np.ones((3, 4, 4)))
+
+
+# Library against the textbook formulas
+
+def bockelman(s4):
+    half = 1.0 / math.sqrt(2.0)
+    transform = half * np.array([[1, -1, 0, 0],
+                                 [0, 0, 1, -1],
+                                 [1, 1, 0, 0],
+                                 [0, 0, 1, 1]], dtype=complex)
+    mixed = transform @ s4 @ transform.T
+    return mixed[..., 0:2, 0:2], mixed[..., 2:4, 2:4]
+
+
+def textbook_least_k(freqs, s2):
+    s11, s12, s21, s22 = s2[:, 0, 0], s2[:, 0, 1], s2[:, 1, 0], s2[:, 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2.0 * np.abs(s12 * s21))
+    worst = np.argmin(k)
+    return k[worst], delta[worst], freqs[worst]
+
+
+def test_library_agrees_with_textbook_on_a_sparam_run():
+    network = rf.read_touchstone(CASES / "sparam_tt.s4p")
+    freqs = network.f
+    modes = rf.mixed_mode(network.s)
+    sdd, scc = bockelman(network.s)
+
+    # Compare each printed figure
+    figures = {
+        "Sdd21 dB": (rf.s21_db_at(freqs, modes["sdd"][:, 1, 0], 6e9), rf.s21_db_at(freqs, sdd[:, 1, 0], 6e9)),
+        "Sdd11 dB": (rf.s21_db_at(freqs, modes["sdd"][:, 0, 0], 6e9), rf.s21_db_at(freqs, sdd[:, 0, 0], 6e9)),
+    }
+    for mode, library, textbook in (("dm", modes["sdd"], sdd), ("cm", modes["scc"], scc)):
+        least, delta, frequency = rf.least_k(freqs, library)
+        reference = textbook_least_k(freqs, textbook)
+        figures[f"least K {mode}"] = (least, reference[0])
+        figures[f"Delta {mode}"] = (delta, reference[1])
+        figures[f"least K {mode} GHz"] = (frequency / 1e9, reference[2] / 1e9)
+    for name, (library, textbook) in figures.items():
+        print(f"{name}: library {library:.4f}, textbook {textbook:.4f}")
+        assert library == pytest.approx(textbook, abs=1e-6)
+
+    # Check the figures that the sparam bench printed at tt
+    printed = {"Sdd21 dB": 12.2315, "Sdd11 dB": -10.0253, "least K dm": 4.1506, "Delta dm": 0.6904,
+               "least K dm GHz": 2.85, "least K cm": 2.5977, "Delta cm": 0.5452, "least K cm GHz": 1.5}
+    for name, value in printed.items():
+        assert figures[name][0] == pytest.approx(value, abs=1e-4), name
 
 
 # Noise figure

@@ -61,7 +61,7 @@ and run of the 0.6 um rule with a neighbour under 1.2 um, and no TopMetal2 line 
 width and 50 um run with a neighbour under 10 um.
 
 The iip3 bench runs the extracted core with the fingers that share their nets and sizes folded into
-one instance each (`benches/iip3_run.py`), 23 MOS instances in place of 312. One unfolded two-tone
+one instance each (`benches/iip3_run.py`), 29 MOS instances in place of 339. One unfolded two-tone
 run at ss_cold took 36 minutes on one thread with the 1 ps step that the IM3 floor needs, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
 `.ci/run` took 10 minutes 22 seconds on 8 cores.
@@ -79,6 +79,13 @@ under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same n
 The coupled gate coils are worth about 0.08 dB of NF at typical against a plain coil of the same
 differential inductance at Q = 15, because the coil loss is a small share of the noise here. The
 error budget (`make budget`) prints each share per corner.
+
+The sparam bench takes the mixed-mode blocks and Rollett K from scikit-rf (`Network.se2gmm` with
+p = 2, and `Network.stability`), with the modes referred to 100 ohm and 25 ohm. On the extracted
+sparam runs at tt, ss_cold and ff_hot_low these gave the same Sdd21, Sdd11 and least K in both
+modes as the Bockelman transform and the Rollett formula written out by hand, to four decimals.
+tests/test_rf.py keeps those formulas as the reference on six frequencies of the tt run
+(tests/cases/sparam_tt.s4p).
 
 Each winding's Q is held at or below 15 at 6 GHz, 27 C and typical metal, which the coil generator
 asserts. At ff_cold the metal resistance is about half of that, so the model's Q rises above 15
@@ -167,14 +174,19 @@ needs the model bench's parameters, or `DATASHEET_OPTIONS=--no-model`, which lea
 curves out and says so. `DATASHEET_RUNS` names other sign-off folders, such as the `signoff sim`
 folders of every bench.
 
+`make long` runs the records too long for CI, which doc/long_runs.md keeps: `make long-ramp` (the
+slow supply ramp on the schematic), `make long-p1db` (input P1dB at 6 GHz on the extracted core,
+about 45 minutes) and `make long-iip3` (IIP3 at 5.5, 6.0 and 6.5 GHz on the extracted core).
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
 | benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
+| benches/long/ | the records too long for CI, with their own configurations |
 | mistwine/ | coil generator, RF measurements, error budget, behavioural model, datasheet generator |
 | layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the datasheet with its template and plots, the design review table and short notes on each design failure |
+| doc/ | the datasheet with its template and plots, the design review table, the records too long for CI and short notes on each design failure |
