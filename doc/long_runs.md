@@ -4,8 +4,8 @@ These records are make targets outside CI, and `make long` runs all of them. The
 runs the schematic (benches/long/long.toml). The compression and band IIP3 records run the extracted
 lna_core through signoff (benches/long/long_core.toml) with its parallel fingers folded into one
 instance each, as the iip3 bench does, and with the 1 ps step that the IM3 floor needs. The
-behavioural model is compared on the same figures, and its column is filled in when the model bench
-exists.
+behavioural model is compared on the same figures. Its column is from the model bench's parameters
+at tt in `signoff run signoff/mistwine.toml` (mistwine/model.py, with the tones' centre frequency).
 
 ## Input P1dB at 6 GHz
 
@@ -21,8 +21,8 @@ The figures below are from the extracted core at tt, made by `make long-p1db`, w
 
 | Figure | Extracted core | Model |
 |---|---|---|
-| Small-signal gain into the mixer gates | 28.92 dB | model figure follows the model bench |
-| Input P1dB | -17.58 dBm | model figure follows the model bench |
+| Small-signal gain into the mixer gates | 28.92 dB | 30.07 dB |
+| Input P1dB | -17.58 dBm | -16.38 dBm |
 
 | Available power | Gain, extracted core |
 |---|---|
@@ -39,8 +39,11 @@ The whole target took 42 minutes, one ngspice run at a time on one thread each. 
 -23 dBm took 31 to 47 s each, and from -21 dBm upward 164 to 198 s each, because ngspice cuts its
 step below 1 ps there. The 20 ns window held 20,000 time points at -40 dBm and 67,000 to 94,000 from
 -21 dBm upward. Allow an hour for the target (the bench's own limit is 90 minutes).
-The specification's stretch row holds the model's P1dB to -18 dBm, so the transistors clear it by
-0.4 dB at tt.
+The specification's stretch row holds the model's P1dB to -18 dBm, and the transistors clear it by
+0.4 dB at tt. The model reads P1dB 1.2 dB higher than the transistors here. Its gain into the mixer
+gates is 1.15 dB higher, and it takes the output's 1 dB compression at a fixed vdd - 0.2 V, which
+the transistors do not reach, so the stretch row's margin on the model (1.6 dB at ss_cold) is wider
+than on the transistors.
 
 ## IIP3 across the band
 
@@ -53,9 +56,13 @@ The figures below are from the extracted core at tt, made by `make long-iip3`, w
 
 | Tones | IIP3, extracted core | Gain into the mixer gates, extracted core | IIP3, model |
 |---|---|---|---|
-| 5.50 and 5.55 GHz | -6.45 dBm | 29.45 dB | model figure follows the model bench |
-| 6.00 and 6.05 GHz | -5.50 dBm | 28.71 dB | model figure follows the model bench |
-| 6.50 and 6.55 GHz | -2.50 dBm | 26.12 dB | model figure follows the model bench |
+| 5.50 and 5.55 GHz | -6.45 dBm | 29.45 dB | -6.65 dBm |
+| 6.00 and 6.05 GHz | -5.50 dBm | 28.71 dB | -6.82 dBm |
+| 6.50 and 6.55 GHz | -2.50 dBm | 26.12 dB | -4.69 dBm |
+
+The model follows the band's trend but reads 0.2 to 2.2 dB lower at tt, the most at 6.5 GHz, so
+it is the conservative figure across the band at this corner. At ff_hot_high the model reads higher
+than the iip3 bench (-6.3 against -8.2 dBm), and the IIP3 row is judged on the transistors.
 
 The target took 111 s, 32 to 34 s for each pair. IIP3 is set at the output, so it falls as the gain
 into the mixer gates rises toward the low end of the band. Their sum stays between 23.0 and 23.6 dB.
