@@ -64,7 +64,7 @@ The iip3 bench runs the extracted core with the fingers that share their nets an
 one instance each (`benches/iip3_run.py`), 29 MOS instances in place of 339. One unfolded two-tone
 run at ss_cold took 36 minutes on one thread with the 1 ps step that the IM3 floor needs, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
-`.ci/run` took 10 minutes 22 seconds on 8 cores.
+`.ci/run`, with both sign-off runs at the release bars, took 11 minutes 54 seconds on 8 cores.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
