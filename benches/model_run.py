@@ -8,16 +8,13 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from iip3_run import BenchError, macro_without_core, signoff_paths  # noqa: E402
 from mistwine import budget, model, rf  # noqa: E402
 
 GRID = "lin 196 0.5G 20G"
 SWEEP_V = 0.15
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def core_with_gates(netlist_text):
@@ -33,10 +30,12 @@ def core_with_gates(netlist_text):
             ".ends lna_core_gates\n")
 
 
-def deck(run, name, circuit, control):
+def deck(run, name, circuit, control, macro=False):
+    # The amplifier deck takes the coils through the macro, the block decks directly
+    blocks = f".include {run / 'macro.spice'}\n" if macro else (
+        f".include {run / 'gates.spice'}\n.include {ROOT / 'circuits' / 'coils.spice'}\n")
     text = (f"Mistwine model run {name}\n.include {run / 'header.spice'}\n.include {run / 'cells.spice'}\n"
-            f".include {run / 'gates.spice'}\n.include {ROOT / 'circuits' / 'coils.spice'}\n"
-            f".include {ROOT / 'benches' / 'mixer_quad.spice'}\n"
+            f"{blocks}.include {ROOT / 'benches' / 'mixer_quad.spice'}\n"
             f"{circuit}\n.control\n{control}\n.endc\n.end\n")
     path = run / f"{name}.sp"
     path.write_text(text)
@@ -159,19 +158,15 @@ def parameters(run, corner):
 
 def transistor_s21(run):
     """Sdd21 at 6 GHz of the whole amplifier on the same netlist, as the sparam bench runs it."""
-    macro = (ROOT / "circuits" / "mistwine.spice").read_text()
-    macro = re.sub(r"^\s*\.include\s+circuits/lna_core\.spice\s*$", "", macro, flags=re.M)
-    macro = macro.replace(".include circuits/coils.spice", "")
-    (run / "macro.spice").write_text(macro)
+    (run / "macro.spice").write_text(macro_without_core())
     deck(run, "amplifier",
-         f".include {run / 'macro.spice'}\n"
          "Vsupply vbat 0 {vdd}\nRpkg vbat vpkg 0.2\nLpkg vpkg vdd_die 1n\nVpd pd 0 0\n"
          "Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine\nXmixer out_p out_n vdd_die 0 mixer_quad\n"
          "V1 in_p 0 dc 0 ac 1 portnum 1 z0 50\nV2 in_n 0 dc 0 ac 1 portnum 2 z0 50\n"
          "Cblock_p out_p port_p 1u\nCblock_n out_n port_n 1u\n"
          "V3 port_p 0 dc 0 ac 1 portnum 3 z0 50\nV4 port_n 0 dc 0 ac 1 portnum 4 z0 50\n",
          f"sp lin 3 5.9G 6.1G 0\n{WRITE}wrdata amplifier.data " +
-         " ".join(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)))
+         " ".join(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)), macro=True)
     freqs, s4 = rf.read_wrdata_sparams(run / "amplifier.data", ports=4)
     sdd = rf.mixed_mode(s4)["sdd"]
     return rf.s21_db_at(freqs, sdd[:, 1, 0], model.F0_HZ)
@@ -180,18 +175,16 @@ def transistor_s21(run):
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"model_run: {missing} is not set; run this through signoff", file=sys.stderr)
+        header, netlist, run = signoff_paths()
+    except BenchError as error:
+        print(f"model_run: {error}", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("model_run: SIGNOFF_CORNER is not set; run this through signoff", file=sys.stderr)
         return 2
 
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
         (run / "header.spice").write_text(header.read_text())
         text = netlist.read_text()
         (run / "cells.spice").write_text(text)

@@ -2,7 +2,7 @@
 .subckt bias_mirror pbias gate_p gate_n pd vdd vss
 
 * Mirror PMOS
-* Four times the reference diode puts about 0.44 mA in the replica. L = 1 um as in the reference.
+* Four times the reference diode puts about 0.48 mA in the replica. L = 1 um as in the reference.
 XMp_mirror_1 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XMp_mirror_2 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XMp_mirror_3 top pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2

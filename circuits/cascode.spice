@@ -29,8 +29,9 @@ XRcas vdd vcas vss rppd w=1u l=8u b=0
 XCcas vss vcas cap_cmim w=30u l=30u
 
 * Load resistor across the outputs
-* About 1.1 kohm: S21 into the 100 ohm port needs a light load, but IIP3 is set at the output and
-* falls one for one with the gain into the mixer gates alone (ff, 1.08 V, 85 C is the worst case).
+* About 0.9 kohm: IIP3 is set at the output and falls one for one with the gain into the mixer gates
+* alone, while S21 into the 100 ohm port hardly sees Rload beside the port. The lighter load paid
+* for 10% more bias current, which S21 does see (fast, hot corners are the IIP3 worst case).
 XRload out_p out_n vss rppd w=2u l=6.5u b=0
 
 * Tank tuning across the outputs

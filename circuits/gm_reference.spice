@@ -19,7 +19,7 @@ XMn_wide_3 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
 XMn_wide_4 pbias ndiode nsource vss sg13_lv_nmos w=10u l=1u ng=2
 
 * Degeneration resistor
-* About 1.15 kOhm sets 0.11 mA at typical, so M1 gets 7.0 mA through the 4x and 16x mirrors.
+* About 1 kOhm sets 0.12 mA at typical, so M1 gets 7.7 mA through the 4x and 16x mirrors.
 * Two thirds of it is rsil (+3100 ppm/K), so the resistor rises with temperature and cancels part
 * of the mobility's fall. rppd alone let M1 run 4.1 mA at ss_cold and 11.2 mA at ff_hot_high.
 XR nsource nsilicide vss rppd w=2u l=3.2u b=0
