@@ -75,9 +75,8 @@ signoff:
 	@cat signoff/pending
 
 check: setup
-	$(MAKE) --no-print-directory layout
-	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory rules
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -149,9 +149,9 @@ Pass the tests, then sign off every configuration in `signoff/`:
 
     make check
 
-`make check` is the test command that CI runs. It draws the core (`make layout`, which writes
-build/gds/lna_core.gds), runs pytest, measures the two kit rules that the specification names on
-the drawn core (`make rules`), and then runs `signoff run --release` on each configuration.
+`make check` is the test command that CI runs. It draws the core and measures the two kit rules
+that the specification names on it (`make rules`, which first runs `make layout` to write
+build/gds/lna_core.gds), runs pytest, and then runs `signoff run --release` on each configuration.
 signoff/mistwine.toml holds every row of the specification on the extracted core, with the model
 and the two circuit faults, and signoff/lna_core.toml holds DRC, LVS, the extraction, the start-up
 row and the layout fault.
