@@ -56,8 +56,8 @@ def columns(run, name):
 
 # Circuits
 
-SUPPLY = "Vsupply vdd 0 {vdd}\nVpd pd 0 0\n"
-CORE = "Xcore g_p g_n s_p s_n out_p out_n ct pd vdd 0 gate_p gate_n lna_core_gates\n"
+SUPPLY = "Vsupply vdd 0 {vdd}\nVpd pd 0 0\nVgain gain_ctl 0 0\nRgain gain_ctl gain_low 1k\n"
+CORE = "Xcore g_p g_n s_p s_n out_p out_n ct pd gain_low vdd 0 gate_p gate_n lna_core_gates\n"
 GATES_DRIVEN = "Vg_p g_p 0 dc 0 ac 0.5\nVg_n g_n 0 dc 0 ac 0.5 180\n"
 GATES_QUIET = "Vg_p g_p 0 dc 0 ac 0\nVg_n g_n 0 dc 0 ac 0\n"
 SOURCES_GROUNDED = "Vs_p s_p 0 0\nVs_n s_n 0 0\n"
@@ -160,8 +160,8 @@ def transistor_s21(run):
     """Sdd21 at 6 GHz of the whole amplifier on the same netlist, as the sparam bench runs it."""
     (run / "macro.spice").write_text(macro_without_core())
     deck(run, "amplifier",
-         "Vsupply vbat 0 {vdd}\nRpkg vbat vpkg 0.2\nLpkg vpkg vdd_die 1n\nVpd pd 0 0\n"
-         "Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine\nXmixer out_p out_n vdd_die 0 mixer_quad\n"
+         "Vsupply vbat 0 {vdd}\nRpkg vbat vpkg 0.2\nLpkg vpkg vdd_die 1n\nVpd pd 0 0\nVgain gain_ctl 0 0\nRgain gain_ctl gain_low 1k\n"
+         "Xdut in_p in_n out_p out_n pd gain_low vdd_die 0 mistwine\nXmixer out_p out_n vdd_die 0 mixer_quad\n"
          "V1 in_p 0 dc 0 ac 1 portnum 1 z0 50\nV2 in_n 0 dc 0 ac 1 portnum 2 z0 50\n"
          "Cblock_p out_p port_p 1u\nCblock_n out_n port_n 1u\n"
          "V3 port_p 0 dc 0 ac 1 portnum 3 z0 50\nV4 port_n 0 dc 0 ac 1 portnum 4 z0 50\n",

@@ -4,8 +4,8 @@ Mistwine noise figure at 6 GHz, coupled and plain gate coils
 .param coil_metal_r=1.0
 
 * Macro with plain gate coils, for comparison
-.subckt mistwine_plain in_p in_n out_p out_n pd vdd vss
-Xcore g_p g_n s_p s_n out_p out_n ct pd vdd vss lna_core
+.subckt mistwine_plain in_p in_n out_p out_n pd gain_low vdd vss
+Xcore g_p g_n s_p s_n out_p out_n ct pd gain_low vdd vss lna_core
 Xgate in_p g_p in_n g_n vss plain_coils
 Xsource_p s_p vss source_coil
 Xsource_n s_n vss source_coil
@@ -19,6 +19,8 @@ Lpkg vpkg vdd_die 1n
 Rpkg_plain vbat vpkg_plain 0.2
 Lpkg_plain vpkg_plain vdd_plain 1n
 Vpd pd 0 0
+Vgain gain_ctl 0 0
+Rgain gain_ctl gain_low 1k
 
 * Source balun, 50 ohm a side at 290 K
 Vs src 0 dc 0 ac 1
@@ -33,10 +35,10 @@ Rsp_plain ep_plain in_p_plain 50 temp=16.85
 Rsn_plain en_plain in_n_plain 50 temp=16.85
 
 * Amplifiers, mixer loads and noiseless 100 ohm ports
-Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xdut in_p in_n out_p out_n pd gain_low vdd_die 0 mistwine
 Xmixer out_p out_n vdd_die 0 mixer_quad
 Rport out_p out_n 100 noisy=0
-Xdut_plain in_p_plain in_n_plain out_p_plain out_n_plain pd vdd_plain 0 mistwine_plain
+Xdut_plain in_p_plain in_n_plain out_p_plain out_n_plain pd gain_low vdd_plain 0 mistwine_plain
 Xmixer_plain out_p_plain out_n_plain vdd_plain 0 mixer_quad
 Rport_plain out_p_plain out_n_plain 100 noisy=0
 

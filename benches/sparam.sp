@@ -8,9 +8,11 @@ Vsupply vbat 0 {vdd}
 Rpkg vbat vpkg 0.2
 Lpkg vpkg vdd_die 1n
 Vpd pd 0 0
+Vgain gain_ctl 0 0
+Rgain gain_ctl gain_low 1k
 
 * Amplifier and its load
-Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xdut in_p in_n out_p out_n pd gain_low vdd_die 0 mistwine
 Xmixer out_p out_n vdd_die 0 mixer_quad
 
 * Input ports, 50 ohm a side

@@ -25,10 +25,13 @@ XMdrv_out_p pd pd_b vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
 XMdrv_out_n pd pd_b 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * Amplifier, its sources and its load
-Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xdut in_p in_n out_p out_n pd gain_low vdd_die 0 mistwine
 Xmixer out_p out_n vdd_die 0 mixer_quad
 Rsource_p in_p 0 50
 Rsource_n in_n 0 50
+
+* High gain, gain_low held low
+Rgain gain_low 0 1k
 
 .options method=gear reltol=1e-4
 

@@ -2,10 +2,10 @@
 .include circuits/lna_core.spice
 .include circuits/coils.spice
 
-.subckt mistwine in_p in_n out_p out_n pd vdd vss
+.subckt mistwine in_p in_n out_p out_n pd gain_low vdd vss
 
 * Core
-Xcore g_p g_n s_p s_n out_p out_n ct pd vdd vss lna_core
+Xcore g_p g_n s_p s_n out_p out_n ct pd gain_low vdd vss lna_core
 
 * Coupled gate coils
 Xgate in_p g_p in_n g_n vss gate_coils

@@ -14,6 +14,8 @@ Vsupply vbat 0 {vdd}
 Rpkg vbat vpkg 0.2
 Lpkg vpkg vdd_die 1n
 Vpd pd 0 0
+Vgain gain_ctl 0 0
+Rgain gain_ctl gain_low 1k
 
 * Source balun, 50 ohm a side
 Vtone_1 tone_1 0 dc 0 sin(0 {emf} {f1})
@@ -24,7 +26,7 @@ Rsp ep in_p 50
 Rsn en in_n 50
 
 * Amplifier into the mixer gates alone
-Xdut in_p in_n out_p out_n pd vdd_die 0 mistwine
+Xdut in_p in_n out_p out_n pd gain_low vdd_die 0 mistwine
 Xmixer out_p out_n vdd_die 0 mixer_quad
 
 .options method=gear reltol=1e-4
