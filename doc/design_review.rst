@@ -5,7 +5,8 @@ The plan of Mistwine was reviewed before design work by readers who had no part 
 below has a failing case, a severity, the fix taken and the test or run that covers it. A second
 reading of the plan found cases S1 to S4, which were then simulated at one corner each where that
 served. The first cut, met on the schematic, was reviewed again before the core was drawn, which
-gave cases C1 to C10. Where a finding is still open it says so.
+gave cases C1 to C10. The plan of the gain step was read the same way before it was built, which
+gave G1, G2, g1 and g2. Where a finding is still open it says so.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +209,37 @@ gave cases C1 to C10. Where a finding is still open it says so.
      - pd is driven through 1 kohm and two inverters of kit devices with their own supply, and the
        transients start from rest.
      - startup bench at every corner.
+   * - G1
+     - With M3's drain crossed to the other output, the step comes from subtracting two large
+       currents, and the partition noise of the devices that share the d node puts the low-gain NF
+       at 6 to 7 dB.
+     - serious
+     - M3 steers to vdd. Its partition noise then reaches the output at about b/a = 2.2 times M1's
+       own drain-noise share, for a low-gain NF near 4 dB at tt. A switched shunt across the
+       outputs was not taken, because its step depends on the load (about 9 dB into the 100 ohm
+       port against 20 dB into the mixer gates).
+     - noise bench in low gain at every corner (rows nf_low and nf_low_typical); the step rows
+       gain_step and gain_step_mixer; the fault that puts M3's drains on the outputs.
+   * - G2
+     - Charging a 1 pF switched gate net from vcas (1.35 pF) on a gain_low edge drops vcas from
+       1.2 V to about 0.7 V, takes M1 into triode and needs 22 to 50 ns to recover.
+     - serious
+     - gain_control drives the switched gates from its own rail vsw, fed from vdd through its own
+       rppd and held by a reservoir more than ten times one switched net, so vcas supplies no
+       switched gate.
+     - gain_edge bench at every corner (rows on the settling of the output, the peak and the step
+       of M1's current, and the movement of vcas).
+   * - g1
+     - An off M2b or M3 with its gate at vss and its drain near vdd leaves about 0.3 V of output
+       swing before the 1.6 V gate-drain limit at 1.32 V.
+     - minor
+     - The drivers' low rail is a diode near the d nodes' DC level, so an off gate is parked there.
+     - gain_edge and sparam benches (the park level is their operating point); the off gate's
+       stress is recorded in the gain-step note.
+   * - g2
+     - Cc is about 11 ohm at 6 GHz, so moving its plates does not take their capacitance off the
+       gate net; halving the gate wiring is worth 1.0 to 1.2 dB, not 1.5 dB.
+     - minor
+     - The gain margin comes from shorter gate routes: M1 is drawn as four columns of 16 fingers a
+       side, which halves the row and its gate buses (doc/notes/gate_wiring.md).
+     - sparam bench on the extracted core at every corner; the gate wiring table.
