@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise iip3 startup
-DATASHEET_RUNS ?= build/signoff/mistwine
+DATASHEET_RUNS ?= build/signoff/mistwine build/signoff/lna_core
 DATASHEET_OPTIONS ?=
 
 .PHONY: setup coils budget layout runs picture rules typical long long-ramp long-p1db long-iip3 datasheet check test signoff clean

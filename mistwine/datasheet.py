@@ -17,7 +17,8 @@ from mistwine import rf
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "mistwine.toml"
 PENDING = ROOT / "signoff" / "pending"
-DEFAULT_RUN = ROOT / "build" / "signoff" / "mistwine"
+CORE_CONFIG = ROOT / "signoff" / "lna_core.toml"
+DEFAULT_RUNS = [ROOT / "build" / "signoff" / "mistwine", ROOT / "build" / "signoff" / "lna_core"]
 TEMPLATE = ROOT / "doc" / "datasheet_template.md"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 FIGURES = ROOT / "doc" / "datasheet"
@@ -26,7 +27,29 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("configured", "schematic", "layout")
 F0 = 6e9
 MODEL_PARAMETERS = "model_parameters.json"
+AREA_FIGURE = "lna_core.area_um2"
 PIXELS = (600, 400)
+
+# Figures printed by the benches at every corner: description, gain mode, unit, BENCH.NAME
+GAIN_MODES = [
+    ("Sdd21 at 6 GHz", "high", "dB", "sparam.s21_db"),
+    ("Sdd21 at 6 GHz", "low", "dB", "sparam.s21_low_db"),
+    ("step in Sdd21", "high to low", "dB", "sparam.step_db"),
+    ("Sdd11 at 6 GHz", "high", "dB", "sparam.s11_db"),
+    ("Sdd11 at 6 GHz", "low", "dB", "sparam.s11_low_db"),
+    ("NF at 6 GHz", "high", "dB", "noise.nf_db"),
+    ("NF at 6 GHz", "low", "dB", "noise.nf_low_db"),
+    ("IIP3", "high", "dBm", "iip3.iip3_dbm"),
+    ("IIP3", "low", "dBm", "iip3.iip3_low_dbm"),
+    ("step into the mixer gates", "high to low", "dB", "iip3.step_mixer_db"),
+]
+PORT_FIGURES = [
+    ("Sdd12 at 6 GHz", "high", "dB", "sparam.s12_db"),
+    ("Scd21 at 6 GHz", "high", "dB", "sparam.scd21_db"),
+    ("Scc21 at 6 GHz", "high", "dB", "sparam.scc21_db"),
+    ("output DC level", "high", "V", "sparam.out_dc_v"),
+    ("output DC level", "low", "V", "sparam.out_dc_low_v"),
+]
 
 
 class DatasheetError(RuntimeError):
@@ -373,6 +396,50 @@ def mixed_mode_curves(run, corner):
     return network.f, decibels(sdd[:, 1, 0]), decibels(sdd[:, 0, 0])
 
 
+def sdd21_curve(run, corner, name):
+    """Frequency and Sdd21 in dB from one of the sparam bench's wrdata files."""
+    path = run.bench_folder("sparam", corner) / name
+    try:
+        freqs, s = rf.read_wrdata_sparams(path, ports=4)
+    except FileNotFoundError as error:
+        raise DatasheetError(f"{error.strerror}: the sparam bench writes sparam.data in high gain "
+                             f"and sparam_low.data in low gain") from error
+    except ValueError as error:
+        raise DatasheetError(str(error)) from error
+    return freqs, decibels(rf.mixed_mode(s)["sdd"][:, 1, 0])
+
+
+def is_core_run(folder):
+    return pathlib.Path(folder).resolve().name == CORE_CONFIG.stem
+
+
+def core_area(folders):
+    """The drawn core's area in um2 and its run, from the report of `signoff run` on the core."""
+    command = f"signoff run {display(CORE_CONFIG)}"
+    found = [pathlib.Path(folder) for folder in folders if is_core_run(folder)]
+    if len(found) != 1:
+        raise DatasheetError(f"the core's area needs the folder of `{command}` (build/signoff/"
+                             f"{CORE_CONFIG.stem}) among the runs, and {len(found)} were given")
+    path = found[0] / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"sign-off report not found: {path} (run `{command}` first)")
+    print(f"datasheet: reading {path}", file=sys.stderr)
+    try:
+        report = json.loads(path.read_text())
+        value = report["figures"][AREA_FIGURE]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"sign-off report {path} is garbled: {error}") from error
+    except (KeyError, TypeError):
+        raise DatasheetError(f"sign-off report {path} holds no figure {AREA_FIGURE}, which the "
+                             f"lvs check gives") from None
+    if report.get("name") != CORE_CONFIG.stem:
+        raise DatasheetError(f"{path} is the report of {report.get('name')!r}, not {CORE_CONFIG.stem}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise DatasheetError(f"sign-off report {path} gives {AREA_FIGURE} = {value!r}, not an area")
+    return float(value), Run(found[0], command, f"signoff run {CORE_CONFIG.stem}")
+
+
 def noise_curves(run, corner):
     """Frequency and NF in dB with coupled and with plain gate coils from a noise run."""
     path = run.bench_folder("noise", corner) / "noise_sweep.data"
@@ -467,10 +534,29 @@ def specification_table(results, config, pending):
                  lines)
 
 
-def corner_table(results, config):
-    """Every corner figure beside its corners, with power and the plain-coil NF from the logs."""
+def printed_table(results, config, figures):
+    """Figures that the benches print, at every corner, from the logs of their runs."""
     corners = config.corner_names()
-    lines, done = [], set()
+    lines, commands, bases = [], {}, set()
+    for about, gain, unit, figure in figures:
+        bench, name = figure.split(".")
+        run = bench_run(results, bench)
+        commands[run.command] = None
+        bases.update(judged_on(result, config) for result in results
+                     if result.row.bench == bench and result.measured and not result.row.samples)
+        cells = [number(printed_figure(run.bench_folder(bench, corner) / "run.log", name))
+                 for corner in corners]
+        lines.append([f"`{figure}`", about, gain, unit] + cells)
+    sources = listing(f"`{command}`" for command in commands)
+    return "\n".join([table(["Figure", "Description", "Gain", "Unit"] + corners, lines), "",
+                      f"Figures of the {listing(sorted(bases))}, from the logs of {sources}."])
+
+
+def corner_table(results, config):
+    """Every other corner figure beside its corners, with power and the plain-coil NF from the logs."""
+    corners = config.corner_names()
+    lines = []
+    done = {figure for _, _, _, figure in GAIN_MODES + PORT_FIGURES}
     for result in results:
         row = result.row
         if row.samples or not result.measured or row.corners or row.figure in done:
@@ -571,6 +657,30 @@ def sparameter_plots(results, config):
                f"(the typical corner, the least and greatest Sdd21 and the worst Sdd11), from "
                f"`{run.command}`.")
     return written, caption
+
+
+def gain_mode_plot(results, config):
+    gain = find_result(results, "s21")
+    run = bench_run(results, "sparam")
+    basis = judged_on(gain, config)
+    corners = extreme_corners(gain)
+
+    figure, axes = new_figure()
+    for corner in corners:
+        for name, mode, style in (("sparam.data", "high", "-"), ("sparam_low.data", "low", "--")):
+            freqs, sdd21 = sdd21_curve(run, corner, name)
+            axes.plot(freqs / 1e9, sdd21, color=colour(corner, config), linestyle=style,
+                      label=f"{corner}, {mode} gain")
+    axes.axvline(F0 / 1e9, color="grey", linestyle=":")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Sdd21 (dB)")
+    axes.set_title(f"Sdd21 in both gain modes, {basis}")
+    axes.legend(fontsize="small", ncol=2)
+    path = save_figure(figure, "sdd21_modes.png", display(run.folder))
+
+    caption = (f"Sdd21 of the {basis} from 0.5 to 20 GHz in high gain (solid) and in low gain "
+               f"(dashed, gain_low high) at {listing(corners)}, from `{run.command}`.")
+    return [path], caption
 
 
 def noise_plot(results, config):
@@ -764,10 +874,11 @@ def fill(template, blocks):
 
 def build(folders, model=True, config_path=CONFIG, template_path=TEMPLATE, output=DATASHEET):
     config = load_config(config_path)
-    values = load_runs(folders, config)
+    values = load_runs([folder for folder in folders if not is_core_run(folder)], config)
     results = gather(config, values, model=model)
     pending = read_pending(PENDING, config.name)
     runs = list(dict.fromkeys(value.run for value in values))
+    area, core_run = core_area(folders)
     if not template_path.is_file():
         raise DatasheetError(f"datasheet template not found: {template_path}")
     FIGURES.mkdir(parents=True, exist_ok=True)
@@ -775,8 +886,13 @@ def build(folders, model=True, config_path=CONFIG, template_path=TEMPLATE, outpu
     # Make the tables
     blocks = {
         "corners": corners_table(config),
-        "runs": runs_text(runs),
+        "runs": runs_text(runs + [core_run]),
+        "core_area": (f"The drawn core covers {area:,.0f} µm², the {AREA_FIGURE} figure that the "
+                      f"lvs check of `{core_run.command}` measures on the layout, in "
+                      f"{display(core_run.folder)}."),
         "specification": specification_table(results, config, pending),
+        "gain_modes": printed_table(results, config, GAIN_MODES),
+        "port_figures": printed_table(results, config, PORT_FIGURES),
         "corner_figures": corner_table(results, config),
         "mismatch": mismatch_table(results),
     }
@@ -784,12 +900,15 @@ def build(folders, model=True, config_path=CONFIG, template_path=TEMPLATE, outpu
     # Draw the transistor curves
     sparam_paths, sparam_caption = sparameter_plots(results, config)
     noise_paths, noise_caption = noise_plot(results, config)
+    mode_paths, mode_caption = gain_mode_plot(results, config)
     blocks["sparam_curves"] = "\n".join([
         "![Sdd21 of the extracted core](datasheet/sdd21.png)", "",
         "![Sdd11 of the extracted core](datasheet/sdd11.png)", "", sparam_caption])
     blocks["noise_curves"] = "\n".join(["![NF of the extracted core](datasheet/nf.png)", "",
                                         noise_caption])
-    written = {path.name for path in sparam_paths + noise_paths}
+    blocks["gain_mode_curves"] = "\n".join(["![Sdd21 in both gain modes](datasheet/sdd21_modes.png)",
+                                            "", mode_caption])
+    written = {path.name for path in sparam_paths + noise_paths + mode_paths}
 
     # Draw the model's curves
     if model:
@@ -821,10 +940,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mistwine.datasheet",
                                      description="Write doc/datasheet.md and its plots from "
                                                  "sign-off runs of signoff/mistwine.toml.")
-    parser.add_argument("runs", nargs="*", type=pathlib.Path, default=[DEFAULT_RUN],
+    parser.add_argument("runs", nargs="*", type=pathlib.Path, default=DEFAULT_RUNS,
                         metavar="FOLDER",
-                        help="a `signoff run` folder, or the `signoff sim` folders of every bench "
-                             f"(default: {display(DEFAULT_RUN)})")
+                        help="a `signoff run` folder, or the `signoff sim` folders of every bench, "
+                             f"and the folder of `signoff run {display(CORE_CONFIG)}` "
+                             f"(default: {' '.join(display(folder) for folder in DEFAULT_RUNS)})")
     parser.add_argument("--no-model", dest="model", action="store_false",
                         help="leave out the behavioural model's rows and plots, and say so")
     args = parser.parse_args(argv)

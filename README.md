@@ -169,7 +169,8 @@ core-side port and the coil's own lead.
 `make budget` prints the error budget from block benches of M1, each biased at the current and
 drain voltage that M1 has in the whole macro at that corner.
 `make datasheet` writes the datasheet (doc/datasheet.md) and its plots in doc/datasheet/ from the
-last `signoff run signoff/mistwine.toml`, with its prose taken from doc/datasheet_template.md. It
+last `signoff run signoff/mistwine.toml`, and the core's area from the last
+`signoff run signoff/lna_core.toml`, with its prose taken from doc/datasheet_template.md. It
 needs the model bench's parameters, or `DATASHEET_OPTIONS=--no-model`, which leaves the model's
 curves out and says so. `DATASHEET_RUNS` names other sign-off folders, such as the `signoff sim`
 folders of every bench.

@@ -14,8 +14,13 @@ connect to its coil pins.
 
 ![lna_core as drawn, from the layout script](lna_core.png)
 
+{{core_area}}
+
 Mistwine has no logic, so it has no logic testbench, no logic flow and no planted logic fault. The
-pd pin switches the bias reference and the bias mirror directly.
+pd pin switches the bias reference and the bias mirror directly. The gain_low pin lowers the gain
+by steering part of M1's signal current to vdd at the cascode, so the input match and the bias
+stay put. It drives the steering devices through inverters on a rail of their own and holds no
+state.
 
 ## Ports
 
@@ -24,6 +29,7 @@ pd pin switches the bias reference and the bias mirror directly.
 | in_p, in_n | input | RF input, 100 ohm differential, DC-blocked inside the core |
 | out_p, out_n | output | RF output to the mixer gates, DC near vdd through the load coil |
 | pd | input | power-down, active high, CMOS levels |
+| gain_low | input | low-gain mode, active high, CMOS levels, no state |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The core's own pins to the coils are listed below. You connect them to the coil models of
@@ -63,8 +69,18 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 
 {{specification}}
 
-The next table gives each figure at every corner. The supply power at every corner and the NF
-with plain gate coils of the same differential inductance are read from the startup and noise
+The next table gives both gain modes at every corner, as the benches print them in their logs.
+The steps are high gain less low gain.
+
+{{gain_modes}}
+
+The reverse gain, the mode conversion and the outputs' DC level follow. Sdd12, Scd21 and Scc21 are
+taken in high gain.
+
+{{port_figures}}
+
+The next table gives every other figure at every corner. The supply power at every corner and the
+NF with plain gate coils of the same differential inductance are read from the startup and noise
 runs' logs, because the specification limits the power at tt alone and sets no limit on the plain
 coils. `live_bias` is the current of M1 per side, in the source coil's lead.
 
@@ -82,6 +98,8 @@ Results section of the README compares one unfolded run with the folded one.
 
 {{sparam_curves}}
 
+{{gain_mode_curves}}
+
 {{noise_curves}}
 
 ## Curves of the behavioural model
@@ -95,6 +113,8 @@ P1dB, IIP3 across the band, NF against the gate coils' Q and blocker desense.
 ## Regenerating this datasheet
 
 You regenerate this file and its plots after a sign-off run with `make datasheet`, which reads
-build/signoff/mistwine by default. You can name other folders, such as the `signoff sim` folders
-of every bench, with `make datasheet DATASHEET_RUNS="FOLDER ..."`, and leave the model's curves
-out with `DATASHEET_OPTIONS=--no-model`. The prose is kept in doc/datasheet_template.md.
+build/signoff/mistwine and, for the core's area, build/signoff/lna_core by default. You can name
+other folders, such as the `signoff sim` folders of every bench, with
+`make datasheet DATASHEET_RUNS="FOLDER ..."`, where the folder of `signoff run
+signoff/lna_core.toml` must stay among them. You leave the model's curves out with
+`DATASHEET_OPTIONS=--no-model`. The prose is kept in doc/datasheet_template.md.
