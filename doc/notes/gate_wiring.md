@@ -28,7 +28,7 @@ The Before column comes from this run:
 The whole run gives the same capacitance on gate_p and g_p, net by net, as
 build/extracted/lna_core.spice from `signoff extract signoff/lna_core.toml lna_core` at the same
 commit: 71.85 fF on gate_p and 30.97 fF on g_p. The pieces add up to 72.04 fF and 31.19 fF, 0.3%
-and 0.7% more, which is the fringe of the cut edges.
+and 0.7% more, from the fringe that the cut edges add.
 
 ## gate_p by piece
 
@@ -88,10 +88,9 @@ The PCells' own gate wiring holds 42 fF of the 72 fF. The rfnmos PCell draws a M
 around its fingers, 0.18 um from the ends of the source and drain strips and 0.36 um inside the
 guard ring, and that ring alone carries 29.8 fF, of which 10.4 fF is to s_p and 4.8 fF to d_p. The
 poly bars that join the fingers add 12.2 fF, mostly to the substrate. No change to the routing
-reaches this share. It follows the length of gate ring per side, so it falls with fewer and
-taller PCells and with the PCell's gat_ring option, which has not been tried. A whole net of 35 fF
-or less therefore needs the PCells' share to come down, because routing cuts alone stop above
-42 fF.
+reaches this share. It is set by how the fingers are grouped into PCells and by the PCell's own
+drawing (its gat_ring option has not been tried). A whole net of 35 fF or less therefore needs the
+PCells' share to come down, because routing cuts alone stop above 42 fF.
 
 The routing that layout/lna_core.py draws holds the other 30 fF:
 - The gate bus along the row, 11.9 fF on Metal4 and Metal5 together, with 3.5 fF of it to gate_n.
