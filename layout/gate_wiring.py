@@ -158,11 +158,16 @@ def tabulate(whole, split, pieces):
                 totals[pair[1] if pair[0] == net else pair[0]] += value
         if not totals:
             raise WiringError(f"{net} is not a node of the whole extraction")
-        columns = [other for other in sorted(totals, key=totals.get, reverse=True) if totals[other] >= COLUMN_LEAST]
+        columns = [other for other in sorted(totals, key=totals.get, reverse=True)
+                   if totals[other] >= COLUMN_LEAST]
+
+        def column(other):
+            return net_of(other) if net_of(other) in columns else "other"
+
         rows = {piece: dict.fromkeys(columns + ["other"], 0.0) for owner, piece, _ in pieces if owner == net}
         rows["whole net"] = dict.fromkeys(columns + ["other"], 0.0)
         for other, value in totals.items():
-            rows["whole net"][other if other in columns else "other"] += value
+            rows["whole net"][column(other)] += value
         between = 0.0
         for pair, value in split.items():
             for node, other in (pair, pair[::-1]):
@@ -171,12 +176,13 @@ def tabulate(whole, split, pieces):
                 if net_of(other) == net:
                     between += value / 2
                 else:
-                    rows[labels[node][1]][net_of(other) if net_of(other) in columns else "other"] += value
+                    rows[labels[node][1]][column(other)] += value
 
         summed = sum(sum(row.values()) for piece, row in rows.items() if piece != "whole net")
         total = sum(rows["whole net"].values())
         if abs(summed - total) > TOLERANCE * total:
-            raise WiringError(f"the pieces of {net} add up to {summed:.2f} fF against {total:.2f} fF whole")
+            raise WiringError(f"the pieces of {net} add up to {summed:.2f} fF against {total:.2f} fF "
+                              f"for the whole net")
         tables[net] = (rows, between)
     return tables
 
@@ -188,7 +194,8 @@ def markdown(tables):
         parts = [piece for piece in rows if piece != "whole net"]
         rows = dict(rows)
         rows["sum of the pieces"] = {c: sum(rows[piece][c] for piece in parts) for c in columns}
-        lines += [f"| Piece of {net} | " + " | ".join(columns) + " | total |", "|---" * (len(columns) + 2) + "|"]
+        lines += [f"| Piece of {net} | " + " | ".join(columns) + " | total |",
+                  "|---" * (len(columns) + 2) + "|"]
         for piece in parts + ["sum of the pieces", "whole net"]:
             values = [rows[piece][c] for c in columns] + [sum(rows[piece].values())]
             lines.append(f"| {piece} | " + " | ".join(f"{value:.2f}" for value in values) + " |")

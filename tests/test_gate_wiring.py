@@ -108,7 +108,7 @@ def test_unlabelled_scrap_fails():
 def test_pieces_short_of_the_whole_net_fail():
     split = dict(SPLIT)
     split[("gate__1__0", "vss")] = 2.0
-    with pytest.raises(gate_wiring.WiringError, match="add up to 12.50 fF against 14.50 fF"):
+    with pytest.raises(gate_wiring.WiringError, match="add up to 12.50 fF against 14.50 fF for the whole net"):
         gate_wiring.tabulate(WHOLE, split, PIECES)
 
 
