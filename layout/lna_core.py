@@ -14,94 +14,114 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "lna_core.gds"
 RUNS = ROOT / "build" / "gds" / "lna_core_runs.toml"
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
+LAYERS = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), pSD=(14, 0), NWell=(31, 0), Metal1=(8, 0), Via1=(19, 0),
+              Metal2=(10, 0), Via2=(29, 0), Metal3=(30, 0), Via3=(49, 0), Metal4=(50, 0), Via4=(66, 0), Metal5=(67, 0),
+              TopVia1=(125, 0), TopMetal1=(126, 0), TopVia2=(133, 0), TopMetal2=(134, 0))
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # Via size, space, lower and upper metal enclosure
-VIAS = {
-    "Via1": (0.19, 0.29, 0.05, 0.05),
-    "Via2": (0.19, 0.29, 0.05, 0.05),
-    "Via3": (0.19, 0.29, 0.05, 0.05),
-    "Via4": (0.19, 0.29, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.10, 0.42),
-    "TopVia2": (0.90, 1.06, 0.50, 0.50),
-}
+VIAS = dict({f"Via{n}": (0.19, 0.29, 0.05, 0.05) for n in range(1, 5)},
+            TopVia1=(0.42, 0.42, 0.10, 0.42), TopVia2=(0.90, 1.06, 0.50, 0.50))
 VIA_BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
-# Input pair geometry
-# One rfnmos of w = 16 um, ng = 8 is 4.28 x 6.96 um; neighbours share one guard ring segment.
-PITCH_X = 3.90
-PITCH_Y = 6.58
-STRIP_Y0 = 1.30
-STRIP_PITCH = 0.52
-STRIP_HEIGHT = 0.20
-LEFT_BAR = (1.30, 1.70)
-RIGHT_BAR = (2.64, 3.04)
-GATE_LEAD = (0.71, 1.01)
+# Row geometry: an rfnmos of 2 um fingers is 4.28 um wide, 2.80 + 0.52 ng um tall, and shares its guard ring
+PITCH_X, OVERLAP = 3.90, 0.38
+STRIP_Y0, STRIP_PITCH, STRIP_HEIGHT = 1.30, 0.52, 0.20
+LEFT_BAR, RIGHT_BAR, GATE_RING, GATE_LEAD = (1.30, 1.70), (2.64, 3.04), (0.71, 3.57), (0.595, 0.885)
+
+# One column, bottom to top: device, fingers, gate, source and drain nets, gate exit edge; side nets take _p or _n
+STACK = (("M1", 16, "gate", "s", "d", "bottom"),
+         ("M3", 11, "steer_gate", "d", "vdd", "top"),
+         ("M2b", 11, "cascode_gate", "d", "out", "bottom"),
+         ("M2a", 5, "vcas", "d", "out", "top"))
+SIDE_NETS = ("gate", "s", "d", "out")
 
 
 class Drawing:
     def __init__(self, name):
         self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
+        self.layout.dbu, self.layout.technology_name = 0.001, "sg13g2"
         self.top = self.layout.create_cell(name)
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.runs = []
 
     def box(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-        return box
+        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def draw(self, *items):
+        """Draw boxes (layer, x1, y1, x2, y2), point vias ("Metal1>Metal3", x, y) and ("vias" | "stack", ...)."""
+        for kind, *args in items:
+            if ">" in kind:
+                self.via(*args, *kind.split(">"))
+            elif kind in ("vias", "stack"):
+                getattr(self, kind)(*args)
+            else:
+                self.box(kind, *args)
 
     def pcell(self, name, x, y, mirror=False, rotation=0, **params):
         cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
         if cell is None:
             raise RuntimeError(f"the kit has no PCell {name}")
-        trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell.dbbox().transformed(trans)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, mirror, x, y)))
+        return cell
 
     def vias(self, via, x1, y1, x2, y2, margin=None):
         size, space, lower, upper = VIAS[via]
         margin = max(lower, upper) if margin is None else margin
-        x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
-        y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
-        columns = int((x2 - x1 + space) // (size + space))
-        rows = int((y2 - y1 + space) // (size + space))
+        x1, x2, y1, y2 = min(x1, x2) + margin, max(x1, x2) - margin, min(y1, y2) + margin, max(y1, y2) - margin
+        columns, rows = int((x2 - x1 + space) // (size + space)), int((y2 - y1 + space) // (size + space))
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {via} in {x1:.3f},{y1:.3f} to {x2:.3f},{y2:.3f}")
         x0 = x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2
         y0 = y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2
         for i in range(columns):
             for j in range(rows):
-                x = round(x0 + i * (size + space), 3)
-                y = round(y0 + j * (size + space), 3)
+                x, y = round(x0 + i * (size + space), 3), round(y0 + j * (size + space), 3)
                 self.box(via, x, y, x + size, y + size)
 
     def stack(self, bottom, top, x1, y1, x2, y2, onto_bus=False):
-        """Metal on every level from bottom to top over the box, with vias between.
-
-        With onto_bus the top metal is a wider bus drawn elsewhere, so the last via keeps
-        only its lower enclosure inside the box.
-        """
+        """Metal on every level from bottom to top, with vias between; onto_bus leaves the top metal out."""
         first, last = METALS.index(bottom), METALS.index(top)
         for level in range(first, last + (0 if onto_bus else 1)):
             self.box(METALS[level], x1, y1, x2, y2)
         for level in range(first, last):
             via = VIA_BETWEEN[level]
-            margin = VIAS[via][2] if onto_bus and level == last - 1 else None
-            self.vias(via, x1, y1, x2, y2, margin)
+            self.vias(via, x1, y1, x2, y2, VIAS[via][2] if onto_bus and level == last - 1 else None)
+
+    def via(self, x, y, lower, upper):
+        """Drop vias from one metal up to another at one point, with pads on the way."""
+        for level in range(METALS.index(lower), METALS.index(upper) + 1):
+            height = 0.3 if level == METALS.index(lower) else 0.5
+            self.box(METALS[level], x - 0.15, y - height / 2, x + 0.15, y + height / 2)
+            if level < METALS.index(upper):
+                self.box(VIA_BETWEEN[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def mos(self, kind, x, y, gate="below", contacts=None, **params):
+        """Place a device and join its gates with a contacted poly bar, which the kit's PCell leaves out."""
+        cell = self.pcell(kind, x, y, **params)
+        found = {layer: set() for layer in ("Metal1", "GatPoly")}
+        for layer, boxes in found.items():
+            shapes = cell.begin_shapes_rec(self.index[layer])
+            while not shapes.at_end():
+                box = shapes.shape().dbbox().transformed(shapes.dtrans())
+                boxes.add((round(box.left, 3), round(box.right, 3), round(box.bottom, 3), round(box.top, 3)))
+                shapes.next()
+        strips, gates = found["Metal1"], found["GatPoly"]
+        columns = sorted({(left + right) / 2 for left, right, _, _ in strips})
+        span = (min(b for _, _, b, _ in strips) + y, max(t for _, _, _, t in strips) + y)
+        fingers = sorted({(left, right) for left, right, _, _ in gates})
+        edge = min(b for _, _, b, _ in gates) if gate == "below" else max(t for _, _, _, t in gates)
+        sign = -1 if gate == "below" else 1
+        self.box("GatPoly", x + fingers[0][0] - 0.1, y + edge, x + fingers[-1][1] + 0.1, y + edge + sign * 0.42)
+        centres = contacts or [(left + right) / 2 for left, right in fingers]
+        contact = y + edge + sign * 0.25
+        for centre in centres:
+            self.box("Cont", x + centre - 0.08, contact - 0.08, x + centre + 0.08, contact + 0.08)
+        self.box("Metal1", x + centres[0] - 0.13, contact - 0.13, x + centres[-1] + 0.13, contact + 0.13)
+        return [x + c for c in columns], span, (x + centres[0], contact)
 
     def label(self, layer, text, x1, y1, x2, y2):
-        number = LAYERS[layer][0]
-        pin = self.layout.layer(number, 2)
-        name = self.layout.layer(number, 25)
+        pin, name = (self.layout.layer(LAYERS[layer][0], datatype) for datatype in (2, 25))
         self.top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
         self.top.shapes(name).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
@@ -112,8 +132,8 @@ class Drawing:
     def write_runs(self, path):
         lines = ["# Generated by layout/lna_core.py; rerun $PYTHON_EXE layout/lna_core.py"]
         for net, metal, length, width in self.runs:
-            lines += ["[[run]]", f'net = "{net}"', f'metal = "{metal}"',
-                      f"length_um = {length}", f"width_um = {width}", ""]
+            lines += ["[[run]]", f'net = "{net}"', f'metal = "{metal}"', f"length_um = {length}",
+                      f"width_um = {width}", ""]
         path.write_text("\n".join(lines[:-1]) + "\n")
         print(f"wrote {path}")
 
@@ -124,67 +144,77 @@ def strip_y(k):
     return STRIP_Y0 + k * STRIP_PITCH
 
 
-def strip_vias(drawing, x0, y0, bar, strips):
-    for k in strips:
-        y = strip_y(k) + y0
-        drawing.vias("Via2", x0 + bar[0], y - 0.05, x0 + bar[1], y + STRIP_HEIGHT + 0.05)
+def device_height(fingers):
+    return 2.80 + STRIP_PITCH * fingers
 
 
 def rf_rows(drawing, order, x_origin, y_origin, buses):
-    """Dummy, the stacks in order, dummy; returns the row's box."""
-    columns = ["dummy"] + list(order) + ["dummy"]
-    device = dict(w="16u", ws="2u", l="0.13u", ng=8)
-    even, odd = range(0, 9, 2), range(1, 9, 2)
+    """Dummy, the columns in order, dummy; returns the row's box, each device's bottom and each gate exit."""
+    draw, edges = drawing.draw, {}
+    bottoms = [y_origin + sum(device_height(f) - OVERLAP for _, f, *_ in STACK[:i]) for i in range(len(STACK))]
+    top, columns = bottoms[-1] + device_height(STACK[-1][1]), ["dummy"] + list(order) + ["dummy"]
     for c, side in enumerate(columns):
-        x0 = x_origin + c * PITCH_X
-        lower = drawing.pcell("rfnmos", x0, y_origin, **device)
-        upper = drawing.pcell("rfnmos", x0, y_origin + PITCH_Y, **device)
+        x0, bars = x_origin + c * PITCH_X, {LEFT_BAR: [], RIGHT_BAR: []}
+        for (_, fingers, gate, source, drain, edge), y0 in zip(STACK, bottoms):
+            # M1 has no Metal1 gate ring or side guard rings, which gave its gate 1.1 and 1.0 fF to vss
+            bare = gate in SIDE_NETS
+            drawing.pcell("rfnmos", x0, y0, w=f"{2 * fingers}u", ws="2u", l="0.13u", ng=fingers,
+                          gat_ring="No" if bare else "Yes", guard_ring="Top+Bottom" if bare else "Yes",
+                          Met2Cont="Yes" if side == "dummy" else "No")
+            if side == "dummy":
+                # Tie the gate to the guard ring and every strip to the column's plate
+                jumper = (0.76, 0.20, 0.96, 1.50) if bare else (0.30, 3.2, 0.76, 3.7)
+                drawing.box("Metal1", x0 + jumper[0], y0 + jumper[1], x0 + jumper[2], y0 + jumper[3])
+                for y in (y0 + strip_y(k) for k in range(fingers + 1)):
+                    drawing.vias("Via2", x0 + LEFT_BAR[0], y - 0.05, x0 + RIGHT_BAR[1], y + STRIP_HEIGHT + 0.05)
+                continue
+
+            # Take the gate ring onto Metal2 at its exit edge, or M1's left gate bar down to its gate bus
+            y = edges[gate] = y0 + 0.71 if edge == "bottom" else y0 + device_height(fingers) - 1.01
+            if bare:
+                lower, upper, metal = buses[f"{gate}_{side}"]
+                middle = (lower + upper) / 2
+                draw(("Metal1", x0 + 0.60, y0 + 0.95, x0 + 0.96, y0 + 1.40),
+                     ("Via1", x0 + 0.645, y0 + 1.0, x0 + 0.835, y0 + 1.19),
+                     ("Metal2", x0 + GATE_LEAD[0], lower, x0 + GATE_LEAD[1], y0 + 1.24),
+                     ("stack", "Metal2", metal, x0 + 0.59, middle - 0.25, x0 + 0.89, middle + 0.25, True))
+            else:
+                draw(("Metal2", x0 + GATE_RING[0], y, x0 + GATE_RING[1], y + 0.30),
+                     ("vias", "Via1", x0 + GATE_RING[0], y, x0 + GATE_RING[1], y + 0.30))
+
+            # Collect the strips into runs along the bars, d on the right one, each through a Metal2 pad,
+            # since whole Metal2 strips nearly doubled the drain-source coupling
+            for k in range(fingers + 1):
+                net = source if k % 2 == 0 else drain
+                net = f"{net}_{side}" if net in SIDE_NETS else net
+                bar, y = RIGHT_BAR if net == f"d_{side}" else LEFT_BAR, y0 + strip_y(k)
+                draw(("Metal2", x0 + bar[0] - 0.1, y - 0.05, x0 + bar[1] + 0.1, y + STRIP_HEIGHT + 0.05),
+                     ("Via1", x0 + bar[0] + 0.105, y + 0.005, x0 + bar[0] + 0.295, y + 0.195),
+                     ("vias", "Via2", x0 + bar[0], y - 0.05, x0 + bar[1], y + STRIP_HEIGHT + 0.05))
+                if bars[bar] and bars[bar][-1][0] == net:
+                    bars[bar][-1][2] = y + STRIP_HEIGHT
+                else:
+                    bars[bar].append([net, y, y + STRIP_HEIGHT])
+
         if side == "dummy":
-            # Tie every terminal to the guard ring
-            drawing.box("Metal3", x0 + LEFT_BAR[0], y_origin + 0.03, x0 + RIGHT_BAR[1], upper.top - 1.0)
-            strip_vias(drawing, x0, y_origin, (LEFT_BAR[0], RIGHT_BAR[1]), range(9))
-            strip_vias(drawing, x0, y_origin + PITCH_Y, (LEFT_BAR[0], RIGHT_BAR[1]), range(9))
-            drawing.box("Metal2", x0 + LEFT_BAR[0], y_origin + 0.03, x0 + RIGHT_BAR[1], y_origin + 0.35)
-            drawing.vias("Via1", x0 + LEFT_BAR[0], y_origin + 0.03, x0 + RIGHT_BAR[1], y_origin + 0.35)
-            drawing.vias("Via2", x0 + LEFT_BAR[0], y_origin + 0.03, x0 + RIGHT_BAR[1], y_origin + 0.35)
-            for y in (y_origin, y_origin + PITCH_Y):
-                drawing.box("Metal1", x0 + 0.30, y + 3.2, x0 + 0.76, y + 3.7)
+            plate = (x0 + LEFT_BAR[0], y_origin + 0.03, x0 + RIGHT_BAR[1])
+            draw(("Metal3", *plate, top - 1.0), ("Metal2", *plate, y_origin + 0.35),
+                 ("vias", "Via1", *plate, y_origin + 0.35), ("vias", "Via2", *plate, y_origin + 0.35))
             continue
-        gate_bus, drain_bus, source_bus, out_bus = buses[side]
 
-        # M1 source bar down to its source bus
-        drawing.box("Metal3", x0 + LEFT_BAR[0], source_bus[0], x0 + LEFT_BAR[1], y_origin + strip_y(8) + 0.25)
-        strip_vias(drawing, x0, y_origin, LEFT_BAR, even)
-        drawing.stack("Metal3", "TopMetal1", x0 + LEFT_BAR[0], source_bus[0] + 0.42,
-                      x0 + LEFT_BAR[0] + 0.71, source_bus[1] - 0.42, onto_bus=True)
-
-        # M1 drain and M2 source on one bar
-        drawing.box("Metal3", x0 + RIGHT_BAR[0], y_origin + strip_y(1) - 0.05,
-                    x0 + RIGHT_BAR[1], y_origin + PITCH_Y + strip_y(8) + 0.25)
-        strip_vias(drawing, x0, y_origin, RIGHT_BAR, odd)
-        strip_vias(drawing, x0, y_origin + PITCH_Y, RIGHT_BAR, even)
-        drawing.stack("Metal3", "Metal4", x0 + RIGHT_BAR[0], drain_bus[0], x0 + RIGHT_BAR[1], drain_bus[1])
-
-        # M2 drain bar up to its output bus
-        drawing.box("Metal3", x0 + LEFT_BAR[0], y_origin + PITCH_Y + strip_y(1) - 0.05,
-                    x0 + LEFT_BAR[1], out_bus[1])
-        strip_vias(drawing, x0, y_origin + PITCH_Y, LEFT_BAR, odd)
-        drawing.stack("Metal3", "TopMetal1", x0 + LEFT_BAR[0], out_bus[0] + 0.42, x0 + LEFT_BAR[0] + 0.71,
-                      out_bus[1] - 0.42, onto_bus=True)
-
-        # M1 gate down to its gate bus
-        drawing.box("Metal2", x0 + GATE_LEAD[0], gate_bus[0], x0 + GATE_LEAD[1], y_origin + 1.01)
-        drawing.vias("Via1", x0 + GATE_LEAD[0], y_origin + 0.71, x0 + GATE_LEAD[1], y_origin + 1.01)
-        drawing.stack("Metal2", "Metal4", x0 + GATE_LEAD[0] - 0.05, gate_bus[0], x0 + GATE_LEAD[1] + 0.05, gate_bus[1])
-
-        # M2 gate up to the cascode bias bus
-        vcas = buses["vcas"]
-        top = y_origin + PITCH_Y
-        drawing.box("Metal2", x0 + GATE_LEAD[0], top + 5.95, x0 + GATE_LEAD[1], vcas[1])
-        drawing.vias("Via1", x0 + GATE_LEAD[0], top + 5.95, x0 + GATE_LEAD[1], top + 6.25)
-        drawing.stack("Metal2", "Metal4", x0 + GATE_LEAD[0] - 0.05, vcas[0], x0 + GATE_LEAD[1] + 0.05, vcas[1])
-    width = (len(columns) - 1) * PITCH_X + 4.28
-    return pya.DBox(x_origin, y_origin, x_origin + width, y_origin + PITCH_Y + 6.96)
+        # Draw the bars and stack each one onto every bus of its net that it passes
+        for bar, runs in bars.items():
+            for net, y1, y2 in runs:
+                drawing.box("Metal3", x0 + bar[0], y1 - 0.05, x0 + bar[1], y2 + 0.05)
+                for lower, upper, metal in (buses[name] for name in buses if name == net):
+                    if not y1 <= lower < upper <= y2:
+                        continue
+                    if metal == "Metal4":
+                        drawing.stack("Metal3", metal, x0 + bar[0], lower, x0 + bar[1], upper)
+                    else:
+                        drawing.stack("Metal3", metal, x0 + bar[0], lower + 0.42, x0 + bar[0] + 0.71,
+                                      upper - 0.42, True)
+    return pya.DBox(x_origin, y_origin, x_origin + (len(columns) - 1) * PITCH_X + 4.28, top), bottoms, edges
 
 
 def collected(taps, pin):
@@ -198,79 +228,51 @@ def collected(taps, pin):
     return length
 
 
-# Passives
+# Passives and small devices
 
-def resistor(drawing, x, y, w, l, bottom_stack, top_stack):
+def resistor(drawing, x, y, w, l, bottom_stack, top_stack, pad=0.35):
     """Vertical rppd at (x, y) with each end contact stacked from Metal1 up to the metal named."""
     drawing.pcell("rppd", x, y, w=f"{w}u", l=f"{l}u", b=0)
-    ends = {"bottom": (y - 0.43, y - 0.13), "top": (y + l + 0.13, y + l + 0.43)}
-    for end, metal in (("bottom", bottom_stack), ("top", top_stack)):
-        if metal is None:
-            continue
-        y1, y2 = ends[end]
+    for (y1, y2), metal in (((y - 0.43, y - 0.13), bottom_stack), ((y + l + 0.13, y + l + 0.43), top_stack)):
         drawing.vias("Via1", x + 0.02, y1 - 0.05, x + w - 0.02, y2 + 0.05, margin=0.0)
-        pad = (y1 - 0.35, y2 + 0.35) if end == "top" else (y1 - 0.35, y2 + 0.35)
-        drawing.stack("Metal2", metal, x + 0.02, pad[0], x + w - 0.02, pad[1])
-    return ends
+        drawing.stack("Metal2", metal, x + 0.02, y1 - pad, x + w - 0.02, y2 + pad)
+
+
+def tracked(drawing, tracks, reach, devices=(), taps=()):
+    """Place small devices beside a channel of tracks, with every terminal and tap on a riser to its track."""
+    taps = list(taps)
+    for kind, x, y, side, params, (gate_net, source_net, drain_net) in devices:
+        strips, span, (gate_x, gate_y) = drawing.mos(kind, x, y, gate=side, **dict(dict(l="0.13u", ng=1), **params))
+        end = span[1] - 0.15 if side == "below" else span[0] + 0.15
+
+        # Bring the gate to a riser beside the device
+        drawing.draw(("Metal1>Metal2", gate_x, gate_y),
+                     ("Metal2", x - 0.55, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15))
+        taps += [(x - 0.42, gate_y, "Metal2", gate_net)]
+        taps += [(strip, end, "Metal1", net) for strip, net in zip(strips, (source_net, drain_net))]
+    for x, y, metal, net in taps:
+        track, track_metal = tracks[net]
+        if metal != "Metal2":
+            drawing.via(x, y, metal, "Metal2")
+        drawing.draw(("Metal2", x - 0.13, min(y, track) - 0.15, x + 0.13, max(y, track) + 0.15),
+                     (f"Metal2>{track_metal}", x, track))
+        reach.setdefault(net, []).append(x)
+    for net, xs in reach.items():
+        y, metal = tracks[net]
+        drawing.box(metal, min(xs) - 0.15, y - 0.2, max(xs) + 0.15, y + 0.2)
 
 
 # Bias blocks
 
 def bias_blocks(drawing):
     """Draw gm_reference and bias_mirror, less the two gate feeds, in x -56 to -6 and y 62 to 101."""
+    draw, via, mos = drawing.draw, drawing.via, drawing.mos
 
-    def pad(layer, x, y, width=0.3, height=0.3):
-        drawing.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(x, y, lower, upper):
-        """Drop vias from one metal up to another at one point, with pads on the way."""
-        for level in range(METALS.index(lower), METALS.index(upper)):
-            metal = METALS[level]
-            pad(metal, x, y, 0.3, 0.3 if level == METALS.index(lower) else 0.5)
-            drawing.box(VIA_BETWEEN[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        pad(upper, x, y, 0.3, 0.5)
-
-    def mos(kind, x, y, gate="below", contacts=None, **params):
-        """Place a device with its Activ corner at (x, y) and join its gates with a poly bar.
-
-        The kit's nmos and pmos draw no gate contact, so the bar and its contacts are drawn here.
-        Returns the strip centres, the strips' vertical span and the centre of the first gate contact.
-        """
-        cell = drawing.layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
-        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        strips, gates = set(), set()
-        for layer, found in (("Metal1", strips), ("GatPoly", gates)):
-            shapes = cell.begin_shapes_rec(drawing.index[layer])
-            while not shapes.at_end():
-                box = shapes.shape().dbbox().transformed(shapes.dtrans())
-                found.add((round(box.left, 3), round(box.right, 3), round(box.bottom, 3), round(box.top, 3)))
-                shapes.next()
-        columns = sorted({(left + right) / 2 for left, right, _, _ in strips})
-        span = (min(b for _, _, b, _ in strips) + y, max(t for _, _, _, t in strips) + y)
-        fingers = sorted({(left, right) for left, right, _, _ in gates})
-        edge = min(b for _, _, b, _ in gates) if gate == "below" else max(t for _, _, _, t in gates)
-        sign = -1 if gate == "below" else 1
-        bar = sorted((y + edge, y + edge + sign * 0.42))
-        drawing.box("GatPoly", x + fingers[0][0] - 0.1, bar[0], x + fingers[-1][1] + 0.1, bar[1])
-        centres = contacts or [(left + right) / 2 for left, right in fingers]
-        contact = y + edge + sign * 0.25
-        for centre in centres:
-            drawing.box("Cont", x + centre - 0.08, contact - 0.08, x + centre + 0.08, contact + 0.08)
-        row = (contact - 0.13, contact + 0.13)
-        drawing.box("Metal1", x + centres[0] - 0.13, row[0], x + centres[-1] + 0.13, row[1])
-        return [x + c for c in columns], span, (x + centres[0], contact)
-
-    # Place the filter capacitor over the mirrors, bottom plate on vss
+    # Place the filter capacitor over the mirrors, its bottom plate strapped onto the vss ring, and extend the
+    # vdd bar towards the ring, stopping 2 um short of it since a bar drawn up to the ring shorts them
     drawing.pcell("cmim", -36.7, 65.6, w="30u", l="30u")
-
-    # Strap vss from the bottom plate onto the left ring
-    drawing.box("Metal5", -59.9, 62.2, -36.5, 65.6)
-    drawing.vias("TopVia1", -60.0, 62.2, -56.0, 65.6, margin=0.42)
-
-    # Extend the vdd bar towards the ring and stack vdd onto it
-    # The bar stops 2 um short of the vss ring at x = -56, since a bar drawn up to the ring shorts them.
-    drawing.box("TopMetal1", -54.0, 104.0, -4.0, 110.0)
-    drawing.stack("Metal3", "TopMetal1", -35.0, 104.4, -32.6, 106.6, onto_bus=True)
+    draw(("Metal5", -59.9, 62.2, -36.5, 65.6), ("vias", "TopVia1", -60.0, 62.2, -56.0, 65.6, 0.42),
+         ("TopMetal1", -54.0, 104.0, -4.0, 110.0), ("stack", "Metal3", "TopMetal1", -35.0, 104.4, -32.6, 106.6, True))
 
     # Interleave the PMOS mirrors
     # Twelve 20 um units in two rows put the reference diode (D), its copy (C) and the replica
@@ -290,58 +292,48 @@ def bias_blocks(drawing):
             strips, _, _ = mos("pmos", -33.0 + 3.66 * k, row_y, w="20u", l="1u", ng=2)
             for strip, net in zip(strips, ("vdd", nets[unit], "vdd")):
                 via(strip, bus_y[net], "Metal1", "Metal2")
-        drawing.box("pSD", -33.18, row_y - 0.3, -11.46, row_y + 10.3)
-        drawing.box("Metal1", -34.85, row_y - 0.56, -11.8, row_y - 0.30)
-        via(-34.6, row_y - 0.43, "Metal1", "Metal3")
+        draw(("pSD", -33.18, row_y - 0.3, -11.46, row_y + 10.3), ("Metal1", -34.85, row_y - 0.56, -11.8, row_y - 0.30),
+             ("Metal1>Metal3", -34.6, row_y - 0.43))
 
-    # Tap the well above each row, so every P+ area lies within 20 um of a tap (LU.a)
-    drawing.pcell("ntap1", -33.0, 79.1, w="21.36u", l="1u")
-    drawing.box("Metal1", -34.0, 79.3, -32.7, 79.9)
-    via(-33.8, 79.6, "Metal1", "Metal3")
-    drawing.pcell("ntap1", -33.0, 91.6, w="21.36u", l="1u")
-    drawing.box("Metal2", -34.0, 91.95, -32.4, 92.25)
-    via(-32.6, 92.1, "Metal1", "Metal2")
-    via(-33.8, 92.1, "Metal2", "Metal3")
-    drawing.box("NWell", -33.62, 67.8, -11.02, 92.9)
-
-    # Run the mirror columns
+    # Tap the well above each row, so every P+ area lies within 20 um of a tap (LU.a), and run the columns
+    for y in (79.1, 91.6):
+        drawing.pcell("ntap1", -33.0, y, w="21.36u", l="1u")
+    draw(("Metal1", -34.0, 79.3, -32.7, 79.9), ("Metal1>Metal3", -33.8, 79.6), ("Metal2", -34.0, 91.95, -32.4, 92.25),
+         ("Metal1>Metal2", -32.6, 92.1), ("Metal2>Metal3", -33.8, 92.1), ("NWell", -33.62, 67.8, -11.02, 92.9))
     for net, (x1, x2) in rails.items():
         drawing.box("Metal3", x1, 62.3 if net == "ndiode" else 65.8, x2, 104.4 if net == "vdd" else 84.8)
     for net, (x1, x2) in right.items():
         drawing.box("Metal3", x1, 68.92 if net == "top" else 69.6, x2, 86.0 if net == "top" else 82.4)
 
-    # Interleave the 1:4 NMOS pair, diode unit in the middle
+    # Interleave the 1:4 NMOS pair, diode unit in the middle, and tie its substrate and vss to the strap
     pair_y = {"nsource": 64.0, "vss": 65.0, "pbias": 66.0, "ndiode": 67.0}
     pair_ends = {"nsource": (-52.1, -35.5), "vss": (-55.9, -42.2), "pbias": (-52.2, -34.4), "ndiode": (-45.6, -35.2)}
     for net, (x1, x2) in pair_ends.items():
         drawing.box("Metal2", x1, pair_y[net] - 0.2, x2, pair_y[net] + 0.2)
-    via(-34.6, pair_y["pbias"], "Metal2", "Metal3")
-    via(-35.4, pair_y["ndiode"], "Metal2", "Metal3")
     for k, unit in enumerate("WWDWW"):
         strips, _, _ = mos("nmos", -52.2 + 3.4 * k, 63.0, w="10u", l="1u", ng=2)
         source, drain = ("nsource", "pbias") if unit == "W" else ("vss", "ndiode")
         for strip, net in zip(strips, (source, drain, source)):
             via(strip, pair_y[net], "Metal1", "Metal2")
-    drawing.box("Metal1", -52.2, 62.44, -35.15, 62.7)
-    via(-35.4, 62.57, "Metal1", "Metal3")
-
-    # Tie the pair's substrate and vss up to the strap
+    draw(("Metal2>Metal3", -34.6, pair_y["pbias"]), ("Metal2>Metal3", -35.4, pair_y["ndiode"]),
+         ("Metal1", -52.2, 62.44, -35.15, 62.7), ("Metal1>Metal3", -35.4, 62.57),
+         ("Metal1>Metal2", -53.1, pair_y["vss"]), ("stack", "Metal2", "Metal5", -55.9, 63.9, -54.9, 65.2))
     drawing.pcell("ptap1", -53.6, 63.0, w="1u", l="5u")
-    via(-53.1, pair_y["vss"], "Metal1", "Metal2")
-    drawing.stack("Metal2", "Metal5", -55.9, 63.9, -54.9, 65.2)
 
     # Chain the degeneration resistor, rppd into two rsil
     silicide = 21.0
-    drawing.pcell("rsil", -55.5, 69.8, w="0.5u", l=f"{silicide}u")
-    drawing.pcell("rsil", -54.3, 69.8, w="0.5u", l=f"{silicide}u")
+    for x in (-55.5, -54.3):
+        drawing.pcell("rsil", x, 69.8, w="0.5u", l=f"{silicide}u")
     drawing.pcell("rppd", -52.9, 70.6, w="2u", l="3.2u", b=0)
-    drawing.box("Metal1", -55.48, 69.87 + silicide, -53.82, 70.13 + silicide)
-    drawing.box("Metal1", -54.28, 69.47, -52.6, 70.47)
-    via(-55.25, 69.6, "Metal1", "Metal2")
-    drawing.box("Metal2", -55.38, 64.8, -55.12, 69.75)
-    via(-51.8, 74.08, "Metal1", "Metal3")
-    drawing.box("Metal3", -52.0, 63.85, -51.6, 74.23)
-    via(-51.8, pair_y["nsource"], "Metal2", "Metal3")
+    draw(("Metal1", -55.48, 69.87 + silicide, -53.82, 70.13 + silicide), ("Metal1", -54.28, 69.47, -52.6, 70.47),
+         ("Metal1>Metal2", -55.25, 69.6), ("Metal2", -55.38, 64.8, -55.12, 69.75), ("Metal1>Metal3", -51.8, 74.08),
+         ("Metal3", -52.0, 63.85, -51.6, 74.23), ("Metal2>Metal3", -51.8, pair_y["nsource"]))
+
+    # Tie the start-up pull-up's source up to its well tap
+    strips, span, (gate_x, gate_y) = mos("pmos", -52.4, 86.0, gate="above", contacts=[1.0], w="0.15u", l="10u")
+    drawing.pcell("ntap1", -52.4, 87.6, w="10.4u", l="1u")
+    draw(("Metal1", strips[0] - 0.2, span[0], strips[0] + 0.3, 87.7), ("Metal1>Metal2", gate_x, gate_y),
+         ("Metal2", -52.95, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15), ("NWell", -53.0, 82.2, -37.1, 88.9))
 
     # Route the start-up and power-down devices through a channel of tracks between their rows
     tracks = {"vss": (77.2, "Metal3"), "ndiode": (77.9, "Metal3"), "kick": (78.6, "Metal3"),
@@ -357,63 +349,25 @@ def bias_blocks(drawing):
         ("pmos", -40.3, 82.6, "above", dict(w="1u"), ("pd", "vdd", "pd_b")),
         ("pmos", -38.7, 82.6, "above", dict(w="1u", l="0.5u"), ("pd_b", "vdd", "pbias")),
     ]
-    for kind, x, y, side, params, (gate_net, source_net, drain_net) in devices:
-        params = dict(dict(l="0.13u", ng=1), **params)
-        strips, span, (gate_x, gate_y) = mos(kind, x, y, gate=side, **params)
-        end = span[1] - 0.15 if side == "below" else span[0] + 0.15
+    pull_up = [(-52.82, gate_y, "Metal2", "pd"), (strips[1], span[0] + 0.13, "Metal1", "kick"),
+               (-46.0, 88.1, "Metal1", "vdd")]
+    tracked(drawing, tracks, reach, devices, pull_up)
 
-        # Bring the gate to a riser beside the device
-        via(gate_x, gate_y, "Metal1", "Metal2")
-        drawing.box("Metal2", x - 0.55, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-        taps = [(x - 0.42, gate_y, gate_net)] + [(s, end, n) for s, n in zip(strips, (source_net, drain_net))]
-        for tap_x, tap_y, net in taps:
-            if tap_y != gate_y:
-                via(tap_x, tap_y, "Metal1", "Metal2")
-            drawing.box("Metal2", tap_x - 0.13, min(tap_y, tracks[net][0]) - 0.15,
-                        tap_x + 0.13, max(tap_y, tracks[net][0]) + 0.15)
-            via(tap_x, tracks[net][0], "Metal2", tracks[net][1])
-            reach.setdefault(net, []).append(tap_x)
+    # Drop vss to the pair's bus and label pd where its track meets the core edge
 
-    # Tie the start-up pull-up's source up to its well tap
-    strips, span, (gate_x, gate_y) = mos("pmos", -52.4, 86.0, gate="above", contacts=[1.0], w="0.15u", l="10u")
-    drawing.box("Metal1", strips[0] - 0.2, span[0], strips[0] + 0.3, 87.7)
-    via(gate_x, gate_y, "Metal1", "Metal2")
-    drawing.box("Metal2", -52.95, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-    for tap_x, tap_y, net in ((-52.82, gate_y, "pd"), (strips[1], span[0] + 0.13, "kick"), (-46.0, 88.1, "vdd")):
-        if tap_y != gate_y:
-            via(tap_x, tap_y, "Metal1", "Metal2")
-        drawing.box("Metal2", tap_x - 0.13, tracks[net][0] - 0.15, tap_x + 0.13, tap_y + 0.15)
-        via(tap_x, tracks[net][0], "Metal2", tracks[net][1])
-        reach[net].append(tap_x)
-    drawing.pcell("ntap1", -52.4, 87.6, w="10.4u", l="1u")
-    drawing.box("NWell", -53.0, 82.2, -37.1, 88.9)
-
-    # Draw the tracks and drop vss to the pair's bus
-    for net, xs in reach.items():
-        y, metal = tracks[net]
-        drawing.box(metal, min(xs) - 0.15, y - 0.2, max(xs) + 0.15, y + 0.2)
-    drawing.box("Metal3", -50.4, 64.8, -50.0, 77.4)
-    via(-50.2, pair_y["vss"], "Metal2", "Metal3")
-    via(-34.6, tracks["pbias"][0], "Metal3", "Metal4")
-    via(-33.8, tracks["vdd"][0], "Metal3", "Metal4")
-
-    # Label pd where its track meets the core edge
+    draw(("Metal3", -50.4, 64.8, -50.0, 77.4), ("Metal2>Metal3", -50.2, pair_y["vss"]),
+         ("Metal3>Metal4", -34.6, tracks["pbias"][0]), ("Metal3>Metal4", -33.8, tracks["vdd"][0]))
     drawing.label("Metal4", "pd", -60.0, 79.8, -59.6, 80.2)
 
     # Clamp the filter output in power-down, beside a substrate tie
     drawing.pcell("ptap1", -7.9, 66.4, w="1.6u", l="1u")
-    drawing.stack("Metal1", "Metal5", -7.7, 66.45, -6.8, 67.35)
     strips, _, (gate_x, gate_y) = mos("nmos", -9.0, 66.4, w="1u", l="0.13u", ng=1)
-    drawing.box("Metal1", strips[1] - 0.08, 66.6, -7.6, 67.2)
-    via(gate_x, gate_y, "Metal1", "Metal2")
-    drawing.box("Metal2", -9.6, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-    via(-9.45, gate_y, "Metal2", "Metal4")
-    drawing.box("Metal4", -9.6, gate_y - 0.15, -9.3, 80.2)
-    via(strips[0], 67.25, "Metal1", "Metal2")
-    drawing.box("Metal2", strips[0] - 0.13, 67.1, strips[0] + 0.13, 68.3)
-    via(strips[0], 68.15, "Metal2", "Metal3")
-    drawing.box("Metal3", strips[0] - 0.15, 68.0, -7.6, 68.3)
-    drawing.box("Metal3", -8.0, 68.0, -7.6, 99.5)
+    draw(("stack", "Metal1", "Metal5", -7.7, 66.45, -6.8, 67.35), ("Metal1", strips[1] - 0.08, 66.6, -7.6, 67.2),
+         ("Metal1>Metal2", gate_x, gate_y), ("Metal2", -9.6, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15),
+         ("Metal2>Metal4", -9.45, gate_y), ("Metal4", -9.6, gate_y - 0.15, -9.3, 80.2),
+         ("Metal1>Metal2", strips[0], 67.25), ("Metal2", strips[0] - 0.13, 67.1, strips[0] + 0.13, 68.3),
+         ("Metal2>Metal3", strips[0], 68.15),
+         ("Metal3", strips[0] - 0.15, 68.0, -7.6, 68.3), ("Metal3", -8.0, 68.0, -7.6, 99.5))
 
     # Stack the replica and its cascode copy beside the mirrors
     replica = ((69.5, "top", ("vss", "mid")), (74.0, "vdd", ("mid", "top")))
@@ -423,230 +377,274 @@ def bias_blocks(drawing):
         for net, bus in bus_y.items():
             ends = {"vss": (-9.3, -7.0), "mid": (-9.3, -6.1), "top": (-11.0, -6.96)}[net]
             drawing.box("Metal2", ends[0], bus - 0.15, ends[1], bus + 0.15)
+            if net != "vss":
+                via(-6.3 if net == "mid" else -10.8, bus, "Metal2", "Metal3")
         for k, strip in enumerate(strips):
             via(strip, bus_y[(source_net, drain_net)[k % 2]], "Metal1", "Metal2")
-        via(gate_x, gate_y, "Metal1", "Metal2")
         column = right[gate_net]
-        drawing.box("Metal2", column[0], gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
-        via((column[0] + column[1]) / 2, gate_y, "Metal2", "Metal3")
-        if "mid" in bus_y:
-            via(-6.3, bus_y["mid"], "Metal2", "Metal3")
-        if "top" in bus_y:
-            via(-10.8, bus_y["top"], "Metal2", "Metal3")
-    drawing.box("Metal3", -6.5, 70.85, -6.1, 74.55)
-    drawing.box("Metal2", -7.3, 67.1, -7.0, 70.05)
+        draw(("Metal1>Metal2", gate_x, gate_y), ("Metal2", column[0], gate_y - 0.15, gate_x + 0.15, gate_y + 0.15),
+             ("Metal2>Metal3", (column[0] + column[1]) / 2, gate_y))
+    draw(("Metal3", -6.5, 70.85, -6.1, 74.55), ("Metal2", -7.3, 67.1, -7.0, 70.05))
 
-
-    # Run the filter resistor from top up to the filter output
+    # Run the filter resistor from top up to the filter output, and that from the top plate down to the Metal3 stub
     drawing.pcell("rppd", -8.05, 78.0, w="0.5u", l="9.5u", b=0)
-    via(-7.8, 77.72, "Metal1", "Metal2")
-    drawing.box("Metal2", -11.0, 77.57, -7.65, 77.87)
-    via(-10.8, 77.72, "Metal2", "Metal3")
-    via(-7.8, 87.78, "Metal1", "Metal3")
+    draw(("Metal1>Metal2", -7.8, 77.72), ("Metal2", -11.0, 77.57, -7.65, 77.87), ("Metal2>Metal3", -10.8, 77.72),
+         ("Metal1>Metal3", -7.8, 87.78), ("TopMetal1", -9.6, 94.9, -7.2, 100.9), ("Metal5", -9.6, 97.0, -7.2, 100.9),
+         ("vias", "TopVia1", -9.6, 97.0, -7.2, 99.0, 0.42), ("stack", "Metal3", "Metal5", -9.6, 99.3, -7.2, 100.7),
+         ("Metal3", -8.0, 99.5, -6.0, 100.5))
 
-    # Bring the filter output from the top plate down to the Metal3 stub that the core continues
-    drawing.box("TopMetal1", -9.6, 94.9, -7.2, 100.9)
-    drawing.box("Metal5", -9.6, 97.0, -7.2, 100.9)
-    drawing.vias("TopVia1", -9.6, 97.0, -7.2, 99.0, margin=0.42)
-    drawing.stack("Metal3", "Metal5", -9.6, 99.3, -7.2, 100.7)
-    drawing.box("Metal3", -8.0, 99.5, -6.0, 100.5)
+
+# Gain control
+
+def gain_control(drawing, core, row, exits):
+    """Draw gain_control right of the row, with its gate capacitors at the row's exits."""
+    draw, gate_caps = drawing.draw, {"cascode_gate": (46.0, 26.0), "steer_gate": (75.6, 26.0)}
+    reservoir = dict(count=12, rows=2, w=10.0, l=10.0, pitch=12.6)
+    switch_rail, park_rail = (1.0, 4.0), (0.5, 70.0)
+
+    # Local gate capacitors, bottom plates on vss and joined to the row's right dummy column
+    for x_mim, size in gate_caps.values():
+        drawing.pcell("cmim", x_mim, 31.0, w=f"{size}u", l=f"{size}u")
+    plates = [(x - 0.6, x + size + 0.6) for x, size in gate_caps.values()]
+    (left, right), plate = (row.right - 2.98, row.right - 1.24), plates[0][0]
+    draw(("Metal5", plates[0][1], 45.0, plates[1][0], 50.0), ("stack", "Metal3", "Metal4", left, 34.0, right, 37.0),
+         ("Metal4", left, 34.0, plate + 0.6, 37.0), ("vias", "Via4", plate, 34.0, plate + 0.6, 37.0))
+
+    # cascode_gate up to its top plate beside the row, steer_gate up between the two capacitors, on
+    # TopMetal1 tabs level with the top plates, out of reach of the Cc_n top plate
+    tab, steer = (31.5, 33.14), exits["steer_gate"][2]
+    ends = (((row.right + 2.72, row.right + 4.02), "Metal2", "cascode_gate", plates[0]),
+            ((plates[0][1] + 0.7, plates[1][0] - 0.4), "Metal3", "steer_gate", plates[1]))
+    for (x1, x2), bottom, net, plate in ends:
+        y = exits[net][2] - (0.4 if bottom == "Metal2" else 0.85)
+        draw(("stack", bottom, "Metal5", x1, y, x2, tab[1]), ("vias", "TopVia1", x1, tab[0], x2, tab[1], 0.42),
+             ("TopMetal1", x1, tab[0], plate[0] + 3.0, tab[1]))
+    draw(("Metal2", x1, y, x2, steer + 0.3), ("vias", "Via2", x1, y, x2, steer + 0.3))
+
+    # vsw reservoir of MOS capacitors above the gate capacitors, a substrate tie in every gap
+    columns = -(-reservoir["count"] // reservoir["rows"])
+    x0, y0, pitch, height = plates[0][0] + 0.6, 60.0, reservoir["pitch"], reservoir["w"] + 2.4
+    top, contact, size = y0 + reservoir["rows"] * height - 1.85, reservoir["l"] / 2 + 0.34, reservoir["w"]
+    for k in range(reservoir["count"]):
+        x, y = x0 + (k % columns) * pitch, y0 + (k // columns) * height
+        drawing.mos("nmos", x, y, contacts=[contact], w=f"{size}u", l=f"{reservoir['l']}u")
+        drawing.via(x + contact, y - 0.43, "Metal1", "Metal2")
+    for x in (x0 + (j - 1) * pitch + reservoir["l"] + 0.45 for j in range(columns + 1)):
+        for i in range(reservoir["rows"]):
+            drawing.pcell("ptap1", x + 0.65, y0 + i * height, w="1u", l=f"{size}u")
+        drawing.box("Metal1", x, 57.0, x + pitch - reservoir["l"] - 0.22, top)
+        if any(left < x < right - 2.4 for left, right in plates):
+            drawing.stack("Metal1", "Metal5", x + 0.15, 57.05, x + 2.25, 57.6)
+    for y in (y0 + i * height for i in range(reservoir["rows"])):
+        draw(("Metal2", x0, y - 0.58, 121.5, y - 0.28), ("Metal2>Metal3", 121.3, y - 0.43),
+             ("Metal1", x0 - 1.6, y + size + 0.25, x0 + columns * pitch, y + size + 0.55))
+
+    # Switch rail resistor from the vdd band, park resistor up the right edge with its vsw end at the reservoir
+    resistor(drawing, 110.0, 19.3, *switch_rail, "Metal2", "Metal5")
+    resistor(drawing, 122.3, -20.0, *park_rail, "Metal3", "Metal2")
+    vsw = park_rail[1] - 19.72
+    draw(("vias", "TopVia1", 110.02, 23.08, 110.98, 24.08, 0.1), ("TopMetal1", 109.5, 22.7, 125.0, 25.7),
+         ("Metal2", 121.1, vsw - 0.2, 122.8, vsw + 0.2), ("Metal2>Metal3", 121.3, vsw))
+
+    # Leave the channel of tracks: vss to the ring, gain_low to its pin, park down to its resistor, the rest up
+    tracks = {"vss": (-4.5, "Metal3"), "gain_low": (-3.8, "Metal4"), "park": (-3.1, "Metal3"),
+              "vsw": (-2.4, "Metal4"), "gain_low_b": (-1.7, "Metal3"), "cascode_gate": (-1.0, "Metal4"),
+              "steer_gate": (-0.3, "Metal3"), "vdd": (0.4, "Metal4")}
+    leaving = {"vss": (87.0, -28.0), "gain_low": (85.3, core.bottom), "park": (122.55, -20.3),
+               "vsw": (121.3, y0 + (reservoir["rows"] - 1) * height - 0.43), "vdd": (116.8, 25.5),
+               "cascode_gate": (119.8, exits["cascode_gate"][2] + 0.3), "steer_gate": (118.3, steer + 0.3)}
+    for net, (x, y) in leaving.items():
+        track, metal = tracks[net]
+        drawing.box("Metal4" if net == "gain_low" else "Metal3", x - 0.2, min(y, track) - 0.2, x + 0.2,
+                    max(y, track) + 0.2)
+        if metal == "Metal4" and net != "gain_low":
+            drawing.via(x, track, "Metal3", "Metal4")
+        if net.endswith("_gate"):
+            drawing.via(x, y - 0.15, "Metal2", "Metal3")
+    draw(("stack", "Metal3", "TopMetal1", 116.1, 22.9, 117.5, 25.5),
+         ("stack", "Metal3", "TopMetal1", 86.3, -29.6, 87.7, -26.4))
+    drawing.label("Metal4", "gain_low", 85.1, core.bottom, 85.5, core.bottom + 0.4)
+
+    # Switches beside the decoupling, NMOS below the tracks and PMOS in two wells above, with the taps
+    # of the wells, of a substrate tie under the small NMOS and of the switch rail resistor
+    devices = [
+        ("nmos", 89.5, -24.0, "below", dict(w="10u", l="10u", contacts=[5.34]), ("park", "vss", "vss")),
+        ("nmos", 101.8, -24.0, "below", dict(w="10u", l="10u", contacts=[5.34]), ("park", "vss", "vss")),
+        ("nmos", 91.5, -7.0, "below", dict(w="0.5u"), ("gain_low", "vss", "gain_low_b")),
+        ("nmos", 93.5, -7.5, "below", dict(w="1u"), ("gain_low", "park", "cascode_gate")),
+        ("nmos", 95.5, -7.5, "below", dict(w="1u"), ("gain_low_b", "park", "steer_gate")),
+        ("nmos", 104.0, -8.5, "below", dict(w="2u", l="1u"), ("park", "vss", "park")),
+        ("pmos", 91.5, 2.5, "above", dict(w="1u"), ("gain_low", "vdd", "gain_low_b")),
+        ("pmos", 97.3, 2.5, "above", dict(w="2u"), ("gain_low", "vsw", "cascode_gate")),
+        ("pmos", 99.6, 2.5, "above", dict(w="2u"), ("gain_low_b", "vsw", "steer_gate")),
+    ]
+    taps = [(88.8, 7.3, "Metal1", "vdd"), (106.5, 7.3, "Metal1", "vsw"), (98.0, -12.5, "Metal1", "vss"),
+            (110.5, 18.9, "Metal2", "vsw")]
+    for x1, x2 in ((87.8, 94.0), (96.4, 107.5)):
+        drawing.box("NWell", x1, 1.9, x2, 8.3)
+        drawing.pcell("ntap1", x1 + 0.5, 6.8, w=f"{x2 - x1 - 1.0:.2f}u", l="1u")
+    drawing.pcell("ptap1", 90.5, -13.0, w="21u", l="1u")
+    tracked(drawing, tracks, {net: [x] for net, (x, _) in leaving.items()}, devices, taps)
 
 
 def main():
     drawing = Drawing("lna_core")
+    draw = drawing.draw
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-
-    # Pair row
-    order = "pnnppnnpnppnnppn"
-    buses = {
-        "p": ((-1.8, -0.6), (7.5, 8.0), (-9.6, -6.6), (17.0, 20.0)),
-        "n": ((-5.6, -4.4), (8.5, 9.0), (-14.3, -11.3), (21.7, 24.7)),
-        "vcas": (14.6, 15.1),
-    }
-    row = rf_rows(drawing, order, 0.0, 0.0, buses)
-    inner = (row.left + PITCH_X + 0.6, row.right - PITCH_X - 0.6)
-    for side in "pn":
-        gate, drain, source, out = buses[side]
-        drawing.stack("Metal4", "Metal5", row.left, gate[0], row.right, gate[1])
-        drawing.box("Metal4", inner[0], drain[0], inner[1], drain[1])
-        drawing.box("TopMetal1", inner[0], source[0], inner[1], source[1])
-        drawing.box("TopMetal1", inner[0], out[0], inner[1], out[1])
-    drawing.box("Metal4", row.left, buses["vcas"][0], row.right, buses["vcas"][1])
-
-    # Core outline, pins on its edges
     core = pya.DBox(-60.0, -30.0, 214.0, 118.0)
-    bottom_edge, top_edge = core.bottom, core.top
 
-    # Coupling capacitors beside the row
-    # The gate nets take the top plates, so the bottom plate's capacitance to the substrate sits
-    # on the coil side, where the match absorbs it.
-    gate_tabs = {"p": (row.left - 9.0, row.left - 6.2), "n": (row.right + 6.2, row.right + 9.0)}
-    for side, x_mim in (("p", row.left - 50.0), ("n", row.right + 10.0)):
-        gate, tab = buses[side][0], gate_tabs[side]
-        drawing.pcell("cmim", x_mim, -13.0, w="40u", l="40u")
+    # Pair and cascode row, TopMetal1 buses over it and Metal4 straps joining each side's d bars
+    order = "pnnppnnp"
+    buses = {"gate_n": (4.8, 5.8, "Metal5"), "gate_p": (8.6, 9.6, "Metal5"),
+             "s_p": (13.96, 16.16, "TopMetal1"), "s_n": (17.8, 19.8, "TopMetal1"),
+             "d_p": (22.3, 22.8, "Metal4"), "d_n": (21.3, 21.8, "Metal4"), "vdd": (23.2, 26.2, "TopMetal1"),
+             "out_p": (31.0, 34.0, "TopMetal1"), "out_n": (35.7, 38.7, "TopMetal1")}
+    row, bottoms, edges = rf_rows(drawing, order, 0.0, 10.0, buses)
+    columns = {side: [row.left + (c + 1) * PITCH_X for c, s in enumerate(order) if s == side] for side in "pn"}
+    for side in "pn":
+        (s1, s2, metal), (o1, o2, _), (d1, d2, strap) = (buses[f"{net}_{side}"] for net in ("s", "out", "d"))
+        draw((metal, row.left + 0.5, s1, row.right - 0.5, s2), (metal, row.left + 0.5, o1, row.right - 0.5, o2),
+             (strap, columns[side][0] + RIGHT_BAR[0], d1, columns[side][-1] + RIGHT_BAR[1], d2))
 
-        # Gate bus up to the top plate
-        reach = (tab[0], row.left) if side == "p" else (row.right, tab[1])
-        drawing.stack("Metal4", "Metal5", reach[0], gate[0], reach[1], gate[1])
-        drawing.box("Metal5", tab[0], gate[0] - 0.6, tab[1], gate[1] + 0.6)
-        drawing.vias("TopVia1", tab[0], gate[0] - 0.6, tab[1], gate[1] + 0.6, margin=0.42)
-        plate = (x_mim + 39.53, tab[1] + 0.4) if side == "p" else (tab[0] - 0.4, x_mim + 0.47)
-        drawing.box("TopMetal1", plate[0], gate[0] - 0.6, plate[1], gate[1] + 0.6)
+    # Shared gate buses on the gate ring edges: vcas leaves on the left, the switched gates on the right
+    first, last = row.left + PITCH_X + GATE_RING[0], row.right - 4.28 - PITCH_X + GATE_RING[1]
+    exits = {"vcas": (-7.8, last), "cascode_gate": (first, 120.0), "steer_gate": (first, 118.5)}
+    for gate, (x1, x2) in exits.items():
+        exits[gate] += (edges[gate],)
+        drawing.box("Metal2", x1, edges[gate], x2, edges[gate] + 0.30)
+
+    # Coupling capacitors beside the row ends, top plates on the gate nets so that the bottom plate loads
+    # the coil side, each gate bus onto its top plate by a TopMetal1 stub over the bottom plate's edge
+    plates = {"p": row.left - 44.3, "n": row.right + 4.32}
+    ends = {"p": plates["p"] + 41.2, "n": plates["n"] - 1.2}
+    reach = {"p": (ends["p"], columns["p"][-1] + 1.0), "n": (columns["n"][0] + 0.49, ends["n"])}
+    for side, x_mim in plates.items():
+        (lower, upper, metal), end = buses[f"gate_{side}"], ends[side]
+        stub = (x_mim + 39.0, end + 1.3) if side == "p" else (end - 1.3, x_mim + 1.0)
+        (lo, hi), middle = sorted((end, stub[1] if side == "p" else stub[0])), (lower + upper) / 2
+        drawing.pcell("cmim", x_mim, -18.5, w="40u", l="40u")
+        draw((metal, reach[side][0], lower, reach[side][1], upper),
+             ("TopMetal1", stub[0], middle - 0.82, stub[1], middle + 0.82),
+             ("vias", "TopVia1", lo + 0.32, middle - 0.32, hi - 0.32, middle + 0.32, 0.1))
 
         # Bottom plate down to the coil pin on TopMetal2
-        x1, x2 = x_mim + 6.0, x_mim + 34.0
-        drawing.box("Metal5", x1, -21.0, x2, -13.0)
-        drawing.vias("TopVia1", x1, -21.0, x2, -15.0, margin=0.42)
-        drawing.box("TopMetal1", x1, -21.0, x2, -15.0)
-        drawing.vias("TopVia2", x1, -21.0, x2, -15.0)
-        drawing.box("TopMetal2", x1, bottom_edge, x2, -15.0)
-        drawing.label("TopMetal2", f"g_{side}", x1, bottom_edge, x2, bottom_edge + 2.0)
+        x1, x2, pad = x_mim + 14.0, x_mim + 26.0, (x_mim + 17.0, -24.36, x_mim + 23.0, -22.36)
+        draw(("Metal5", *pad[:3], -18.5), ("TopMetal1", *pad), ("vias", "TopVia1", *pad, 0.42),
+             ("vias", "TopVia2", *pad), ("TopMetal2", x1, core.bottom, x2, -22.36))
+        drawing.label("TopMetal2", f"g_{side}", x1, core.bottom, x2, core.bottom + 2.0)
 
-    # Source pins below the source buses
-    centre = (row.left + row.right) / 2
-    source_pins = {"p": centre - 10.0, "n": centre + 4.0}
-    for side, x1 in source_pins.items():
-        source = buses[side][2]
-        drawing.vias("TopVia2", x1, source[0], x1 + 6.0, source[1])
-        drawing.box("TopMetal2", x1, bottom_edge, x1 + 6.0, source[1])
-        drawing.label("TopMetal2", f"s_{side}", x1, bottom_edge, x1 + 6.0, bottom_edge + 2.0)
+        # Gate feed from the bias filter, its gate end on the gate bus
+        x = row.left - 2.6 if side == "p" else row.right + 1.62
+        resistor(drawing, x, middle + 0.28, 0.5, 44, metal, "Metal3", pad=0.1)
+        drawing.box("Metal3", x + 0.02, middle + 44.31, x + 0.48, 100.5)
+    drawing.box("Metal3", -8.0, 99.5, x + 0.48, 100.5)
 
-    # Output pins above the output buses
-    out_pins = {"p": inner[0] + 1.5, "n": inner[1] - 7.5}
-    for side, x1 in out_pins.items():
-        out = buses[side][3]
-        drawing.vias("TopVia2", x1, out[0], x1 + 6.0, out[1])
-        drawing.box("TopMetal2", x1, out[0], x1 + 6.0, top_edge)
-        drawing.label("TopMetal2", f"out_{side}", x1, top_edge - 2.0, x1 + 6.0, top_edge)
+    # Source pins below the source buses, necked across the gate buses and 9 um clear of the Cc top plates,
+    # the reach of their side coupling; output pins above the output buses
+    pins = {"s_n": row.left + 6.0, "s_p": row.right - 5.7, "out_p": row.left + 3.5, "out_n": row.right - 3.5}
+    neck = (buses["gate_n"][0] - 1.0, buses["gate_p"][1] + 1.0)
+    for net, x in pins.items():
+        lower, upper, _ = buses[net]
+        draw(("vias", "TopVia2", x - 3.0, lower, x + 3.0, upper), ("TopMetal2", x - 3.0, lower, x + 3.0, upper))
+        if net.startswith("out"):
+            draw(("TopMetal2", x - 3.0, lower, x + 3.0, core.top))
+            drawing.label("TopMetal2", net, x - 1.0, core.top - 2.0, x + 1.0, core.top)
+            continue
+        draw(("TopMetal2", x - 1.4, core.bottom, x + 1.4, neck[0]), ("TopMetal2", x - 1.0, neck[0], x + 1.0, neck[1]),
+             ("TopMetal2", x - 1.4, neck[1], x + 1.4, upper))
+        drawing.label("TopMetal2", net, x - 1.0, core.bottom, x + 1.0, core.bottom + 2.0)
 
-    # In-core RF runs for the coil models
-    # A bus that collects from every column counts as the length that dissipates as much, each
-    # segment weighted by the square of the share of current it carries. The eight parallel bars
-    # or leads of a side count as one strip of their summed width, and the gate bus as Metal4
-    # and Metal5 in parallel.
-    mean_strip = STRIP_Y0 + 4 * STRIP_PITCH + STRIP_HEIGHT / 2
+    # In-core RF runs for the coil models: a collecting bus counts as the length that dissipates as much,
+    # and the four parallel bars or leads of a side as one strip of their summed width
     for side in "pn":
-        gate, drain, source, out = buses[side]
-        columns = [(c + 1) * PITCH_X for c, s in enumerate(order) if s == side]
-        taps = [x + LEFT_BAR[0] + 0.355 for x in columns]
-        gates = [x + sum(GATE_LEAD) / 2 for x in columns]
-        bars = (LEFT_BAR[1] - LEFT_BAR[0]) * len(columns)
+        x = columns[side]
+        bars, taps = (LEFT_BAR[1] - LEFT_BAR[0]) * len(x), [c + LEFT_BAR[0] + 0.355 for c in x]
+        gate, source, out = (buses[f"{net}_{side}"] for net in ("gate", "s", "out"))
+        sources = [bottoms[0] + strip_y(k) + STRIP_HEIGHT / 2 for k in range(0, 17, 2)]
+        drains = [y0 + strip_y(k) + STRIP_HEIGHT / 2 for (_, fingers, _, _, drain, _), y0 in zip(STACK, bottoms)
+                  if drain == "out" for k in range(1, fingers + 1, 2)]
+        for net, metal, length, width in (
+                ("g", "Metal2", bottoms[0] + 1.1 - sum(gate[:2]) / 2, (GATE_LEAD[1] - GATE_LEAD[0]) * len(x)),
+                ("g", gate[2], collected([c + sum(GATE_LEAD) / 2 for c in x], ends[side]), gate[1] - gate[0]),
+                ("g", "TopMetal2", -23.36 - core.bottom, 12.0),
+                ("s", "Metal3", abs(sum(sources) / len(sources) - sum(source[:2]) / 2), bars),
+                ("s", "TopMetal1", collected(taps, pins[f"s_{side}"]), source[1] - source[0]),
+                ("s", "TopMetal2", sum(source[:2]) / 2 - core.bottom - (neck[1] - neck[0]), 2.8),
+                ("s", "TopMetal2", neck[1] - neck[0], 2.0),
+                ("out", "Metal3", abs(sum(drains) / len(drains) - sum(out[:2]) / 2), bars),
+                ("out", "TopMetal1", collected(taps, pins[f"out_{side}"]), out[1] - out[0]),
+                ("out", "TopMetal2", core.top - sum(out[:2]) / 2, 6.0)):
+            drawing.run(f"{net}_{side}", metal, length, width)
 
-        drawing.run(f"g_{side}", "Metal2", 0.86 - sum(gate) / 2, (GATE_LEAD[1] - GATE_LEAD[0]) * len(columns))
-        drawing.run(f"g_{side}", "Metal5", collected(gates, sum(gate_tabs[side]) / 2), 2 * (gate[1] - gate[0]))
-        drawing.run(f"g_{side}", "TopMetal2", -18.0 - bottom_edge, 28.0)
+    # Tuning capacitor and load resistor above the row, out_p reached on Metal5 and out_n on TopMetal1
+    (p1, p2, _), (n1, _, _) = buses["out_p"], buses["out_n"]
+    x, y, load = 22.0, 45.5, 6.5
+    drawing.pcell("cmim", 14.0, 44.0, w="5u", l="5u")
+    resistor(drawing, x, y, 2, load, "Metal5", "Metal5")
+    draw(("TopMetal1", 14.47, n1, 16.5, 44.6), ("Metal5", 18.4, p1 + 0.4, 19.4, 44.0),
+         ("vias", "TopVia1", 18.4, p1 + 0.4, 19.4, p2 - 0.4, 0.1), ("Metal5", x + 0.02, p1 + 0.4, x + 1.98, y),
+         ("vias", "TopVia1", x + 0.02, p1 + 0.4, x + 1.98, p2 - 0.4, 0.1),
+         ("vias", "TopVia1", x + 0.02, y + load - 0.22, x + 1.98, y + load + 0.78, 0.1),
+         ("TopMetal1", x - 0.5, y + load - 0.6, x + 4.5, y + load + 1.2),
+         ("TopMetal1", x + 2.5, n1, x + 4.5, y + load + 1.2))
 
-        drawing.run(f"s_{side}", "Metal3", mean_strip - sum(source) / 2, bars)
-        drawing.run(f"s_{side}", "TopMetal1", collected(taps, source_pins[side] + 3.0), source[1] - source[0])
-        drawing.run(f"s_{side}", "TopMetal2", sum(source) / 2 - bottom_edge, 6.0)
-
-        drawing.run(f"out_{side}", "Metal3", sum(out) / 2 - (PITCH_Y + mean_strip), bars)
-        drawing.run(f"out_{side}", "TopMetal1", collected(taps, out_pins[side] + 3.0), out[1] - out[0])
-        drawing.run(f"out_{side}", "TopMetal2", top_edge - sum(out) / 2, 6.0)
-
-    # Tuning capacitor, top plate on out_n, bottom plate down to out_p in a column gap
-    gap = 8 * PITCH_X
-    drawing.pcell("cmim", gap - 1.6, 27.5, w="5u", l="5u")
-    drawing.box("TopMetal1", gap - 1.6, buses["n"][3][1], gap + 3.4, 27.6)
-    drawing.box("Metal5", gap + 2.6, buses["p"][3][0] + 0.2, gap + 4.6, 27.0)
-    drawing.vias("TopVia1", gap + 2.6, buses["p"][3][0] + 0.2, gap + 4.6, buses["p"][3][1] - 0.2, margin=0.1)
-
-    # Load resistor from out_p to out_n
-    x_load, y_load, load = 10 * PITCH_X + 2.3, 18.6, 6.5
-    resistor(drawing, x_load, y_load, 2, load, "Metal5", "Metal5")
-    drawing.vias("TopVia1", x_load, y_load - 0.78, x_load + 2.0, y_load + 0.22, margin=0.1)
-    drawing.box("TopMetal1", x_load - 0.5, buses["n"][3][1], x_load + 2.5, y_load + load + 1.3)
-    drawing.vias("TopVia1", x_load, y_load + load - 0.22, x_load + 2.0, y_load + load + 0.78, margin=0.1)
-
-    # Centre-tap feed, four rppd in parallel between comb straps
-    comb_x, comb_rows = 12.0, (38.0, 41.0, 44.0, 47.0)
+    # Centre-tap feed, four rppd in parallel between comb straps, under the vdd bar
+    comb_x, comb_rows = 80.0, (89.5, 92.5, 95.5, 98.5)
+    ct_bus, vdd_bus, ct_pin = (87.0, 88.0), (100.4, 102.0), (comb_x + 17.0, comb_x + 23.0)
     for y in comb_rows:
         drawing.pcell("rppd", comb_x, y, w="40u", l="0.8u", b=0)
         for y1 in (y - 0.43, y + 0.93):
-            drawing.box("Metal2", comb_x + 0.02, y1 - 0.05, comb_x + 39.98, y1 + 0.35)
-            drawing.vias("Via1", comb_x + 0.02, y1 - 0.05, comb_x + 39.98, y1 + 0.35, margin=0.05)
-    vdd_bus, ct_bus = (35.4, 36.4), (49.2, 50.2)
-    drawing.box("Metal4", comb_x - 16.0, vdd_bus[0], comb_x + 40.0, vdd_bus[1])
-    drawing.box("Metal4", comb_x, ct_bus[0], comb_x + 40.0, ct_bus[1])
-    for k in range(10):
-        ct_x, vdd_x = comb_x + 0.5 + 4.0 * k, comb_x + 2.5 + 4.0 * k
-        drawing.box("Metal3", ct_x, comb_rows[0] - 0.6, ct_x + 1.0, ct_bus[1])
-        drawing.box("Metal3", vdd_x, vdd_bus[0], vdd_x + 1.0, comb_rows[-1] + 1.4)
-        for y in comb_rows:
-            drawing.vias("Via2", ct_x, y - 0.48, ct_x + 1.0, y - 0.08)
-            drawing.vias("Via2", vdd_x, y + 0.88, vdd_x + 1.0, y + 1.28)
-        drawing.vias("Via3", ct_x, ct_bus[0], ct_x + 1.0, ct_bus[1])
-        drawing.vias("Via3", vdd_x, vdd_bus[0], vdd_x + 1.0, vdd_bus[1])
-    ct_pin = (comb_x + 15.0, comb_x + 21.0)
-    drawing.stack("Metal4", "TopMetal2", ct_pin[0], ct_bus[0], ct_pin[1], ct_bus[0] + 4.0)
-    drawing.box("TopMetal2", ct_pin[0], ct_bus[0], ct_pin[1], top_edge)
-    drawing.label("TopMetal2", "ct", ct_pin[0], top_edge - 2.0, ct_pin[1], top_edge)
+            draw(("Metal2", comb_x + 0.02, y1 - 0.05, comb_x + 39.98, y1 + 0.35),
+                 ("vias", "Via1", comb_x + 0.02, y1 - 0.05, comb_x + 39.98, y1 + 0.35, 0.05))
+    for c, v in ((comb_x + 0.5 + 4.0 * k, comb_x + 2.5 + 4.0 * k) for k in range(10)):
+        draw(("Metal3", c, ct_bus[0], c + 1.0, comb_rows[3] - 0.08), ("vias", "Via3", c, ct_bus[0], c + 1.0, ct_bus[1]),
+             ("Metal3", v, comb_rows[0] + 0.88, v + 1.0, vdd_bus[1]),
+             ("vias", "Via3", v, vdd_bus[0], v + 1.0, vdd_bus[1]),
+             *(("vias", "Via2", c, y - 0.48, c + 1.0, y - 0.08) for y in comb_rows),
+             *(("vias", "Via2", v, y + 0.88, v + 1.0, y + 1.28) for y in comb_rows))
+    draw(("Metal4", comb_x, ct_bus[0], comb_x + 40.0, ct_bus[1]),
+         ("Metal4", comb_x, vdd_bus[0], comb_x + 40.0, vdd_bus[1]),
+         ("stack", "Metal4", "TopMetal2", ct_pin[0], ct_bus[1] - 4.0, ct_pin[1], ct_bus[1]),
+         ("TopMetal2", ct_pin[0], ct_bus[1] - 4.0, ct_pin[1], core.top),
+         ("stack", "Metal4", "TopMetal1", comb_x, vdd_bus[0], comb_x + 3.0, vdd_bus[1]),
+         ("TopMetal1", comb_x, vdd_bus[0], comb_x + 3.0, 105.0))
+    drawing.label("TopMetal2", "ct", ct_pin[0], core.top - 2.0, ct_pin[1], core.top)
 
-    # Gate feeds from the bias filter to the gate nets
-    # Each feed drops onto its gate tab beside the row.
-    filtered = (99.5, 100.5)
-    feeds = {"p": -5.5, "n": row.right + 4.9}
-    for side, x in feeds.items():
-        resistor(drawing, x, 10.0, 0.5, 44, "Metal5", "Metal3")
-        drawing.box("Metal5", x + 0.02, buses[side][0][0], x + 0.48, 10.22)
-        drawing.box("Metal3", x + 0.02, 53.78, x + 0.48, filtered[1])
-    drawing.box("Metal3", -8.0, filtered[0], feeds["n"] + 0.48, filtered[1])
-
-    # Supply: vss ring and vdd bar on TopMetal1
-    ring = 4.0
-    for x1, y1, x2, y2 in ((core.left, core.bottom, core.right, core.bottom + ring),
-                           (core.left, core.top - ring, core.right, core.top),
-                           (core.left, core.bottom, core.left + ring, core.top),
-                           (core.right - ring, core.bottom, core.right, core.top)):
+    # Supply: vss ring and vdd bar on TopMetal1, the vdd band from the steering drains up the row's left
+    ring, (v1, v2, _) = 4.0, buses["vdd"]
+    left, bottom, right, top = core.left, core.bottom, core.right, core.top
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + ring), (left, top - ring, right, top),
+                           (left, bottom, left + ring, top), (right - ring, bottom, right, top),
+                           (-4.0, 104.0, 207.53, 110.0), (row.left - 5.0, v1, row.right - 0.5, v2),
+                           (row.left - 5.0, v1, row.left - 3.0, 104.0)):
         drawing.box("TopMetal1", x1, y1, x2, y2)
     drawing.label("TopMetal1", "vss", core.left, core.bottom, core.left + ring, core.bottom + ring)
-    vdd_bar = (104.0, 110.0)
-    drawing.box("TopMetal1", -4.0, vdd_bar[0], 207.53, vdd_bar[1])
-    drawing.label("TopMetal1", "vdd", 100.0, vdd_bar[0], 104.0, vdd_bar[1])
+    drawing.label("TopMetal1", "vdd", 100.0, 104.0, 104.0, 110.0)
 
-    # Guard rings of the row to the ring, one strap on each side
-    for x1, x2, ring_x in ((-4.0, -1.5, row.left + 0.35), (row.right + 1.5, row.right + 4.0, row.right - 0.35)):
-        drawing.box("Metal1", min(x1, ring_x), 2.0, max(x2, ring_x), 11.0)
-        drawing.stack("Metal1", "TopMetal1", x1, 2.0, x2, 11.0)
-        drawing.box("TopMetal1", x1, core.bottom, x2, 11.0)
-
-    # Comb supply up to the vdd bar
-    drawing.stack("Metal4", "TopMetal1", -4.0, vdd_bus[0], -1.8, vdd_bus[0] + 2.6)
-    drawing.box("TopMetal1", -4.0, vdd_bus[0], -1.8, vdd_bar[1])
-
-    # Cascode gate filter: Rcas from vdd, Ccas to vss
-    vcas = buses["vcas"]
-    drawing.box("Metal4", -3.5, vcas[0], row.left, vcas[1])
-    resistor(drawing, -3.5, 15.3, 1, 8, "Metal4", "Metal3")
-    drawing.box("Metal3", -3.5, 23.08, -2.5, vdd_bus[1])
-    drawing.vias("Via3", -3.5, vdd_bus[0], -2.5, vdd_bus[1])
-    drawing.box("Metal4", -1.5, vcas[0], -0.5, 31.4)
-    drawing.box("Metal4", -16.0, 28.4, -0.5, 31.4)
-    drawing.pcell("cmim", -45.0, 30.0, w="30u", l="30u")
-    drawing.box("Metal5", -14.8, 29.6, -10.0, 31.4)
-    drawing.vias("Via4", -14.8, 29.6, -10.0, 31.4, margin=0.1)
-    drawing.box("TopMetal1", core.left, 36.0, -44.0, 40.0)
+    # Cascode gate filter: Rcas from the vdd band up to vcas, Ccas beside the row, its top plate on vss
+    # and on the row's guard rings through the left dummy column
+    resistor(drawing, row.left - 4.6, 25.3, 1, 8, "Metal5", "Metal2")
+    drawing.pcell("cmim", -40.0, 29.5, w="30u", l="30u")
+    draw(("vias", "TopVia1", row.left - 4.58, 24.52, row.left - 3.62, 25.52, 0.1),
+         ("Metal2", row.left - 4.58, 33.08, row.left - 3.62, exits["vcas"][2] + 0.30),
+         ("Metal5", -9.4, 41.06, -7.0, 42.06), ("stack", "Metal2", "Metal5", -7.8, 41.06, -7.0, 42.06),
+         ("TopMetal1", core.left, 36.0, -39.0, 40.0), ("Metal3", -8.8, 35.0, row.left + LEFT_BAR[0] + 0.4, 39.0),
+         ("stack", "Metal3", "TopMetal1", -8.8, 35.0, -7.0, 39.0), ("TopMetal1", -11.0, 35.0, -7.0, 39.0))
 
     # Decoupling: bottom plates on vss next to the ring, on damp in the inner column
     for x in (124.0, 168.0):
         for y in (-22.0, 22.0):
             drawing.pcell("cmim", x, y, w="40u", l="40u")
-        for strap in (x + 1.0, x + 27.0):
-            drawing.box("TopMetal1", strap, -21.53, strap + 12.0, vdd_bar[1])
-        drawing.box("Metal5", x - 0.6, 17.0, x + 40.6, 23.0)
-    drawing.box("Metal5", 208.0, -20.0, core.right - 0.5, 60.0)
-    drawing.vias("TopVia1", core.right - ring, -20.0, core.right - 0.5, 60.0, margin=0.42)
-    drawing.pcell("rppd", 140.0, -24.0, w="5u", l="0.5u", b=0)
-    drawing.box("Metal2", 140.02, -24.48, 144.98, -24.08)
-    drawing.vias("Via1", 140.02, -24.48, 144.98, -24.08, margin=0.05)
-    drawing.box("Metal2", 140.02, -23.42, 144.98, -23.02)
-    drawing.vias("Via1", 140.02, -23.42, 144.98, -23.02, margin=0.05)
-    drawing.stack("Metal2", "Metal5", 140.02, -29.6, 144.98, -24.08)
-    drawing.vias("TopVia1", 140.02, core.bottom, 144.98, core.bottom + ring, margin=0.42)
-    drawing.stack("Metal2", "Metal5", 140.02, -23.42, 144.98, -21.0)
+        draw(("TopMetal1", x + 1.0, -21.53, x + 13.0, 110.0), ("Metal5", x - 0.6, 17.0, x + 40.6, 23.0),
+             ("TopMetal1", x + 27.0, -21.53, x + 39.0, 110.0))
+    resistor(drawing, 140.0, -24.0, 5, 0.5, "Metal5", "Metal5", pad=0.1)
+    draw(("Metal5", 208.0, -20.0, right - 0.5, 60.0),
+         ("vias", "TopVia1", right - ring, -20.0, right - 0.5, 60.0, 0.42),
+         ("Metal5", 140.02, -29.6, 144.98, -24.03), ("Metal5", 140.02, -23.47, 144.98, -21.0),
+         ("vias", "TopVia1", 140.02, bottom, 144.98, bottom + ring, 0.42))
 
     bias_blocks(drawing)
-
+    gain_control(drawing, core, row, exits)
     drawing.layout.write(str(OUTPUT))
     print(f"wrote {OUTPUT}")
     drawing.write_runs(RUNS)
