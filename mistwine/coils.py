@@ -30,11 +30,11 @@ class Geometry:
 # takes half its turns and length. plain_coils gives the start point of its fit.
 # Retune gate_coils L_dm with its outer_um and load_coil L with its outer_um.
 GEOMETRY = {
-    "gate_coils": Geometry(turns=5, outer_um=220, width_um=9.0, space_um=4.0,
+    "gate_coils": Geometry(turns=5, outer_um=237, width_um=9.0, space_um=4.0,
                            coupling=0.55, lead_length_um=40.0, lead_width_um=10.0),
     "plain_coils": Geometry(turns=3, outer_um=240.0, width_um=6.0, space_um=3.0,
                             coupling=0.0, lead_length_um=40.0, lead_width_um=10.0),
-    "source_coil": Geometry(turns=1, outer_um=106, width_um=12.0, space_um=0.0,
+    "source_coil": Geometry(turns=1, outer_um=92, width_um=12.0, space_um=0.0,
                             coupling=0.0, lead_length_um=30.0, lead_width_um=15.0),
     "load_coil": Geometry(turns=3, outer_um=330, width_um=10.0, space_um=4.0,
                           coupling=0.5, lead_length_um=40.0, lead_width_um=10.0),

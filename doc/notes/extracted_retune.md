@@ -67,3 +67,31 @@ separate fingers. On the same netlist at ss_cold (before attempt 6), the unfolde
 -4.57 dBm and 29.09 dB into the mixer gates, and the folded run -4.44 dBm and 29.09 dB. The
 0.13 dB between them comes from the different time steps that the two matrices take, and is small
 against the 1.8 dB of margin at ff_hot_high.
+
+## Retune on the redrawn rows
+
+The rows were redrawn for the split cascode (M2a, M2b and the steering device M3 on each d node),
+and each gate net's wiring fell from 72 to 77 fF to 35 fF (doc/notes/layout.md). With the coils as
+they were, the extracted core read 12.39 dB and -11.41 dB at tt, with Zin_dd at 67.5-32.3j: the
+smaller shunt capacitance had moved the input resonance up to about 6.6 GHz. Every figure below is
+from the extracted core with gain_low held low, Sdd21 and Sdd11 at 6 GHz from
+`signoff sim signoff/mistwine.toml sparam --corner CORNER --samples 0`, and outer diameters in um.
+
+| Attempt | Gate coils | Source coil | Load coil | tt Sdd21 / Sdd11 | tt Zin_dd | Other corners | Kept |
+|---|---|---|---|---|---|---|---|
+| 0 | 220 | 106 | 330 | 12.39 / -11.41 dB | 67.5-32.3j | not run | no |
+| 1 | 245 | 106 | 330 | 12.44 / -14.05 dB | 69.6+14.6j | not run | no, resonance at 5.8 GHz |
+| 2 | 236 | 106 | 330 | 12.50 / -14.61 dB | 68.7-2.7j | not run | no |
+| 3 | 236 | 106 | 310, 300 | 12.48 / -14.56 dB, 12.46 / -14.53 dB | 68.6-2.8j | not run | no |
+| 4 | 236 | 95 | 330 | 12.78 / -13.20 dB | 64.1-0.3j | ss_hot_bcs 11.23 / -10.51 dB, ss_hot 10.66 dB, ff_cold 14.33 / -13.04 dB | no |
+| 5 | 236 | 95 | 350 | 12.79 / -13.24 dB | 64.2-0.3j | not run | no |
+| 6 | 238 | 88 | 330 | 12.96 / -12.34 dB | 61.3+4.9j | not run | no |
+| 7 | 237 | 92 | 330 | 12.86 / -12.84 dB | 62.9+2.2j | ss_hot_bcs 11.29 / -10.24 dB, ss_hot 10.72 / -12.77 dB | yes |
+
+The load coil hardly moves Sdd21 at 6 GHz, because the 100 ohm port sets the output's bandwidth.
+The source coil trades match for gain: a smaller one lowers Re(Zin), and Sdd21 rises because the
+input's effective transconductance goes as wT / (Rs + Re(Zin)). Attempt 7 keeps 2.8 dB of Sdd11
+margin at tt and 2.2 dB at ss_hot_bcs, the corner with the least. At attempt 7, the noise bench
+read NF 1.66 dB at tt and the two-tone bench -8.81 dBm at ff_hot_high
+(`signoff sim signoff/mistwine.toml noise --corner tt --samples 0`, and `iip3` at ff_hot_high). The
+other corners, the mismatch samples and the gain-step rows were not run.
