@@ -113,6 +113,18 @@ def read_wrdata_wave(path):
     return time, np.real(next(iter(columns.values())))
 
 
+def read_wrdata_waves(path, names):
+    """Time and the named waveforms of a transient wrdata file, in the order of names."""
+    time, columns = read_wrdata(path)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: transient time does not rise")
+    by_name = {name.lower(): column for name, column in columns.items()}
+    missing = [name for name in names if name.lower() not in by_name]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return time, [np.real(by_name[name.lower()]) for name in names]
+
+
 # Mixed-mode S
 
 def as_network(s, z0=50.0):
@@ -274,6 +286,88 @@ def incident_amplitude(power_dbm, r_ohm):
 def iip3_dbm(time, values, f1, f2, pin_dbm):
     """IIP3 = Pin + (P_fund - P_im3) / 2, the worse (lower) of the two sides."""
     return min(iip3_sides_dbm(time, values, f1, f2, pin_dbm))
+
+
+# Envelopes over whole periods
+
+def whole_periods(time, values, frequency, start, stop, points=64):
+    """Each whole period of frequency from start to stop, resampled on points steps.
+
+    Returns the end time of each period and the samples, of shape (periods, points).
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency <= 0 or points < 8:
+        raise ValueError("the frequency must be positive and a period needs at least 8 points")
+    if time.shape != values.shape or time.size < 2:
+        raise ValueError("a transient needs at least two samples with one value each")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("transient time must rise")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the waveform holds values that are not numbers")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the transient "
+                         f"({time[0]:g} to {time[-1]:g} s)")
+    period = 1.0 / frequency
+    count = int(math.floor((stop - start) * frequency + 1e-6))
+    if count < 1:
+        raise ValueError(f"{start:g} to {stop:g} s holds no whole period of {frequency:g} Hz")
+
+    starts = start + period * np.arange(count)
+    grid = starts[:, np.newaxis] + period * np.arange(points) / points
+    return starts + period, np.interp(grid, time, values)
+
+
+def tone_envelope(time, values, frequency, start, stop, points=64):
+    """(end of each whole period, peak amplitude of the tone over that period)."""
+    ends, samples = whole_periods(time, values, frequency, start, stop, points)
+    phasor = np.exp(-2j * np.pi * np.arange(points) / points)
+    return ends, 2.0 * np.abs(samples @ phasor) / points
+
+
+def period_means(time, values, frequency, start, stop, points=64):
+    """(end of each whole period, mean of the waveform over that period)."""
+    ends, samples = whole_periods(time, values, frequency, start, stop, points)
+    return ends, samples.mean(axis=1)
+
+
+def settling_time(times, values, edge, final, tolerance_db=0.5):
+    """Time from edge until values stay within tolerance_db of final.
+
+    times are the instants at which each value is known. The answer is the first of them after
+    which no value leaves the band, less edge; a value outside the band at the end raises.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise ValueError("times and values differ in length")
+    if not final > 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"settling needs a positive final value and finite values, not {final}")
+    after = times > edge
+    if not after.any():
+        raise ValueError(f"no value after the edge at {edge:g} s")
+
+    # Compare in dB, counting a value at or below zero as outside
+    ratio = values[after] / final
+    error_db = 20.0 * np.log10(np.maximum(ratio, 1e-30))
+    outside = (ratio <= 0) | (np.abs(error_db) > tolerance_db)
+    if outside[-1]:
+        raise ValueError(f"the value is {error_db[-1]:+.2f} dB from its final value at the end, "
+                         "so it never settles")
+    if not outside.any():
+        return float(times[after][0] - edge)
+    return float(times[after][np.flatnonzero(outside)[-1] + 1] - edge)
+
+
+def peak_deviation(values, reference):
+    """Largest departure of values from reference, either sign, as a signed fraction of reference."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("peak deviation needs finite values")
+    if reference == 0 or not math.isfinite(reference):
+        raise ValueError(f"peak deviation needs a finite, nonzero reference, not {reference}")
+    deviation = (values - reference) / reference
+    return float(deviation[np.argmax(np.abs(deviation))])
 
 
 # Compression

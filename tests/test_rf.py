@@ -257,6 +257,116 @@ def test_library_agrees_with_textbook_on_a_sparam_run():
         assert figures[name][0] == pytest.approx(value, abs=1e-4), name
 
 
+# Gain-step edges
+
+TONE = 6e9
+
+
+def stepped_tone(amplitude, stop=60e-9, seed=11):
+    """A 6 GHz tone of amplitude(t) on a transient grid of random steps up to 5 ps."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(stop / 2e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop], stop)
+    return time, amplitude(time) * np.sin(2 * np.pi * TONE * time + 0.3)
+
+
+def test_envelope_of_a_tone_that_steps_by_three():
+    edge = 120 / TONE
+    time, wave = stepped_tone(lambda t: np.where(t < edge, 0.2, 0.2 / 3.0), stop=40e-9)
+    ends, amplitude = rf.tone_envelope(time, wave, TONE, 0.0, 40e-9)
+    print(f"{ends.size} periods, {amplitude[0]:.5f} V before the edge, {amplitude[-1]:.5f} V after")
+    assert ends.size == 240
+    assert amplitude[ends <= edge] == pytest.approx(0.2, rel=2e-3)
+    assert amplitude[ends > edge] == pytest.approx(0.2 / 3.0, rel=2e-3)
+
+
+def test_period_means_drop_the_tone():
+    time, wave = stepped_tone(lambda t: 1e-3, stop=10e-9)
+    ends, means = rf.period_means(time, 7.6e-3 + wave, TONE, 0.0, 10e-9)
+    assert ends[-1] == pytest.approx(10e-9)
+    assert means == pytest.approx(7.6e-3, abs=1e-6)
+
+
+def test_envelope_refuses_a_window_outside_the_run():
+    time, wave = stepped_tone(lambda t: 0.2, stop=5e-9)
+    with pytest.raises(ValueError, match="outside"):
+        rf.tone_envelope(time, wave, TONE, 0.0, 6e-9)
+    with pytest.raises(ValueError, match="no whole period"):
+        rf.tone_envelope(time, wave, TONE, 1e-9, 1.1e-9)
+
+
+def two_edge_envelope():
+    # Low gain from 20 ns with a decaying overshoot (tau 4 ns), high gain from 100 ns with a slower
+    # rise (tau 10 ns). Outside 0.5 dB until d exp(-t / tau) = 10^(0.5/20) - 1 = 0.05925 from
+    # above, and 1 - 10^(-0.5/20) = 0.05594 from below: 4 ln(1 / 0.05925) = 11.31 ns and
+    # 10 ln(0.8 / 0.05594) = 26.60 ns.
+    low, high = 0.06, 0.2
+    edge_low, edge_high = 20e-9, 100e-9
+
+    def amplitude(t):
+        after_low = np.clip(t - edge_low, 0, None)
+        after_high = np.clip(t - edge_high, 0, None)
+        return np.where(t < edge_low, high,
+                        np.where(t < edge_high, low * (1 + np.exp(-after_low / 4e-9)),
+                                 high * (1 - 0.8 * np.exp(-after_high / 10e-9))))
+
+    time, wave = stepped_tone(amplitude, stop=200e-9)
+    ends, envelope = rf.tone_envelope(time, wave, TONE, 0.0, 200e-9)
+    return ends, envelope, edge_low, edge_high, low, high
+
+
+def test_settling_after_each_edge():
+    ends, envelope, edge_low, edge_high, low, high = two_edge_envelope()
+    window = ends < edge_high
+    settle_low = rf.settling_time(ends[window], envelope[window], edge_low, low)
+    settle_high = rf.settling_time(ends, envelope, edge_high, high)
+    print(f"settled {settle_low * 1e9:.2f} ns after the falling step, {settle_high * 1e9:.2f} ns after the rising one")
+    assert settle_low == pytest.approx(11.31e-9, abs=0.5e-9)
+    assert settle_high == pytest.approx(26.60e-9, abs=0.5e-9)
+
+
+def test_settling_to_a_wrong_final_value_fails():
+    ends, envelope, edge_low, edge_high, low, high = two_edge_envelope()
+    with pytest.raises(ValueError, match="never settles"):
+        rf.settling_time(ends, envelope, edge_high, 2 * high)
+    with pytest.raises(ValueError, match="no value after"):
+        rf.settling_time(ends, envelope, 300e-9, high)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_deviation_takes_the_larger_side(order):
+    dip_first = np.array([7.60, 7.30, 7.62, 7.79, 7.60])[::order] * 1e-3
+    assert rf.peak_deviation(dip_first, 7.6e-3) == pytest.approx(-0.3 / 7.6)
+    rise_first = np.array([7.60, 8.10, 7.62, 7.40, 7.60])[::order] * 1e-3
+    assert rf.peak_deviation(rise_first, 7.6e-3) == pytest.approx(0.5 / 7.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_edge_in_both_orders(order):
+    edges = list({"rising edge": 0.028, "falling edge": 0.017}.items())[::order]
+    assert rf.worst(dict(edges), "max") == ("rising edge", 0.028)
+
+
+def test_peak_deviation_refuses_bad_input():
+    with pytest.raises(ValueError):
+        rf.peak_deviation([], 1.0)
+    with pytest.raises(ValueError):
+        rf.peak_deviation([1.0, float("nan")], 1.0)
+    with pytest.raises(ValueError):
+        rf.peak_deviation([1.0], 0.0)
+
+
+def test_missing_or_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.data"):
+        rf.read_wrdata_waves(tmp_path / "absent.data", ["out_diff"])
+    with pytest.raises(ValueError, match="not numbers"):
+        rf.read_wrdata_waves(CASES / "garbled_wave.data", ["out_diff", "i_m1"])
+    short = tmp_path / "short.data"
+    short.write_text("time out_diff\n0 0\n1e-12 0.01\n")
+    with pytest.raises(ValueError, match="lacks i_m1"):
+        rf.read_wrdata_waves(short, ["out_diff", "i_m1"])
+
+
 # Noise figure
 
 def test_nf_of_a_3_db_amplifier():
