@@ -7,12 +7,15 @@ Mistwine two-tone IIP3 into the mixer gates
 .param pin_dbm=-35
 .param emf={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 
+* Gain mode, 0 for high gain or {vdd} for low gain
+.param gain_level=0
+
 * Supply through the package
 Vsupply vbat 0 {vdd}
 Rpkg vbat vpkg 0.2
 Lpkg vpkg vdd_die 1n
 Vpd pd 0 0
-Vgain gain_ctl 0 0
+Vgain gain_ctl 0 {gain_level}
 Rgain gain_ctl gain_low 1k
 
 * Source balun, 50 ohm a side

@@ -9,6 +9,7 @@ PIN_DBM = -35.0
 F1 = 6.00e9
 F2 = 6.05e9
 WINDOW = (10e-9, 30e-9)
+LOW_GAIN = "low_gain"
 
 
 def figures(data, f1=F1, f2=F2, pin_dbm=PIN_DBM):
@@ -29,8 +30,12 @@ def figures(data, f1=F1, f2=F2, pin_dbm=PIN_DBM):
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     iip3, gain_db = figures(os.path.join(run, "iip3.data"))
+    iip3_low, gain_low_db = figures(os.path.join(run, LOW_GAIN, "iip3.data"))
     print(f"iip3_dbm = {iip3:.4f}")
     print(f"gain_mixer_db = {gain_db:.4f}")
+    print(f"iip3_low_dbm = {iip3_low:.4f}")
+    print(f"gain_mixer_low_db = {gain_low_db:.4f}")
+    print(f"step_mixer_db = {gain_db - gain_low_db:.4f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import iip3_post
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "iip3.sp"
 MACRO = ROOT / "circuits" / "mistwine.spice"
@@ -145,7 +147,7 @@ def main():
         print(f"iip3_run: {error}", file=sys.stderr)
         return 2
 
-    # Merge the extracted fingers and run the deck
+    # Merge the extracted fingers and run the deck in each gain mode
     try:
         includes = fold_core(header, netlist, run)
         deck = run / "iip3_run.sp"
@@ -153,6 +155,14 @@ def main():
                         + includes + bench_body())
         print(f"running ngspice on {deck}")
         run_ngspice(deck, run / "iip3.data", run / "ngspice.log")
+
+        low = run / iip3_post.LOW_GAIN
+        low.mkdir(exist_ok=True)
+        deck = low / "iip3_run.sp"
+        deck.write_text("Mistwine two-tone IIP3 into the mixer gates in low gain, extracted core\n"
+                        + includes + bench_body(params={"gain_level": "{vdd}"}))
+        print(f"running ngspice on {deck}")
+        run_ngspice(deck, low / "iip3.data", low / "ngspice.log")
     except BenchError as error:
         print(f"iip3_run: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@ Mistwine noise figure at 6 GHz, coupled and plain gate coils
 .include circuits/mistwine.spice
 .include benches/mixer_quad.spice
 .param coil_metal_r=1.0
+.csparam vdd_level={vdd}
 
 * Macro with plain gate coils, for comparison
 .subckt mistwine_plain in_p in_n out_p out_n pd gain_low vdd vss
@@ -66,5 +67,12 @@ let nf_plain_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
 set wr_singlescale
 set wr_vecnames
 wrdata noise_sweep.data nf_coupled_db nf_plain_db
+
+* Coupled amplifier in low gain
+* A one-point run leaves its own spectrum as the current plot, whatever number it was given.
+alter vgain dc = $&vdd_level
+noise v(out_p,out_n) Vs lin 1 6G 6G
+let nf_low = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*100))
+echo "nf_low_db = $&nf_low"
 .endc
 .end

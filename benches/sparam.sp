@@ -1,7 +1,8 @@
-Mistwine S-parameters, 0.5 to 20 GHz
+Mistwine S-parameters, 0.5 to 20 GHz, high and low gain
 .include circuits/mistwine.spice
 .include benches/mixer_quad.spice
 .param coil_metal_r=1.0
+.csparam vdd_level={vdd}
 
 * Supply through the package
 Vsupply vbat 0 {vdd}
@@ -29,7 +30,20 @@ V4 port_n 0 dc 0 ac 1 portnum 4 z0 50
 .control
 set wr_singlescale
 set wr_vecnames
+
+* High gain, gain_low held low
+op
+let out_dc = (v(out_p) + v(out_n)) / 2
+echo "out_dc_v = $&out_dc"
 sp lin 391 0.5G 20G 0
 wrdata sparam.data S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* Low gain, gain_low at the supply
+alter vgain dc = $&vdd_level
+op
+let out_dc = (v(out_p) + v(out_n)) / 2
+echo "out_dc_low_v = $&out_dc"
+sp lin 391 0.5G 20G 0
+wrdata sparam_low.data S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end
