@@ -2,7 +2,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise iip3 startup
+BENCHES := sparam noise iip3 gain_edge startup
 DATASHEET_RUNS ?= build/signoff/mistwine
 DATASHEET_OPTIONS ?=
 
