@@ -2,39 +2,39 @@
 .subckt cascode d_p d_n out_p out_n ct cascode_gate steer_gate vdd vss
 
 * Cascode, split for the gain step
-* Each side is four columns of M2a, M2b and M3 stacked over its M1 column. M2a (40 um) is always
-* on and M2b (88 um) is on in high gain, M3 (88 um) in low gain, so 128 um is on in both modes and
-* the d nodes keep their DC level. In low gain the output takes 40/128 of the signal current, a
-* step near 10 dB. M3 steers the rest into vdd, not into the other output, whose subtraction of two
-* large currents would put the low-gain NF near 6 to 7 dB.
-XM2ap_1 out_p vcas d_p vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2ap_2 out_p vcas d_p vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2ap_3 out_p vcas d_p vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2ap_4 out_p vcas d_p vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2an_1 out_n vcas d_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2an_2 out_n vcas d_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2an_3 out_n vcas d_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XM2an_4 out_n vcas d_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+* Each side is four columns of M2a, M2b and M3 stacked over its M1 column. M2a (48 um) is always
+* on and M2b (80 um) is on in high gain, M3 (80 um) in low gain, so 128 um is on in both modes and
+* the d nodes keep their DC level. In low gain the output takes 48/128 of the signal current, a
+* step near 8.5 dB. The partition noise of M2a and M3 grows as b/a, so 40/128 put the low-gain NF
+* at 6.5 dB at ss_hot. M3 steers into vdd, not into the other output, which is noisier still.
+XM2ap_1 out_p vcas d_p vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2ap_2 out_p vcas d_p vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2ap_3 out_p vcas d_p vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2ap_4 out_p vcas d_p vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2an_1 out_n vcas d_n vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2an_2 out_n vcas d_n vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2an_3 out_n vcas d_n vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+XM2an_4 out_n vcas d_n vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 
 * M2b, on in high gain
-XM2bp_1 out_p cascode_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bp_2 out_p cascode_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bp_3 out_p cascode_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bp_4 out_p cascode_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bn_1 out_n cascode_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bn_2 out_n cascode_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bn_3 out_n cascode_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM2bn_4 out_n cascode_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
+XM2bp_1 out_p cascode_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bp_2 out_p cascode_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bp_3 out_p cascode_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bp_4 out_p cascode_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bn_1 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bn_2 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bn_3 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM2bn_4 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 
 * M3, steering to vdd in low gain
-XM3p_1 vdd steer_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3p_2 vdd steer_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3p_3 vdd steer_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3p_4 vdd steer_gate d_p vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3n_1 vdd steer_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3n_2 vdd steer_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3n_3 vdd steer_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
-XM3n_4 vdd steer_gate d_n vss sg13_lv_nmos w=22u l=0.13u ng=11 rfmode=1
+XM3p_1 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3p_2 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3p_3 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3p_4 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3n_1 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3n_2 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3n_3 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+XM3n_4 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 
 * Cascode gate filter
 * The gates must see vss, not the package: fed straight from vdd, the bond inductance made the
