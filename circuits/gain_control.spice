@@ -1,5 +1,5 @@
 * Gain control
-.subckt gain_control gain_low cascode_gate steer_gate vdd vss
+.subckt gain_control gain_low pd cascode_gate steer_gate vdd vss
 
 * Switch rail
 * The drivers take their charge from vsw, never from vcas: charging a switched gate net from vcas
@@ -32,9 +32,14 @@ XMpark park park vss vss sg13_lv_nmos w=20u l=1u
 XMpark_res_1 vss park vss vss sg13_lv_nmos w=20u l=20u
 XMpark_res_2 vss park vss vss sg13_lv_nmos w=20u l=20u
 
-* Input inverter, sized for the 16 um pull-up it drives
-XMin_p gain_low_b gain_low vdd vdd sg13_lv_pmos w=6u l=0.13u
+* Input NOR, sized for the 16 um pull-up it drives
+* M3 is turned on in power-down as well. With M1 off the d nodes float up to about 0.9 V, and an
+* off M3 with its gate 0.6 V below its source stalled every transient through power-down in the
+* RF model's NQS nodes.
+XMin_p gain_low_b gain_low nor_mid vdd sg13_lv_pmos w=12u l=0.13u
+XMin_pd_p nor_mid pd vdd vdd sg13_lv_pmos w=12u l=0.13u
 XMin_n gain_low_b gain_low vss vss sg13_lv_nmos w=3u l=0.13u
+XMin_pd_n gain_low_b pd vss vss sg13_lv_nmos w=3u l=0.13u
 
 * Gate drivers
 * Each edge must turn a gate on before the other gate falls, or the d nodes dip and M1's current

@@ -10,7 +10,7 @@
 * Blocks
 Xpair g_p g_n gate_p gate_n d_p d_n s_p s_n vss input_pair
 Xcas d_p d_n out_p out_n ct cascode_gate steer_gate vdd vss cascode
-Xgain gain_low cascode_gate steer_gate vdd vss gain_control
+Xgain gain_low pd cascode_gate steer_gate vdd vss gain_control
 Xref pbias pd vdd vss gm_reference
 Xmirror pbias gate_p gate_n pd vdd vss bias_mirror
 
