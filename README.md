@@ -7,20 +7,23 @@ positive differential-mode mutual inductance gives the matching inductance from 
 less loss, which raises the coils' differential Q and lowers the noise figure.
 
 ```
-            gate_coils (k = 0.55)                           load_coil (centre tap ct)
- in_p ──┤ Lg_p ├── g_p ─┤Cc├─ M1p ── M2p ─────────── out_p ──┬── mixer quad gates
-                   ▲          │        │                      │
- in_n ──┤ Lg_n ├── g_n ─┤Cc├─ M1n ── M2n ─────────── out_n ──┴──
-          (coupled)           │        vcas (RC from vdd)   Ctune, Rload across the outputs
-                      s_p/s_n ── source_coil x2 ── vss      ct ── rppd feed ── vdd
+            gate_coils (k = 0.55)                                load_coil (centre tap ct)
+ in_p ──┤ Lg_p ├── g_p ─┤Cc├─ M1p ──d_p──┬── M2ap, M2bp ──────── out_p ──┬── mixer quad gates
+                   ▲          │          └── M3p ── vdd                   │
+ in_n ──┤ Lg_n ├── g_n ─┤Cc├─ M1n ──d_n──┬── M2an, M2bn ──────── out_n ──┴──
+          (coupled)           │          └── M3n ── vdd        Ctune, Rload across the outputs
+                      s_p/s_n ── source_coil x2 ── vss          ct ── rppd feed ── vdd
  gm_reference ──► bias_mirror (cascoded replica, 20 kohm feeds, pd) ──► gates of M1
+ vcas (RC from vdd) ──► gates of M2a
+ gain_low, pd ──► gain_control (drivers on their own rail vsw) ──► gates of M2b and M3
 ```
 
 The core (lna_core) holds the input pair, the cascode with its load resistor and tuning capacitor,
-the constant-gm reference, the bias mirror and the supply decoupling. It is drawn by
-`layout/lna_core.py` with the PDK's PCells (picture below) and signed off from its extraction. The
-coils sit outside the core as lumped models made by `mistwine/coils.py`, which also carry the drawn
-metal runs inside the core from the transistors to the coil pins.
+the steering devices of the gain step with their gain_control, the constant-gm reference, the bias
+mirror and the supply decoupling. It is drawn by `layout/lna_core.py` with the PDK's PCells
+(picture below) and signed off from its extraction. The coils sit outside the core as lumped models
+made by `mistwine/coils.py`, which also carry the drawn metal runs inside the core from the
+transistors to the coil pins.
 
 ![lna_core as drawn](doc/lna_core.png)
 
@@ -132,6 +135,7 @@ Mistwine has no logic, so it has no logic bench, no digital flow and no logic fa
 | in_p, in_n | input | RF input, 100 ohm differential, DC-blocked inside the core |
 | out_p, out_n | output | RF output to the mixer gates, DC near vdd through the load coil |
 | pd | input | power-down, active high, CMOS levels |
+| gain_low | input | low-gain mode, active high, CMOS levels, no state |
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
 
 ## Getting started
@@ -183,11 +187,11 @@ about 45 minutes) and `make long-iip3` (IIP3 at 5.5, 6.0 and 6.5 GHz on the extr
 
 | Path | Contents |
 |---|---|
-| circuits/ | one block a file: input_pair, cascode, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
-| benches/ | ngspice decks (sparam, noise, iip3, startup), their post scripts, the mixer_quad load and the M1 block bench |
+| circuits/ | one block a file: input_pair, cascode, gain_control, gm_reference, bias_mirror, lna_core, mistwine, and the generated coils |
+| benches/ | ngspice decks (sparam, noise, iip3, gain_edge, startup), their post scripts and run scripts, the mixer_quad load and the M1 block bench |
 | benches/long/ | the records too long for CI, with their own configurations |
 | mistwine/ | coil generator, RF measurements, error budget, behavioural model, datasheet generator |
-| layout/ | the layout script of lna_core, its measured in-core runs, the rule script and the picture script |
+| layout/ | the layout script of lna_core, its measured in-core runs, the rule script, the gate-wiring script and the picture script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, self-made inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet with its template and plots, the design review table, the records too long for CI and short notes on each design failure |
