@@ -33,10 +33,7 @@ Rsource_n in_n 0 50
 * High gain, gain_low held low
 Rgain gain_low 0 1k
 
-* Trapezoidal integration
-* With gear, the RF model's NQS nodes of the off steering devices drove the time step down to a few
-* ps while the ramp and the power-down moved the d nodes, and the run did not end in 30 minutes.
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 .control
 * M1's current is read in the first lead of each source coil, which carries the whole source

@@ -27,14 +27,17 @@ XM2bn_3 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 XM2bn_4 out_n cascode_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 
 * M3, steering to vdd in low gain
-XM3p_1 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3p_2 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3p_3 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3p_4 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3n_1 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3n_2 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3n_3 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XM3n_4 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+* The quasi-static model, since the drain sits on vdd and the gate on its 1 pF cmim. The RF
+* model's NQS nodes stalled every transient in which M1 was off and the d nodes floated above an
+* off M3's gate (doc/notes/startup_stall.md).
+XM3p_1 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3p_2 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3p_3 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3p_4 vdd steer_gate d_p vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3n_1 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3n_2 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3n_3 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10
+XM3n_4 vdd steer_gate d_n vss sg13_lv_nmos w=20u l=0.13u ng=10
 
 * Cascode gate filter
 * The gates must see vss, not the package: fed straight from vdd, the bond inductance made the

@@ -33,9 +33,8 @@ XMpark_res_1 vss park vss vss sg13_lv_nmos w=20u l=20u
 XMpark_res_2 vss park vss vss sg13_lv_nmos w=20u l=20u
 
 * Input NOR, sized for the 16 um pull-up it drives
-* M3 is turned on in power-down as well. With M1 off the d nodes float up to about 0.9 V, and an
-* off M3 with its gate 0.6 V below its source stalled every transient through power-down in the
-* RF model's NQS nodes.
+* M3 is turned on in power-down as well, so the d nodes sit near vsw less a threshold while M1 is
+* off instead of floating up behind the cascodes.
 XMin_p gain_low_b gain_low nor_mid vdd sg13_lv_pmos w=12u l=0.13u
 XMin_pd_p nor_mid pd vdd vdd sg13_lv_pmos w=12u l=0.13u
 XMin_n gain_low_b gain_low vss vss sg13_lv_nmos w=3u l=0.13u
