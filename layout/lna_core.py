@@ -31,9 +31,9 @@ LEFT_BAR, RIGHT_BAR, GATE_RING, GATE_LEAD = (1.30, 1.70), (2.64, 3.04), (0.71, 3
 
 # One column, bottom to top: device, fingers, gate, source and drain nets, gate exit edge; side nets take _p or _n
 STACK = (("M1", 16, "gate", "s", "d", "bottom"),
-         ("M3", 11, "steer_gate", "d", "vdd", "top"),
-         ("M2b", 11, "cascode_gate", "d", "out", "bottom"),
-         ("M2a", 5, "vcas", "d", "out", "top"))
+         ("M3", 10, "steer_gate", "d", "vdd", "top"),
+         ("M2b", 10, "cascode_gate", "d", "out", "bottom"),
+         ("M2a", 6, "vcas", "d", "out", "top"))
 SIDE_NETS = ("gate", "s", "d", "out")
 
 
@@ -262,6 +262,25 @@ def tracked(drawing, tracks, reach, devices=(), taps=()):
         drawing.box(metal, min(xs) - 0.15, y - 0.2, max(xs) + 0.15, y + 0.2)
 
 
+def bank(drawing, x0, y0, count, rows, size, feed, plates):
+    """Square MOS capacitors in rows with a substrate tie in every gap, each row's gates on Metal2 out to feed."""
+    columns, pitch, height, contact = -(-count // rows), size + 2.6, size + 2.4, size / 2 + 0.34
+    for k in range(count):
+        x, y = x0 + (k % columns) * pitch, y0 + (k // columns) * height
+        drawing.mos("nmos", x, y, contacts=[contact], w=f"{size}u", l=f"{size}u")
+        drawing.via(x + contact, y - 0.43, "Metal1", "Metal2")
+    for x in (x0 + j * pitch - 2.15 for j in range(columns + 1)):
+        for i in range(rows):
+            drawing.pcell("ptap1", x + 0.65, y0 + i * height, w="1u", l=f"{size}u")
+        drawing.box("Metal1", x, y0 - 3.0, x + 2.38, y0 + rows * height - 1.85)
+        if any(left < x < right - 2.4 for left, right in plates):
+            drawing.stack("Metal1", "Metal5", x + 0.15, y0 - 2.95, x + 2.25, y0 - 2.4)
+    for y in (y0 + i * height for i in range(rows)):
+        drawing.draw(("Metal2", min(x0, feed), y - 0.58, max(feed, x0 + columns * pitch), y - 0.28),
+                     ("Metal1", x0 - 1.6, y + size + 0.25, x0 + columns * pitch, y + size + 0.55))
+    return [y0 + i * height - 0.43 for i in range(rows)]
+
+
 # Bias blocks
 
 def bias_blocks(drawing):
@@ -335,11 +354,11 @@ def bias_blocks(drawing):
     draw(("Metal1", strips[0] - 0.2, span[0], strips[0] + 0.3, 87.7), ("Metal1>Metal2", gate_x, gate_y),
          ("Metal2", -52.95, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15), ("NWell", -53.0, 82.2, -37.1, 88.9))
 
-    # Route the start-up and power-down devices through a channel of tracks between their rows
+    # Route the start-up and power-down devices through a channel of tracks between their rows, pd on to gain_control
     tracks = {"vss": (77.2, "Metal3"), "ndiode": (77.9, "Metal3"), "kick": (78.6, "Metal3"),
               "pd_b": (79.3, "Metal3"), "pd": (80.0, "Metal4"), "vdd": (80.7, "Metal4"),
               "pbias": (81.4, "Metal4")}
-    reach = {"vss": [-50.4], "ndiode": [-35.2], "pd": [-59.85, -9.3], "vdd": [-33.6], "pbias": [-34.4]}
+    reach = {"vss": [-50.4], "ndiode": [-35.2], "pd": [-59.85, -9.3, 114.0], "vdd": [-33.6], "pbias": [-34.4]}
     devices = [
         ("nmos", -48.3, 72.0, "below", dict(w="4u"), ("ndiode", "vss", "kick")),
         ("nmos", -46.7, 72.0, "below", dict(w="0.5u"), ("pd", "vss", "kick")),
@@ -399,8 +418,6 @@ def bias_blocks(drawing):
 def gain_control(drawing, core, row, exits):
     """Draw gain_control right of the row, with its gate capacitors at the row's exits."""
     draw, gate_caps = drawing.draw, {"cascode_gate": (46.0, 26.0), "steer_gate": (75.6, 26.0)}
-    reservoir = dict(count=12, rows=2, w=10.0, l=10.0, pitch=12.6)
-    switch_rail, park_rail = (1.0, 4.0), (0.5, 70.0)
 
     # Local gate capacitors, bottom plates on vss and joined to the row's right dummy column
     for x_mim, size in gate_caps.values():
@@ -421,43 +438,28 @@ def gain_control(drawing, core, row, exits):
              ("TopMetal1", x1, tab[0], plate[0] + 3.0, tab[1]))
     draw(("Metal2", x1, y, x2, steer + 0.3), ("vias", "Via2", x1, y, x2, steer + 0.3))
 
-    # vsw reservoir of MOS capacitors above the gate capacitors, a substrate tie in every gap
-    columns = -(-reservoir["count"] // reservoir["rows"])
-    x0, y0, pitch, height = plates[0][0] + 0.6, 60.0, reservoir["pitch"], reservoir["w"] + 2.4
-    top, contact, size = y0 + reservoir["rows"] * height - 1.85, reservoir["l"] / 2 + 0.34, reservoir["w"]
-    for k in range(reservoir["count"]):
-        x, y = x0 + (k % columns) * pitch, y0 + (k // columns) * height
-        drawing.mos("nmos", x, y, contacts=[contact], w=f"{size}u", l=f"{reservoir['l']}u")
-        drawing.via(x + contact, y - 0.43, "Metal1", "Metal2")
-    for x in (x0 + (j - 1) * pitch + reservoir["l"] + 0.45 for j in range(columns + 1)):
-        for i in range(reservoir["rows"]):
-            drawing.pcell("ptap1", x + 0.65, y0 + i * height, w="1u", l=f"{size}u")
-        drawing.box("Metal1", x, 57.0, x + pitch - reservoir["l"] - 0.22, top)
-        if any(left < x < right - 2.4 for left, right in plates):
-            drawing.stack("Metal1", "Metal5", x + 0.15, 57.05, x + 2.25, 57.6)
-    for y in (y0 + i * height for i in range(reservoir["rows"])):
-        draw(("Metal2", x0, y - 0.58, 121.5, y - 0.28), ("Metal2>Metal3", 121.3, y - 0.43),
-             ("Metal1", x0 - 1.6, y + size + 0.25, x0 + columns * pitch, y + size + 0.55))
+    # vsw reservoir under and over the gate capacitors, one row's gates through the park resistor's vsw end;
+    # park reservoir under the decoupling from the resistor's park end, tied to the outer, vss plate
+    rows = bank(drawing, plates[0][0] + 0.6, 34.31, 12, 3, 14.0, 121.5, plates)
+    bank(drawing, 126.0, -19.5, 2, 1, 20.0, 122.3, [(167.4, 208.6)])
 
-    # Switch rail resistor from the vdd band, park resistor up the right edge with its vsw end at the reservoir
-    resistor(drawing, 110.0, 19.3, *switch_rail, "Metal2", "Metal5")
-    resistor(drawing, 122.3, -20.0, *park_rail, "Metal3", "Metal2")
-    vsw = park_rail[1] - 19.72
-    draw(("vias", "TopVia1", 110.02, 23.08, 110.98, 24.08, 0.1), ("TopMetal1", 109.5, 22.7, 125.0, 25.7),
-         ("Metal2", 121.1, vsw - 0.2, 122.8, vsw + 0.2), ("Metal2>Metal3", 121.3, vsw))
+    # Switch rail resistor from the vdd band, park resistor up the right edge
+    resistor(drawing, 110.0, 21.3, 2.0, 2.0, "Metal2", "Metal5")
+    resistor(drawing, 122.3, -20.0, 0.5, 70.0, "Metal3", "Metal2")
+    draw(("vias", "TopVia1", 110.02, 23.08, 111.98, 24.08, 0.1), ("TopMetal1", 109.5, 22.7, 125.0, 25.7),
+         ("Metal2", 121.1, rows[1] - 0.2, 122.8, rows[1] + 0.2), *(("Metal2>Metal3", 121.3, y) for y in rows))
 
-    # Leave the channel of tracks: vss to the ring, gain_low to its pin, park down to its resistor, the rest up
-    tracks = {"vss": (-4.5, "Metal3"), "gain_low": (-3.8, "Metal4"), "park": (-3.1, "Metal3"),
-              "vsw": (-2.4, "Metal4"), "gain_low_b": (-1.7, "Metal3"), "cascode_gate": (-1.0, "Metal4"),
-              "steer_gate": (-0.3, "Metal3"), "vdd": (0.4, "Metal4")}
+    # Leave the channel of tracks: vss to the ring, gain_low to its pin, park down to its resistor, the rest up,
+    # pd on Metal4 to the end of its track through the bias blocks
+    tracks = {net: (-4.5 + 0.7 * k, ("Metal3", "Metal4")[k % 2]) for k, net in enumerate(
+        ("vss", "gain_low", "park", "vsw", "gain_low_b", "cascode_gate", "steer_gate", "vdd", "nor_mid", "pd"))}
     leaving = {"vss": (87.0, -28.0), "gain_low": (85.3, core.bottom), "park": (122.55, -20.3),
-               "vsw": (121.3, y0 + (reservoir["rows"] - 1) * height - 0.43), "vdd": (116.8, 25.5),
+               "vsw": (121.3, rows[-1]), "vdd": (116.8, 25.5), "pd": (114.0, 80.0),
                "cascode_gate": (119.8, exits["cascode_gate"][2] + 0.3), "steer_gate": (118.3, steer + 0.3)}
     for net, (x, y) in leaving.items():
-        track, metal = tracks[net]
-        drawing.box("Metal4" if net == "gain_low" else "Metal3", x - 0.2, min(y, track) - 0.2, x + 0.2,
-                    max(y, track) + 0.2)
-        if metal == "Metal4" and net != "gain_low":
+        (track, metal), riser = tracks[net], "Metal4" if net in ("gain_low", "pd") else "Metal3"
+        drawing.box(riser, x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
+        if metal != riser:
             drawing.via(x, track, "Metal3", "Metal4")
         if net.endswith("_gate"):
             drawing.via(x, y - 0.15, "Metal2", "Metal3")
@@ -465,25 +467,25 @@ def gain_control(drawing, core, row, exits):
          ("stack", "Metal3", "TopMetal1", 86.3, -29.6, 87.7, -26.4))
     drawing.label("Metal4", "gain_low", 85.1, core.bottom, 85.5, core.bottom + 0.4)
 
-    # Switches beside the decoupling, NMOS below the tracks and PMOS in two wells above, with the taps
-    # of the wells, of a substrate tie under the small NMOS and of the switch rail resistor
+    # Switches beside the decoupling, Mpark and the small NMOS below the tracks and PMOS in two wells above,
+    # with the taps of the wells, of a substrate tie under the small NMOS and of the switch rail resistor
     devices = [
-        ("nmos", 89.5, -24.0, "below", dict(w="10u", l="10u", contacts=[5.34]), ("park", "vss", "vss")),
-        ("nmos", 101.8, -24.0, "below", dict(w="10u", l="10u", contacts=[5.34]), ("park", "vss", "vss")),
-        ("nmos", 91.5, -7.0, "below", dict(w="0.5u"), ("gain_low", "vss", "gain_low_b")),
-        ("nmos", 93.5, -7.5, "below", dict(w="1u"), ("gain_low", "park", "cascode_gate")),
-        ("nmos", 95.5, -7.5, "below", dict(w="1u"), ("gain_low_b", "park", "steer_gate")),
-        ("nmos", 104.0, -8.5, "below", dict(w="2u", l="1u"), ("park", "vss", "park")),
-        ("pmos", 91.5, 2.5, "above", dict(w="1u"), ("gain_low", "vdd", "gain_low_b")),
-        ("pmos", 97.3, 2.5, "above", dict(w="2u"), ("gain_low", "vsw", "cascode_gate")),
-        ("pmos", 99.6, 2.5, "above", dict(w="2u"), ("gain_low_b", "vsw", "steer_gate")),
+        ("nmos", 88.0, -26.5, "below", dict(w="20u", l="1u"), ("park", "vss", "park")),
+        ("nmos", 103.0, -9.5, "below", dict(w="3u"), ("gain_low", "vss", "gain_low_b")),
+        ("nmos", 105.0, -9.5, "below", dict(w="3u"), ("pd", "vss", "gain_low_b")),
+        ("nmos", 107.0, -7.5, "below", dict(w="1u"), ("gain_low", "park", "cascode_gate")),
+        ("nmos", 109.0, -7.5, "below", dict(w="1u"), ("gain_low_b", "park", "steer_gate")),
+        ("pmos", 89.9, 3.9, "above", dict(w="12u"), ("pd", "vdd", "nor_mid")),
+        ("pmos", 91.9, 3.9, "above", dict(w="12u"), ("gain_low", "nor_mid", "gain_low_b")),
+        ("pmos", 97.3, 3.9, "above", dict(w="16u"), ("gain_low", "vsw", "cascode_gate")),
+        ("pmos", 99.6, 3.9, "above", dict(w="16u"), ("gain_low_b", "vsw", "steer_gate")),
     ]
-    taps = [(88.8, 7.3, "Metal1", "vdd"), (106.5, 7.3, "Metal1", "vsw"), (98.0, -12.5, "Metal1", "vss"),
-            (110.5, 18.9, "Metal2", "vsw")]
-    for x1, x2 in ((87.8, 94.0), (96.4, 107.5)):
-        drawing.box("NWell", x1, 1.9, x2, 8.3)
-        drawing.pcell("ntap1", x1 + 0.5, 6.8, w=f"{x2 - x1 - 1.0:.2f}u", l="1u")
-    drawing.pcell("ptap1", 90.5, -13.0, w="21u", l="1u")
+    taps = [(88.8, 18.3, "Metal1", "vdd"), (101.0, 22.3, "Metal1", "vsw"), (98.0, -12.5, "Metal1", "vss"),
+            (110.5, 21.0, "Metal2", "vsw")]
+    for x1, x2, y in ((87.8, 94.4, 17.8), (96.2, 102.0, 21.8)):
+        drawing.box("NWell", x1, 3.3, x2, y + 1.5)
+        drawing.pcell("ntap1", x1 + 0.5, y, w=f"{x2 - x1 - 1.0:.2f}u", l="1u")
+    drawing.pcell("ptap1", 90.5, -13.0, w="20u", l="1u")
     tracked(drawing, tracks, {net: [x] for net, (x, _) in leaving.items()}, devices, taps)
 
 
