@@ -22,58 +22,59 @@ LAYERS = {
 CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 # Pieces of the drawn core
-# These fit layout/lna_core.py as released (e06958b). To bring them to a new drawing, take the
-# coordinates from the new script and move three things. NETS names the nets of the columns by one
-# point on their metal. CUTS part the split nets: a cut layer loses every cut inside its box, and a
-# metal is cleared over its box (GAP wide) together with any via there. PIECES gives one label
-# point on the metal of each part of a piece. A piece still joined to another, a part that no label
-# reaches, or pieces that miss the whole net by more than TOLERANCE stop the run.
+# These fit layout/lna_core.py as drawn for the split cascode (M1 columns bare of their Metal1 gate
+# ring, gate buses on Metal5 below the row). To bring them to a new drawing, take the coordinates from
+# the new script and move three things. NETS names the nets of the columns by one point on their
+# metal. CUTS part the split nets: a cut layer loses every cut inside its box, and a metal is cleared
+# over its box (GAP wide) together with any via there. PIECES gives one label point on the metal of
+# each part of a piece. A piece still joined to another, a part that no label reaches, or pieces that
+# miss the whole net by more than TOLERANCE stop the run. The table of the released core (e06958b) is
+# kept in doc/notes/gate_wiring.md.
 GAP = 0.01
-P_COLUMNS = [3.9 * (c + 1) for c, side in enumerate("pnnppnnpnppnnppn") if side == "p"]
+P_COLUMNS = [3.9 * (c + 1) for c, side in enumerate("pnnppnnp") if side == "p"]
+M1_BOTTOM, BUS, CC_P = 10.0, 9.1, -24.3
 
 NETS = {
-    "gate_p": ("Metal4", 35.0, -1.2),
-    "gate_n": ("Metal4", 35.0, -5.0),
-    "g_p": ("TopMetal2", -30.0, -28.0),
-    "d_p": ("Metal4", 35.0, 7.75),
-    "d_n": ("Metal4", 35.0, 8.75),
-    "vcas": ("Metal4", 35.0, 14.85),
+    "gate_p": ("Metal5", 18.0, BUS),
+    "gate_n": ("Metal5", 18.0, 5.3),
+    "g_p": ("TopMetal2", CC_P, -28.0),
+    "d_p": ("Metal4", 20.0, 22.55),
+    "d_n": ("Metal4", 20.0, 21.55),
+    "vcas": ("Metal2", 18.0, 41.04),
 }
 
 PIECES = [
-    ("gate_p", "PCell gate poly", [("GatPoly", x + 0.86, 3.0) for x in P_COLUMNS]),
-    ("gate_p", "PCell Metal1 gate ring", [("Metal1", x + 2.14, 0.86) for x in P_COLUMNS]),
-    ("gate_p", "gate leads, Metal2 and Metal3", [("Metal2", x + 0.86, 0.2) for x in P_COLUMNS]),
-    ("gate_p", "gate bus along the row, Metal4", [("Metal4", 35.0, -1.2)]),
-    ("gate_p", "gate bus along the row, Metal5", [("Metal5", 35.0, -1.2)]),
-    ("gate_p", "gate bus under the vss strap", [("Metal4", -2.75, -1.2)]),
-    ("gate_p", "gate bus from the Cc tab", [("Metal4", -7.5, -1.2)]),
-    ("gate_p", "link from the tab to Cc", [("TopMetal1", -8.0, -1.2)]),
-    ("gate_p", "Cc top plate", [("TopMetal1", -30.0, 7.0)]),
-    ("gate_p", "rppd gate feed", [("Metal5", -5.25, 5.0)]),
-    ("g_p", "Cc bottom plate", [("Metal5", -30.0, -18.0)]),
-    ("g_p", "lead from the plate", [("TopMetal2", -30.0, -20.0)]),
-    ("g_p", "lead over the vss ring", [("TopMetal2", -30.0, -28.0)]),
+    ("gate_p", "PCell gate poly (fingers and bars, 4 PCells)",
+     [("GatPoly", x + 0.76, M1_BOTTOM + 5.0) for x in P_COLUMNS]),
+    ("gate_p", "PCell Metal1 on the gate bars (4 PCells)",
+     [("Metal1", x + dx, M1_BOTTOM + 5.0) for x in P_COLUMNS for dx in (0.86, 3.42)]),
+    ("gate_p", "gate leads, Metal2 to Metal4", [("Metal2", x + 0.74, M1_BOTTOM + 0.5) for x in P_COLUMNS]),
+    ("gate_p", "gate bus along the row, Metal5", [("Metal5", 18.0, BUS)]),
+    ("gate_p", "gate bus left of the row, to the Cc tab", [("Metal5", -1.0, BUS)]),
+    ("gate_p", "TopMetal1 tab onto Cc", [("TopMetal1", -3.5, BUS)]),
+    ("gate_p", "Cc top plate", [("TopMetal1", CC_P, 1.5)]),
+    ("gate_p", "rppd gate feed", [("Metal2", -2.35, BUS)]),
+    ("g_p", "Cc bottom plate", [("Metal5", CC_P, 1.5)]),
+    ("g_p", "pin lead inside the ring", [("TopMetal2", CC_P, -24.0)]),
+    ("g_p", "pin lead over the vss ring", [("TopMetal2", CC_P, -28.0)]),
 ]
 
 CUTS = (
-    # PCell poly from its Metal1 ring, the ring from its lead, the lead from the bus
-    [("Cont", (x + dx, 1.3, x + dx + 0.3, 5.7)) for x in P_COLUMNS for dx in (0.71, 3.27)]
-    + [("Via1", (x + 0.71, 0.71, x + 1.01, 1.01)) for x in P_COLUMNS]
-    + [("Via3", (x + 0.66, -1.8, x + 1.06, -0.6)) for x in P_COLUMNS]
+    # PCell poly from the Metal1 on its bars, the left bar from its lead, the lead from the bus
+    [("Cont", (x + dx, M1_BOTTOM + 1.0, x + dx + 0.3, M1_BOTTOM + 10.0))
+     for x in P_COLUMNS for dx in (0.71, 3.27)]
+    + [("Via1", (x + 0.6, M1_BOTTOM + 0.95, x + 0.9, M1_BOTTOM + 1.25)) for x in P_COLUMNS]
+    + [("Via4", (x + 0.55, BUS - 0.5, x + 0.95, BUS + 0.5)) for x in P_COLUMNS]
 
-    # Bus metals apart along the row, and the run under the vss strap on its own
-    + [("Via4", (-1.5, -1.8, 70.58, -0.6))]
-    + [(metal, (x, -1.8, x + GAP, -0.6)) for metal in ("Metal4", "Metal5") for x in (-4.0 - GAP, -1.5)]
+    # Bus at the row's left edge, rppd feed from the bus, tab from the bus and from the plate
+    + [("Metal5", (0.0, BUS - 0.6, GAP, BUS + 0.6))]
+    + [("Via4", (-2.6, BUS - 0.3, -2.1, BUS + 0.3))]
+    + [("TopVia1", (-3.1, BUS - 0.5, -1.8, BUS + 0.5))]
+    + [("TopMetal1", (-4.6, BUS - 1.0, -4.6 + GAP, BUS + 1.0))]
 
-    # rppd feed, tab to link, link to plate
-    + [("Metal5", (-5.48, -0.6, -5.02, -0.6 + GAP))]
-    + [("TopVia1", (-9.0, -2.4, -6.2, 0.0))]
-    + [("TopMetal1", (-10.47, -2.4, -10.47 + GAP, 0.0))]
-
-    # Bottom plate to its lead, and the lead where it meets the vss ring
-    + [("TopVia1", (-44.0, -21.0, -16.0, -15.0))]
-    + [("TopMetal2", (-44.0, -26.0, -16.0, -26.0 + GAP))]
+    # Bottom plate from its pin lead, and the lead where it meets the vss ring
+    + [("TopVia1", (CC_P - 3.1, -24.5, CC_P + 3.1, -22.3))]
+    + [("TopMetal2", (CC_P - 7.0, -26.0, CC_P + 7.0, -26.0 + GAP))]
 )
 
 TOLERANCE = 0.03
