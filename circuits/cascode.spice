@@ -44,10 +44,11 @@ XRcas vdd vcas vss rppd w=1u l=8u b=0
 XCcas vss vcas cap_cmim w=30u l=30u
 
 * Load resistor across the outputs
-* About 0.9 kohm: IIP3 is set at the output and falls one for one with the gain into the mixer gates
+* About 0.8 kohm: IIP3 is set at the output and falls one for one with the gain into the mixer gates
 * alone, while S21 into the 100 ohm port hardly sees Rload beside the port. The lighter load paid
-* for 10% more bias current, which S21 does see (fast, hot corners are the IIP3 worst case).
-XRload out_p out_n vss rppd w=2u l=6.5u b=0
+* for 10% more bias current, which S21 does see (fast, hot corners are the IIP3 worst case). With
+* the 48/80/80 cascode drawn, l = 6.5 um left the extracted core at -9.2 dBm at ff_hot_high.
+XRload out_p out_n vss rppd w=2u l=6u b=0
 
 * Tank tuning across the outputs
 * 37 fF trims the resonance, with the M2 drains and the mixer gates at about 0.2 pF a side

@@ -580,7 +580,7 @@ def main():
 
     # Tuning capacitor and load resistor above the row, out_p reached on Metal5 and out_n on TopMetal1
     (p1, p2, _), (n1, _, _) = buses["out_p"], buses["out_n"]
-    x, y, load = 22.0, 45.5, 6.5
+    x, y, load = 22.0, 45.5, 6.0
     drawing.pcell("cmim", 14.0, 44.0, w="5u", l="5u")
     resistor(drawing, x, y, 2, load, "Metal5", "Metal5")
     draw(("TopMetal1", 14.47, n1, 16.5, 44.6), ("Metal5", 18.4, p1 + 0.4, 19.4, 44.0),

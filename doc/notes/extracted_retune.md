@@ -95,3 +95,19 @@ margin at tt and 2.2 dB at ss_hot_bcs, the corner with the least. At attempt 7, 
 read NF 1.66 dB at tt and the two-tone bench -8.81 dBm at ff_hot_high
 (`signoff sim signoff/mistwine.toml noise --corner tt --samples 0`, and `iip3` at ff_hot_high). The
 other corners, the mismatch samples and the gain-step rows were not run.
+
+## Check after the gain step's redraw
+
+gain_control was redrawn for its new sizes and the NOR, and the cascode for the 48/80/80 split,
+with the coils of attempt 7 above. Every figure below is from the extracted core with gain_low held
+low (`signoff sim signoff/mistwine.toml sparam --corner CORNER --samples 0`).
+
+| Attempt | Gate coils | Source coil | Load coil | Rload | tt Sdd21 / Sdd11 | tt Zin_dd | Other corners | Kept |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 237 | 92 | 330 | l = 6.5 um | 12.89 / -12.89 dB | 63.1+2.0j | ss_hot 10.78 / -12.84 dB, ss_hot_bcs 11.39 / -10.35 dB, ff_cold 14.45 / -12.64 dB | no, IIP3 -9.23 dBm at ff_hot_high |
+| 9 | 237 | 92 | 330 | l = 6 um | 12.83 / -12.89 dB | 63.1+2.0j | ss_hot 10.72 / -12.84 dB, ss_hot_bcs 11.31 / -10.35 dB, ff_cold 14.37 / -12.64 dB | yes |
+
+Every target holds without a change to the coils: 12.7 dB or more at tt, 10.5 dB or more at every
+corner run, and Sdd11 with 2.3 dB of margin at ss_hot_bcs. Attempt 9 lowers Rload for IIP3
+(doc/notes/gain_against_iip3.md), which reads -8.60 dBm at ff_hot_high. ss_cold, ff_cold_wcs,
+ff_hot_low and the mismatch samples were not run.
