@@ -4,7 +4,7 @@ layout/lna_core.py draws lna_core in one pass with the PDK's PCells. The pair an
 stand in one row of ten columns: eight active columns in the order pnnppnnp, which puts both
 sides' centroids at the row's centre, and a dummy column at each end whose devices are all tied to
 the guard ring. Each active column stacks the devices of one side, bottom to top: M1 (w 32 um,
-ng 16), M3 (22 um, ng 11), M2b (22 um, ng 11) and M2a (10 um, ng 5), every PCell sharing its guard
+ng 16), M3 (20 um, ng 10), M2b (20 um, ng 10) and M2a (12 um, ng 6), every PCell sharing its guard
 ring segments with its neighbours. The table `STACK` at the top of the script gives each device's
 gate, source and drain net, so a drain net is chosen in one place.
 
@@ -30,14 +30,27 @@ left bar carries the other net of each device and leaves the row on a bus of tha
 
 gain_control sits right of the row. Ccas (cascode_gate) is next to the row's right end, where its
 net leaves the row, and Csteer beside it; both bottom plates are on vss and strapped to the right
-dummy column. The twelve vsw reservoir capacitors (nmos w 10 um, l 10 um, gate bar drawn by the
-script) stand in two rows above them with a substrate tie in every gap. The inverter, the two
-drivers, Mpark and its two reservoir capacitors sit beside the decoupling on a channel of tracks,
-the driver PMOS in a well on vsw and the inverter PMOS in a well on vdd. Rpark is drawn straight,
-70 um up the right edge of that area, so circuits/gain_control.spice is unchanged. The sizes of
-the reservoir, the resistors and the gate capacitors are parameters at the top of
-`gain_control()`, and each switch's size is its entry in the device table. gain_low is labelled on
-Metal4 at the bottom edge.
+dummy column. The twelve vsw reservoir capacitors (nmos w 14 um, l 14 um, gate bar drawn by the
+script) stand in three rows of four with a substrate tie in every gap. The lower two rows lie under
+Ccas and Csteer, whose vss bottom plates take the ties, and the top row above them; the middle
+row's gate line runs through Rpark's vsw end. The two park reservoir capacitors (20 um by 20 um)
+lie under the lower decoupling capacitors, their gate line fed straight from Rpark's park end and
+their ties stacked onto the outer capacitor's bottom plate, which is on vss (the inner one is on
+damp). `bank()` draws both reservoirs.
+
+The switches sit beside the decoupling on a channel of ten tracks. Mpark (w 20 um, l 1 um) stands
+below the channel at its left end, and the four small NMOS (the NOR's two 3 um devices, the two
+1 um pull-downs) below it further right. The PMOS stand above the channel, clear of the NMOS in x,
+so that no riser from below meets one from above: the NOR's two series 12 um PMOS in a well on
+vdd, joined through nor_mid on a track of its own, and the two 16 um pull-ups in a well on vsw.
+Rsw (w 2 um, l 2 um) sits right of the vsw well, and Rpark is drawn straight, 70 um up the right
+edge of that area. Each switch's size is its entry in the device table.
+
+pd comes from its pin on Metal4 at the core's left edge. Its Metal4 track through the bias blocks
+runs on to the right at y = 80 um, above the row, and turns down on Metal4 at x = 114 um to the top
+track of gain_control's channel. On that way it crosses out_p and out_n at right angles, under
+their TopMetal2 pins (0.09 fF to each), and no other RF net. Past the bias blocks it keeps 24 um
+from the vdd bar and 27 um or more from the vss ring. gain_low is labelled on Metal4 at the bottom edge.
 
 The script prints every in-core RF run (metal, length, width) and writes them to
 build/gds/lna_core_runs.toml. `make runs` copies that file into layout/, where the coil models read
@@ -53,18 +66,20 @@ core of commit e06958b with its own schematic, "after" the core as drawn now.
 
 | Other net | gate_p before | gate_p after | gate_n before | gate_n after |
 |---|---|---|---|---|
-| vss | 38.2 fF | 18.7 fF | 39.3 fF | 18.9 fF |
+| vss | 38.2 fF | 18.7 fF | 39.3 fF | 18.8 fF |
 | own source (s_p, s_n) | 15.4 fF | 5.4 fF | 15.9 fF | 5.2 fF |
 | own drain (d_p, d_n) | 6.3 fF | 4.7 fF | 6.0 fF | 4.7 fF |
 | coil side (g_p, g_n) | 5.5 fF | 3.1 fF | 5.5 fF | 3.1 fF |
 | other gate | 4.3 fF | 2.1 fF | 4.3 fF | 2.1 fF |
 | other source | 1.7 fF | 0.4 fF | 4.3 fF | 0.4 fF |
-| vdd, vcas, others | 0.5 fF | 0.2 fF | 1.8 fF | 0.2 fF |
+| vdd, vcas, others | 0.5 fF | 0.3 fF | 1.8 fF | 0.4 fF |
 | total | 71.8 fF | 34.6 fF | 77.2 fF | 34.7 fF |
 
 On the coil side, g_p went from 31.0 to 23.1 fF (24.2 to 19.6 fF of it to vss) and g_n from 30.5 to
-23.8 fF. The d nodes carry 91 and 89 fF of wiring with M3 on them, against 112 fF for M1 and M2
-alone before.
+23.9 fF. The d nodes carry 94 and 92 fF of wiring with M3 on them, against 112 fF for M1 and M2
+alone before. gain_control's nets reach gate_n with 0.15 fF in all (gain_low, park and steer_gate)
+and g_n with 0.6 fF, mostly gain_low's pin lead past Cc_n. doc/notes/gate_wiring.md splits gate_p
+and g_p by piece.
 
 Most of what is left is the devices themselves. One M1 column in the row gives its gate about
 2.5 fF to vss, 1.3 fF to its source, 1.2 fF to its drain and 0.35 fF to each neighbouring gate,
@@ -164,3 +179,19 @@ LVS compares a MIM's top plate first. Ccas and Ctune were drawn with their plate
 round from the schematic, and the Cc top plates were later moved onto the gate nets (the bottom
 plate's capacitance to the substrate then loads the coil side, where the match absorbs it). Each
 time the schematic's terminal order was changed to follow the drawing.
+
+### Park reservoir's gate line short of its capacitors
+
+`bank()` first drew each row's gate line from its first capacitor to the feed point. The park
+reservoir's feed, Rpark's end, lies left of its first capacitor, so the line covered neither
+capacitor, and the extraction gave each park capacitor a gate net of its own. The line now spans
+both the feed and the whole row.
+
+### Switch risers on top of each other
+
+The NOR's NMOS first stood below the channel at the same x as its PMOS above it. The gate riser of
+the pd NMOS, rising to the top track, overlapped the drain riser of the gain_low PMOS on its way
+down to gain_low_b, and the gate riser of that PMOS came within 0.02 um of an NMOS drain riser.
+LVS found pd, gain_low, gain_low_b, both switched gates and vss as one net. The small NMOS now
+stand right of both wells, and Mpark, the only NMOS under a well, has risers that end below every
+PMOS riser.
