@@ -233,9 +233,16 @@ gave G1, G2, g1 and g2. Where a finding is still open it says so.
      - An off M2b or M3 with its gate at vss and its drain near vdd leaves about 0.3 V of output
        swing before the 1.6 V gate-drain limit at 1.32 V.
      - minor
-     - The drivers' low rail is a diode near the d nodes' DC level, so an off gate is parked there.
-     - gain_edge and sparam benches (the park level is their operating point); the off gate's
-       stress is recorded in the gain-step note.
+     - The drivers' low rail is a diode, so an off gate is parked at 0.22 to 0.33 V. A 2 um diode
+       parked it near the d nodes' DC level (0.49 to 0.51 V), but then the 1 um pull-downs took
+       70 to 98 ns to turn a gate off at the slow corners; the 20 um diode is the compromise. Open
+       in part: in low gain at ff_hot_high an off M2b's gate-drain voltage reads 1.41 V at -15 dBm,
+       1.54 V at -12 dBm and 1.72 V at the low-gain input P1dB (about -9 dBm), so the kit's 1.6 V
+       is passed near -11 dBm. The output's drain junctions pass the kit's 1.6 V drain-bulk limit
+       at a smaller swing first. Neither stress is a row.
+     - gain_edge and sparam benches (the park level is their operating point); the stress figures
+       are from a single-tone transient of the schematic outside the benches, recorded in
+       doc/notes/gain_step.md.
    * - g2
      - Cc is about 11 ohm at 6 GHz, so moving its plates does not take their capacitance off the
        gate net; halving the gate wiring is worth 1.0 to 1.2 dB, not 1.5 dB.

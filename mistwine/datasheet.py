@@ -362,21 +362,25 @@ def judged_on(result, config):
 
 # Run folders
 
-def printed_figure(log_path, name):
-    """A figure that a bench printed as "name = number" in its log."""
-    log_path = pathlib.Path(log_path)
-    if not log_path.is_file():
-        raise DatasheetError(f"run log not found: {log_path}")
+def printed_figure(folder, name):
+    """A figure that a bench run printed once as "name = number" in one of its logs: ngspice's,
+    its own command's or its post script's."""
+    folder = pathlib.Path(folder)
+    logs = [folder / log for log in ("run.log", "command.log", "post.log") if (folder / log).is_file()]
+    if not logs:
+        raise DatasheetError(f"run log not found: no run.log, command.log or post.log in {folder}")
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
-    found = pattern.findall(log_path.read_text(errors="replace"))
+    found = [(log, text) for log in logs for text in pattern.findall(log.read_text(errors="replace"))]
+    where = " and ".join(str(log) for log in logs)
     if len(found) != 1:
-        raise DatasheetError(f"{log_path} prints {name} {len(found)} times, not once")
+        raise DatasheetError(f"{where} print {name} {len(found)} times, not once")
+    log, text = found[0]
     try:
-        value = float(found[0])
+        value = float(text)
     except ValueError:
-        raise DatasheetError(f"{log_path} prints {name} = {found[0]}, which is not a number") from None
+        raise DatasheetError(f"{log} prints {name} = {text}, which is not a number") from None
     if not math.isfinite(value):
-        raise DatasheetError(f"{log_path} prints {name} = {found[0]}")
+        raise DatasheetError(f"{log} prints {name} = {text}")
     return value
 
 
@@ -544,7 +548,7 @@ def printed_table(results, config, figures):
         commands[run.command] = None
         bases.update(judged_on(result, config) for result in results
                      if result.row.bench == bench and result.measured and not result.row.samples)
-        cells = [number(printed_figure(run.bench_folder(bench, corner) / "run.log", name))
+        cells = [number(printed_figure(run.bench_folder(bench, corner), name))
                  for corner in corners]
         lines.append([f"`{figure}`", about, gain, unit] + cells)
     sources = listing(f"`{command}`" for command in commands)
@@ -567,7 +571,7 @@ def corner_table(results, config):
 
     for bench, figure, unit in (("noise", "nf_plain_db", "dB"), ("startup", "power_mw", "mW")):
         run = bench_run(results, bench)
-        cells = [number(printed_figure(run.bench_folder(bench, name) / "run.log", figure))
+        cells = [number(printed_figure(run.bench_folder(bench, name), figure))
                  for name in corners]
         lines.append([f"`{bench}.{figure}`", unit] + cells)
     return table(["Row or figure", "Unit"] + corners, lines)

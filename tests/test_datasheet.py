@@ -224,15 +224,22 @@ def gain_run(tmp_path):
     (folder / "spec").mkdir(parents=True)
     shutil.copy(CASES / "datasheet_gain_values.csv", folder / "spec" / "values.csv")
 
-    # Print each bench's figures into its log
+    # Print each bench's figures into the log that prints them in a real run: ngspice's own
+    # (noise, startup and the sparam bench's DC levels), the run script's (iip3) or the post
+    # script's (the rest of sparam)
     logs = {}
     for line in (CASES / "datasheet_gain_printed.csv").read_text().splitlines()[1:]:
         bench, where, name, value = line.split(",")
-        logs.setdefault((bench, where), []).append(f"{name} = {value}")
-    for (bench, where), lines in logs.items():
+        log = "run.log"
+        if bench == "iip3":
+            log = "command.log"
+        elif bench == "sparam" and not name.startswith("out_dc"):
+            log = "post.log"
+        logs.setdefault((bench, where, log), []).append(f"{name} = {value}")
+    for (bench, where, log), lines in logs.items():
         run = folder / "spec" / bench / where
         run.mkdir(parents=True, exist_ok=True)
-        (run / "run.log").write_text("\n".join(lines) + "\n")
+        (run / log).write_text("\n".join(lines) + "\n")
 
     # Write the sparam and noise bench's data
     freqs = np.linspace(0.5e9, 20e9, 40)
@@ -310,7 +317,14 @@ def test_corner_table_leaves_the_gain_figures_to_their_own_table(gain_case):
 def test_missing_low_gain_figure_fails(gain_case):
     log = gain_case.folder / "spec" / "noise" / "ss_cold" / "run.log"
     log.write_text(log.read_text().replace("nf_low_db = 4.4\n", ""))
-    with pytest.raises(datasheet.DatasheetError, match=r"ss_cold/run.log prints nf_low_db 0 times"):
+    with pytest.raises(datasheet.DatasheetError, match=r"ss_cold/run.log print nf_low_db 0 times"):
+        datasheet.printed_table(gain_case.results, gain_case.config, datasheet.GAIN_MODES)
+
+
+def test_figure_printed_in_two_logs_fails(gain_case):
+    run = gain_case.folder / "spec" / "sparam" / "tt"
+    (run / "run.log").write_text((run / "run.log").read_text() + "s21_db = 12.0\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"print s21_db 2 times, not once"):
         datasheet.printed_table(gain_case.results, gain_case.config, datasheet.GAIN_MODES)
 
 

@@ -30,44 +30,80 @@ transistors to the coil pins.
 ## Results
 
 Every figure below is from the extracted layout of lna_core (Magic's capacitance extraction,
-finger by finger), with the generated coil models. Where the schematic differs it stands beside in
-parentheses. The runs are `signoff sim signoff/mistwine.toml BENCH --samples 0` for the extracted
-core and the same with `--schematic` for the schematic.
+finger by finger), with the generated coil models, in the run `signoff run signoff/mistwine.toml`
+(each bench alone is `signoff sim signoff/mistwine.toml BENCH --samples 0`). High gain is gain_low
+low, the mode that the specification's rows judge; low gain is gain_low high. The step is Sdd21 in
+high gain minus Sdd21 in low gain, both at 6 GHz from the sparam bench.
 
-| Corner | Sdd21 | Sdd11 | NF | NF, plain coil | IIP3 | Least K, dm / cm | Power | M1 current |
-|---|---|---|---|---|---|---|---|---|
-| Limit | 12 dB at tt, else 10 dB | -8 dB | 4.0 dB (3.0 dB stretch at tt) | none | -10 dBm | 1 / 1 | 20 mW at tt | 3 mA |
-| tt | 12.23 dB (12.25) | -10.0 dB (-11.3) | 1.64 dB (2.04) | 1.72 dB (2.10) | -5.5 dBm (-5.6) | 4.2 / 2.6 | 19.3 mW | 7.7 mA |
-| ss_cold | 11.07 dB (11.22) | -9.2 dB (-11.3) | 1.49 dB (1.80) | 1.56 dB (1.85) | -4.2 dBm (-5.0) | 5.0 / 3.1 | 12.1 mW | 5.3 mA |
-| ss_hot | 10.16 dB (10.36) | -9.9 dB (-10.6) | 2.34 dB (2.73) | 2.46 dB (2.82) | -4.3 dBm (-4.6) | 5.3 / 3.3 | 14.4 mW | 6.4 mA |
-| ff_cold | 13.75 dB (13.65) | -10.1 dB (-12.1) | 1.15 dB (1.49) | 1.19 dB (1.53) | -6.8 dBm (-6.9) | 3.5 / 2.2 | 25.6 mW | 9.3 mA |
-| ss_hot_bcs | 10.76 dB (10.93) | -8.3 dB (-9.7) | 2.13 dB (2.53) | 2.22 dB (2.59) | -4.7 dBm (-5.0) | 4.3 / 2.8 | 19.7 mW | 8.7 mA |
-| ff_cold_wcs | 12.39 dB (12.41) | -10.2 dB (-12.7) | 1.35 dB (1.68) | 1.41 dB (1.73) | -5.4 dBm (-5.8) | 4.2 / 2.6 | 18.4 mW | 6.6 mA |
-| ff_hot_low | 12.00 dB (12.08) | -9.3 dB (-11.3) | 1.88 dB (2.32) | 1.96 dB (2.39) | -7.6 dBm (-7.7) | 3.5 / 2.3 | 22.1 mW | 9.7 mA |
-| ff_hot_high | 13.12 dB (13.05) | -10.4 dB (-11.4) | 1.71 dB (2.19) | 1.80 dB (2.25) | -8.2 dBm (-8.2) | 3.3 / 2.2 | 30.5 mW | 11.0 mA |
+| Corner | Sdd21, high / low | Step | Sdd11, high / low | NF, high / low | IIP3, high / low | Least K, dm / cm, high | Least K, dm / cm, low | Power | M1 current |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | 12 dB at tt, else 10 dB / none | 8 to 12 dB | -8 dB / -8 dB | 4.0 dB (3.0 stretch at tt) / 6 dB (5 at tt) | -10 dBm / -6 dBm | 1 / 1 | 1 / 1 | 20 mW at tt | 3 mA |
+| tt | 12.81 / 4.38 dB | 8.43 dB | -12.95 / -12.86 dB | 1.66 / 3.41 dB | -6.05 / 0.37 dBm | 4.19 / 3.77 | 28.8 / 4.70 | 19.47 mW | 7.73 mA |
+| ss_cold | 11.60 / 3.20 dB | 8.40 dB | -11.62 / -11.62 dB | 1.50 / 3.12 dB | -4.54 / -1.23 dBm | 5.25 / 4.60 | 32.7 / 5.58 | 12.15 mW | 5.35 mA |
+| ss_hot | 10.70 / 2.28 dB | 8.42 dB | -12.91 / -12.81 dB | 2.37 / 4.70 dB | -4.78 / -0.37 dBm | 5.51 / 4.67 | 35.3 / 5.85 | 14.53 mW | 6.40 mA |
+| ff_cold | 14.36 / 5.94 dB | 8.42 dB | -12.69 / -12.68 dB | 1.16 / 2.42 dB | -7.30 / 0.13 dBm | 3.45 / 3.39 | 24.5 / 4.27 | 25.73 mW | 9.29 mA |
+| ss_hot_bcs | 11.30 / 2.88 dB | 8.43 dB | -10.40 / -10.41 dB | 2.11 / 4.55 dB | -5.03 / -0.08 dBm | 4.37 / 4.08 | 29.8 / 5.07 | 19.73 mW | 8.69 mA |
+| ff_cold_wcs | 12.95 / 4.60 dB | 8.35 dB | -13.08 / -13.04 dB | 1.37 / 2.75 dB | -6.02 / 0.53 dBm | 4.21 / 3.99 | 28.2 / 4.94 | 18.50 mW | 6.68 mA |
+| ff_hot_low | 12.56 / 4.12 dB | 8.43 dB | -11.61 / -11.62 dB | 1.88 / 4.04 dB | -7.88 / -0.81 dBm | 3.46 / 3.27 | 24.7 / 4.15 | 22.18 mW | 9.78 mA |
+| ff_hot_high | 13.72 / 5.28 dB | 8.45 dB | -13.45 / -13.27 dB | 1.74 / 3.61 dB | -8.60 / 0.04 dBm | 3.29 / 3.14 | 23.8 / 4.03 | 30.70 mW | 11.08 mA |
 
-The power and M1 current come from the startup bench, whose start-up figures on the extracted core
-are 0.98 to 1.44 us from the start of the ramp (limit 2 us, worst at ss_cold) and 0.42 to 0.68 us
-after a pd pulse. Over the twelve mismatch samples at tt, Sdd21 reads 12.01 to 12.36 dB, Sdd11
--10.1 to -9.9 dB, NF 1.63 to 1.66 dB and IIP3 -5.8 to -5.3 dBm. `signoff run` prints every row at
-every corner.
+Sdd21 peaks below the band, near 5.1 GHz at every corner (13.47 dB at tt, 0.66 dB above its value
+at 6 GHz, from the tt sparam run's sparam.s4p), while Sdd11 has its least value at 6.0 GHz. The
+input match sets the band here; the gain's peak was not moved to 6 GHz, and what sets it was not
+broken down. The sparam bench gives Sdd21, Sdd11, the step and K, the noise bench NF, the iip3 bench IIP3 (two
+-35 dBm tones at 6.00 and 6.05 GHz, the lower side), and the startup bench the power and M1's
+current. With a plain coil of the same differential inductance in place of the coupled gate coils,
+NF in high gain reads 1.76 dB at tt and 1.22 to 2.51 dB over the corners (noise bench). The step
+into the mixer gates (iip3 bench, gain at -35 dBm) is 8.47 to 8.86 dB over the corners, 8.69 dB at
+tt. Over the twelve mismatch samples at tt, Sdd21 reads 12.69 to 12.89 dB, the step 8.33 to 8.45 dB,
+Sdd11 -13.02 to -12.85 dB, NF 1.66 to 1.67 dB and IIP3 -6.31 to -5.87 dBm. `signoff run` prints
+every row at every corner and sample.
+
+The issue's margin targets for the drawn core (Sdd21 at least 12.7 dB at tt and 10.5 dB at every
+corner, IIP3 at least -9 dBm at every corner, power at most 20 mW at tt) are met in this run, by
+0.11 dB at tt, 0.20 dB at ss_hot, 0.40 dB at ff_hot_high and 0.53 mW.
+
+The gain_edge bench feeds a -35 dBm tone at 6 GHz through the package model and steps gain_low
+both ways: a 300 ps control edge behind 1 kohm drives two small kit inverters on their own supply,
+which give gain_low edges near 200 ps. Settling is the time until the output amplitude stays within
+0.5 dB of its final value.
+
+| Corner | Settling after gain_low rises / falls | M1 current, peak deviation / step | vcas movement |
+|---|---|---|---|
+| Limit | 50 ns / 50 ns | 5% / 1% | 20 mV |
+| tt | 5.7 / 4.7 ns | 1.31 / 0.10% | 1.55 mV |
+| ss_cold | 22.3 / 21.3 ns | 2.56 / 0.08% | 1.69 mV |
+| ss_hot | 12.0 / 11.0 ns | 2.42 / 0.15% | 1.64 mV |
+| ff_cold | 3.7 / 2.5 ns | 1.16 / 0.06% | 1.47 mV |
+| ss_hot_bcs | 12.0 / 11.3 ns | 4.29 / 0.18% | 2.34 mV |
+| ff_cold_wcs | 7.5 / 2.5 ns | 1.25 / 0.08% | 1.68 mV |
+| ff_hot_low | 5.0 / 4.5 ns | 2.31 / 0.17% | 2.21 mV |
+| ff_hot_high | 3.0 / 2.5 ns | 1.40 / 0.11% | 2.09 mV |
+
+The tightest of these is M1's peak deviation at ss_hot_bcs, 4.29% against 5%: on either edge the
+switched gates draw their charge from vsw, and the on gates follow vsw's sag
+(doc/notes/gain_step.md).
+
+The startup bench gives start-up figures on the extracted core of 0.98 to 1.43 us from the start of
+the ramp (limit 2 us, worst at ss_cold) and 0.42 to 0.67 us after a pd pulse.
 
 The schematic's NF is the conservative figure. Its RF instances carry the model's own gate
-resistance, while the extraction connects every finger and gives a lower gate resistance, so the
-extracted NF reads 0.3 to 0.5 dB lower. The schematic has no wiring capacitance, so its Sdd11 reads
-better than the drawn core's.
+resistance, while the extraction connects every finger and gives a lower gate resistance. The
+schematic figures of the gain step, from the same benches with `--schematic`, are in
+doc/notes/gain_step.md (step 8.40 dB at its least, low-gain NF 5.94 dB at ss_hot).
 
 On the drawn core, `make rules` measures the farthest N+ area outside a well at 17.06 um from a
 substrate tie (LU.b, limit 20 um). The least space beside a wide line is 0.36 um on Metal1 (limit
-0.22 um) and 0.24 to 0.40 um on Metal2 to Metal5 (limit 0.24 um). No line passes the 10 um width
+0.22 um) and 0.30 to 0.40 um on Metal2 to Metal5 (limit 0.24 um). No line passes the 10 um width
 and run of the 0.6 um rule with a neighbour under 1.2 um, and no TopMetal2 line passes the 5 um
-width and 50 um run with a neighbour under 10 um.
+width and 50 um run with a neighbour under 10 um. `signoff run signoff/lna_core.toml` passes DRC,
+LVS and the extraction, and gives the core's area as 40607 um2.
 
 The iip3 bench runs the extracted core with the fingers that share their nets and sizes folded into
-one instance each (`benches/iip3_run.py`), 29 MOS instances in place of 339. One unfolded two-tone
-run at ss_cold took 36 minutes on one thread with the 1 ps step that the IM3 floor needs, against
+one instance each (`benches/iip3_run.py`), which keeps the 1 ps step that the IM3 floor needs.
+Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one thread, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
-`.ci/run`, with both sign-off runs at the release bars, took 11 minutes 54 seconds on 8 cores.
+`.ci/run`, with both sign-off runs at the release bars, took CI_TIME on 8 cores.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
@@ -107,24 +143,27 @@ swing, taken as a cubic with its 1 dB compression at vdd - 0.2 V.
 Its parameters come from the model bench (`signoff sim signoff/mistwine.toml model`), which runs
 AC, noise and DC runs of the extracted core with M1's gate nets brought out, and AC runs of the
 coils and the mixer gates alone, at the same corner. The bench then runs the whole amplifier for
-the transistors' own Sdd21. The table is from that bench at every corner. The model reads IIP3 1 to
-2 dB higher than the transistors at the fast corners, because its output cubic takes a fixed
-0.2 V of headroom, so the IIP3 row is judged on the transistors alone.
+the transistors' own Sdd21. The table is from that bench at every corner, in the run
+`signoff run signoff/mistwine.toml`. The model reads IIP3 up to 2.2 dB higher than the transistors
+at the fast corners (ff_hot_high), because its output cubic takes a fixed 0.2 V of headroom, so the
+IIP3 row is judged on the transistors alone.
 
 | Corner | Sdd21, model | Sdd21, transistors | Difference (limit 1 dB) | NF | Least IIP3, 5.5 to 6.5 GHz | P1dB | Blocker for 1 dB desense, 100 MHz away | wT_eff |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.52 dB | 12.23 dB | 0.29 dB | 1.85 dB | -7.1 dBm | -16.4 dBm | -19.1 dBm | 84 Grad/s |
-| ss_cold | 11.34 dB | 11.06 dB | 0.27 dB | 1.64 dB | -8.1 dBm | -17.2 dBm | -19.8 dBm | 72 Grad/s |
-| ss_hot | 10.49 dB | 10.16 dB | 0.33 dB | 2.66 dB | -6.9 dBm | -15.9 dBm | -18.6 dBm | 67 Grad/s |
-| ff_cold | 14.01 dB | 13.75 dB | 0.26 dB | 1.21 dB | -7.0 dBm | -16.5 dBm | -19.4 dBm | 101 Grad/s |
-| ss_hot_bcs | 11.10 dB | 10.76 dB | 0.35 dB | 2.41 dB | -6.7 dBm | -16.0 dBm | -18.8 dBm | 70 Grad/s |
-| ff_cold_wcs | 12.66 dB | 12.38 dB | 0.27 dB | 1.47 dB | -6.6 dBm | -15.7 dBm | -18.3 dBm | 85 Grad/s |
-| ff_hot_low | 12.35 dB | 11.99 dB | 0.36 dB | 2.14 dB | -7.5 dBm | -16.8 dBm | -19.6 dBm | 82 Grad/s |
-| ff_hot_high | 13.44 dB | 13.12 dB | 0.32 dB | 1.96 dB | -6.3 dBm | -15.7 dBm | -18.5 dBm | 95 Grad/s |
+| tt | 13.17 dB | 12.81 dB | 0.36 dB | 1.88 dB | -7.2 dBm | -16.6 dBm | -19.4 dBm | 110 Grad/s |
+| ss_cold | 11.94 dB | 11.60 dB | 0.34 dB | 1.66 dB | -8.2 dBm | -17.4 dBm | -20.2 dBm | 93 Grad/s |
+| ss_hot | 11.11 dB | 10.70 dB | 0.41 dB | 2.68 dB | -7.1 dBm | -16.3 dBm | -19.1 dBm | 87 Grad/s |
+| ff_cold | 14.68 dB | 14.36 dB | 0.32 dB | 1.24 dB | -7.0 dBm | -16.6 dBm | -19.5 dBm | 131 Grad/s |
+| ss_hot_bcs | 11.72 dB | 11.30 dB | 0.42 dB | 2.40 dB | -6.9 dBm | -16.2 dBm | -19.1 dBm | 90 Grad/s |
+| ff_cold_wcs | 13.30 dB | 12.95 dB | 0.34 dB | 1.50 dB | -6.6 dBm | -16.0 dBm | -18.7 dBm | 111 Grad/s |
+| ff_hot_low | 12.99 dB | 12.56 dB | 0.43 dB | 2.15 dB | -7.6 dBm | -17.0 dBm | -19.9 dBm | 105 Grad/s |
+| ff_hot_high | 14.11 dB | 13.72 dB | 0.39 dB | 1.99 dB | -6.4 dBm | -15.9 dBm | -18.8 dBm | 123 Grad/s |
 
-P1dB is a stretch row (at least -18 dBm, from the model), met at every corner. The wT_eff that
-sets Re(Zin) is about half of M1's gm/Cgg (155 Grad/s at tt), because the 72 fF of wiring on each
-gate net shunts the gate instead of sitting across gate and source.
+The model describes the high-gain mode alone. P1dB is a stretch row (at least -18 dBm, from the
+model), met at every corner. The wT_eff that sets Re(Zin) is 110 Grad/s at tt against M1's gm/Cgg
+of 155 Grad/s, because about 35 fF of wiring on each gate net (doc/notes/gate_wiring.md) still
+shunts the gate instead of sitting across gate and source. Before the redraw the gate nets held
+about 72 fF each and wT_eff read 84 Grad/s.
 
 Mistwine has no logic, so it has no logic bench, no digital flow and no logic fault.
 

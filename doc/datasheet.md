@@ -9,14 +9,19 @@ gives the matching inductance from shorter metal with less loss. This raises the
 differential Q and lowers the noise figure that the input match costs.
 
 The drawn core (lna_core) contains the input pair, the cascode with its load resistor and tuning
-capacitor, the constant-gm bias reference with its start-up, the bias mirror with its power-down
-switch and the supply decoupling. The gate, source and load coils are placed outside the core and
+capacitor, the steering devices of the gain step with gain_control, the constant-gm bias reference
+with its start-up, the bias mirror with its power-down switch and the supply decoupling. The gate, source and load coils are placed outside the core and
 connect to its coil pins.
 
 ![lna_core as drawn, from the layout script](lna_core.png)
 
+The drawn core covers 40,607 µm², the lna_core.area_um2 figure that the lvs check of `signoff run signoff/lna_core.toml` measures on the layout, in build/signoff/lna_core.
+
 Mistwine has no logic, so it has no logic testbench, no logic flow and no planted logic fault. The
-pd pin switches the bias reference and the bias mirror directly.
+pd pin switches the bias reference and the bias mirror directly. The gain_low pin lowers the gain
+by steering part of M1's signal current to vdd at the cascode, so the input match and the bias
+stay put. It drives the steering devices through inverters on a rail of their own and holds no
+state.
 
 ## Ports
 
@@ -25,6 +30,7 @@ pd pin switches the bias reference and the bias mirror directly.
 | in_p, in_n | input | RF input, 100 ohm differential, DC-blocked inside the core |
 | out_p, out_n | output | RF output to the mixer gates, DC near vdd through the load coil |
 | pd | input | power-down, active high, CMOS levels |
+| gain_low | input | low-gain mode, active high, CMOS levels, no state |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The core's own pins to the coils are listed below. You connect them to the coil models of
@@ -66,6 +72,7 @@ with the generated coil models outside it, and the table names the netlist that 
 The figures were made by these runs:
 
 - signoff run: `signoff run signoff/mistwine.toml`, in build/signoff/mistwine
+- signoff run lna_core: `signoff run signoff/lna_core.toml`, in build/signoff/lna_core
 
 The table holds every row of the specification. Worst is the value nearest the limit over the
 row's corners or samples, and Where names that corner or sample. A stretch row is printed and
@@ -73,66 +80,115 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 
 | Row | Description | Limit | Worst | Where | Status | Judged on | Run |
 |---|---|---|---|---|---|---|---|
-| `s21_typical` | Sdd21 at 6 GHz, typical, extracted | at least 12 dB | 12.23 dB | tt | met | extracted core | signoff run |
-| `s21` | Sdd21 at 6 GHz, every corner, extracted | at least 10 dB | 10.16 dB | ss_hot | met | extracted core | signoff run |
-| `s11` | Sdd11 at 6 GHz, every corner, extracted | at most -8 dB | -8.33 dB | ss_hot_bcs | met | extracted core | signoff run |
-| `nf` | NF at 6 GHz from .noise, 290 K source, every corner, extracted | at most 4 dB | 2.34 dB | ss_hot | met | extracted core | signoff run |
-| `nf_typical_stretch` | NF at 6 GHz, typical, extracted (stretch) | at most 3 dB | 1.64 dB | tt | met (stretch) | extracted core | signoff run |
-| `iip3` | IIP3, tones at 6.00 and 6.05 GHz, every corner, schematic or extracted | at least -10 dBm | -8.21 dBm | ff_hot_high | met | extracted core | signoff run |
-| `p1db_stretch` | input P1dB at 6 GHz, from the model (stretch) | at least -18 dBm | -17.17 dBm | ss_cold | met (stretch) | model | signoff run |
-| `k_differential` | least Rollett K, differential mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 3.31 | ff_hot_high | met | extracted core | signoff run |
-| `k_common` | least Rollett K, common mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 2.15 | ff_cold | met | extracted core | signoff run |
-| `startup` | bias settled after the supply ramp, every corner, extracted | at most 2 us | 1.44 us | ss_cold | met | extracted core | signoff run |
-| `power` | supply power, idle, typical | at most 20 mW | 19.34 mW | tt | met | extracted core | signoff run |
-| `model_s21` | \|model - extracted transistors\| on Sdd21 at 6 GHz, every corner | at most 1 dB | 0.36 dB | ff_hot_low | met | model | signoff run |
-| `s21_mismatch` | Sdd21 at 6 GHz over mismatch samples | at least 10 dB | 12.01 dB | tt sample 1 | met | extracted core | signoff run |
-| `s11_mismatch` | Sdd11 at 6 GHz over mismatch samples | at most -8 dB | -9.87 dB | tt sample 1 | met | extracted core | signoff run |
-| `nf_mismatch` | NF at 6 GHz over mismatch samples | at most 4 dB | 1.66 dB | tt sample 1 | met | extracted core | signoff run |
-| `iip3_mismatch` | IIP3 over mismatch samples | at least -10 dBm | -5.78 dBm | tt sample 5 | met | extracted core | signoff run |
-| `k_differential_mismatch` | least differential-mode K over mismatch samples | at least 1 | 4.10 | tt sample 9 | met | extracted core | signoff run |
-| `k_common_mismatch` | least common-mode K over mismatch samples | at least 1 | 2.55 | tt sample 4 | met | extracted core | signoff run |
-| `startup_mismatch` | bias start-up over mismatch samples | at most 2 us | 1.12 us | tt sample 9 | met | extracted core | signoff run |
-| `gain_imbalance` | output amplitude imbalance between the halves at 6 GHz, reported over mismatch samples | none | -0.045 dB | tt sample 2 | reported (stretch) | extracted core | signoff run |
-| `restart` | bias back within 2% of its live current after a pd pulse, vdd steady, every corner | at most 2 us | 0.68 us | ss_cold | met | extracted core | signoff run |
-| `pd_high_start` | bias within 2% of its live current after pd is released from a ramp held in power-down | at most 2 us | 0.68 us | ss_cold | met | extracted core | signoff run |
+| `s21_typical` | Sdd21 at 6 GHz, typical, extracted | at least 12 dB | 12.81 dB | tt | met | extracted core | signoff run |
+| `s21` | Sdd21 at 6 GHz, every corner, extracted | at least 10 dB | 10.70 dB | ss_hot | met | extracted core | signoff run |
+| `s11` | Sdd11 at 6 GHz, every corner, extracted | at most -8 dB | -10.40 dB | ss_hot_bcs | met | extracted core | signoff run |
+| `nf` | NF at 6 GHz from .noise, 290 K source, every corner, extracted | at most 4 dB | 2.37 dB | ss_hot | met | extracted core | signoff run |
+| `nf_typical_stretch` | NF at 6 GHz, typical, extracted (stretch) | at most 3 dB | 1.66 dB | tt | met (stretch) | extracted core | signoff run |
+| `iip3` | IIP3, tones at 6.00 and 6.05 GHz, every corner, schematic or extracted | at least -10 dBm | -8.60 dBm | ff_hot_high | met | extracted core | signoff run |
+| `p1db_stretch` | input P1dB at 6 GHz, from the model (stretch) | at least -18 dBm | -17.43 dBm | ss_cold | met (stretch) | model | signoff run |
+| `k_differential` | least Rollett K, differential mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 3.29 | ff_hot_high | met | extracted core | signoff run |
+| `k_common` | least Rollett K, common mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 3.14 | ff_hot_high | met | extracted core | signoff run |
+| `startup` | bias settled after the supply ramp, every corner, extracted | at most 2 us | 1.43 us | ss_cold | met | extracted core | signoff run |
+| `power` | supply power, idle, typical | at most 20 mW | 19.47 mW | tt | met | extracted core | signoff run |
+| `model_s21` | \|model - extracted transistors\| on Sdd21 at 6 GHz, every corner | at most 1 dB | 0.43 dB | ff_hot_low | met | model | signoff run |
+| `s21_mismatch` | Sdd21 at 6 GHz over mismatch samples | at least 10 dB | 12.69 dB | tt sample 2 | met | extracted core | signoff run |
+| `s11_mismatch` | Sdd11 at 6 GHz over mismatch samples | at most -8 dB | -12.85 dB | tt sample 2 | met | extracted core | signoff run |
+| `nf_mismatch` | NF at 6 GHz over mismatch samples | at most 4 dB | 1.67 dB | tt sample 2 | met | extracted core | signoff run |
+| `iip3_mismatch` | IIP3 over mismatch samples | at least -10 dBm | -6.31 dBm | tt sample 5 | met | extracted core | signoff run |
+| `k_differential_mismatch` | least differential-mode K over mismatch samples | at least 1 | 4.14 | tt sample 12 | met | extracted core | signoff run |
+| `k_common_mismatch` | least common-mode K over mismatch samples | at least 1 | 3.72 | tt sample 10 | met | extracted core | signoff run |
+| `startup_mismatch` | bias start-up over mismatch samples | at most 2 us | 1.12 us | tt sample 2 | met | extracted core | signoff run |
+| `gain_imbalance` | output amplitude imbalance between the halves at 6 GHz, reported over mismatch samples | none | 0.057 dB | tt sample 4 | reported (stretch) | extracted core | signoff run |
+| `restart` | bias back within 2% of its live current after a pd pulse, vdd steady, every corner | at most 2 us | 0.67 us | ss_cold | met | extracted core | signoff run |
+| `pd_high_start` | bias within 2% of its live current after pd is released from a ramp held in power-down | at most 2 us | 0.67 us | ss_cold | met | extracted core | signoff run |
 | `pd_off` | M1 current in power-down, percent of its live current | at most 1 | 0.0022 | ff_hot_high | met | extracted core | signoff run |
-| `live_bias` | M1 current per side at the live operating point, above the dead state of the reference | at least 3 mA | 5.33 mA | ss_cold | met | extracted core | signoff run |
+| `live_bias` | M1 current per side at the live operating point, above the dead state of the reference | at least 3 mA | 5.35 mA | ss_cold | met | extracted core | signoff run |
+| `gain_step` | Sdd21 at 6 GHz with gain_low low minus with gain_low high, every corner | at least 8 dB and at most 12 dB | 8.35 dB | ff_cold_wcs | met | extracted core | signoff run |
+| `gain_step_mismatch` | gain step in Sdd21 over mismatch samples | at least 8 dB and at most 12 dB | 8.33 dB | tt sample 4 | met | extracted core | signoff run |
+| `gain_step_mixer` | step in the voltage gain into the mixer gates at 6 GHz, every corner | at least 8 dB and at most 12 dB | 8.47 dB | ss_hot | met | extracted core | signoff run |
+| `s11_low` | Sdd11 at 6 GHz in low gain, every corner | at most -8 dB | -10.41 dB | ss_hot_bcs | met | extracted core | signoff run |
+| `k_differential_low` | least Rollett K in low gain, differential mode, 0.5 to 20 GHz, every corner | at least 1 | 23.81 | ff_hot_high | met | extracted core | signoff run |
+| `k_common_low` | least Rollett K in low gain, common mode, 0.5 to 20 GHz, every corner | at least 1 | 4.03 | ff_hot_high | met | extracted core | signoff run |
+| `nf_low` | NF at 6 GHz in low gain, 290 K source, every corner | at most 6 dB | 4.70 dB | ss_hot | met | extracted core | signoff run |
+| `nf_low_typical` | NF at 6 GHz in low gain, typical | at most 5 dB | 3.41 dB | tt | met | extracted core | signoff run |
+| `iip3_low` | IIP3 in low gain, tones at 6.00 and 6.05 GHz, every corner | at least -6 dBm | -1.23 dBm | ss_cold | met | extracted core | signoff run |
+| `gain_edge_settle_low` | output amplitude within 0.5 dB of its low-gain value after gain_low rises | at most 50 ns | 22.33 ns | ss_cold | met | extracted core | signoff run |
+| `gain_edge_settle_high` | output amplitude within 0.5 dB of its high-gain value after gain_low falls | at most 50 ns | 21.33 ns | ss_cold | met | extracted core | signoff run |
+| `gain_edge_bias_peak` | peak deviation of M1's current during either gain_low edge, percent | at most 5 | 4.29 | ss_hot_bcs | met | extracted core | signoff run |
+| `gain_edge_bias_step` | change of M1's current between the settled modes, percent | at most 1 | 0.18 | ss_hot_bcs | met | extracted core | signoff run |
+| `gain_edge_vcas` | peak movement of the cascode gate bias vcas over both edges | at most 20 mV | 2.34 mV | ss_hot_bcs | met | extracted core | signoff run |
 
-The next table gives each figure at every corner. The supply power at every corner and the NF
-with plain gate coils of the same differential inductance are read from the startup and noise
+The next table gives both gain modes at every corner, as the benches print them in their logs.
+The steps are high gain less low gain.
+
+| Figure | Description | Gain | Unit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | ff_hot_low | ff_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sparam.s21_db` | Sdd21 at 6 GHz | high | dB | 12.81 | 11.60 | 10.70 | 14.36 | 11.30 | 12.95 | 12.56 | 13.72 |
+| `sparam.s21_low_db` | Sdd21 at 6 GHz | low | dB | 4.38 | 3.20 | 2.28 | 5.94 | 2.88 | 4.60 | 4.12 | 5.28 |
+| `sparam.step_db` | step in Sdd21 | high to low | dB | 8.43 | 8.40 | 8.42 | 8.42 | 8.43 | 8.35 | 8.43 | 8.45 |
+| `sparam.s11_db` | Sdd11 at 6 GHz | high | dB | -12.95 | -11.62 | -12.91 | -12.69 | -10.40 | -13.08 | -11.61 | -13.45 |
+| `sparam.s11_low_db` | Sdd11 at 6 GHz | low | dB | -12.86 | -11.62 | -12.81 | -12.68 | -10.41 | -13.04 | -11.62 | -13.27 |
+| `noise.nf_db` | NF at 6 GHz | high | dB | 1.66 | 1.50 | 2.37 | 1.16 | 2.11 | 1.37 | 1.88 | 1.74 |
+| `noise.nf_low_db` | NF at 6 GHz | low | dB | 3.41 | 3.12 | 4.70 | 2.42 | 4.55 | 2.75 | 4.04 | 3.61 |
+| `iip3.iip3_dbm` | IIP3 | high | dBm | -6.05 | -4.54 | -4.77 | -7.30 | -5.03 | -6.02 | -7.88 | -8.60 |
+| `iip3.iip3_low_dbm` | IIP3 | low | dBm | 0.37 | -1.23 | -0.37 | 0.13 | -0.079 | 0.53 | -0.81 | 0.041 |
+| `iip3.step_mixer_db` | step into the mixer gates | high to low | dB | 8.69 | 8.61 | 8.47 | 8.85 | 8.53 | 8.52 | 8.60 | 8.80 |
+
+Figures of the extracted core, from the logs of `signoff run signoff/mistwine.toml`.
+
+The reverse gain, the mode conversion and the outputs' DC level follow. Sdd12, Scd21 and Scc21 are
+taken in high gain.
+
+| Figure | Description | Gain | Unit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | ff_hot_low | ff_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sparam.s12_db` | Sdd12 at 6 GHz | high | dB | -40.04 | -41.27 | -39.48 | -40.79 | -38.98 | -40.64 | -38.10 | -38.73 |
+| `sparam.scd21_db` | Scd21 at 6 GHz | high | dB | -43.87 | -45.27 | -41.84 | -45.18 | -46.24 | -43.89 | -44.90 | -44.01 |
+| `sparam.scc21_db` | Scc21 at 6 GHz | high | dB | 4.96 | 3.86 | 3.15 | 6.03 | 2.96 | 5.40 | 4.48 | 5.66 |
+| `sparam.out_dc_v` | output DC level | high | V | 1.15 | 1.05 | 1.03 | 1.28 | 1.03 | 1.28 | 1.03 | 1.26 |
+| `sparam.out_dc_low_v` | output DC level | low | V | 1.18 | 1.07 | 1.06 | 1.30 | 1.06 | 1.30 | 1.06 | 1.29 |
+
+Figures of the extracted core, from the logs of `signoff run signoff/mistwine.toml`.
+
+The next table gives every other figure at every corner. The supply power at every corner and the
+NF with plain gate coils of the same differential inductance are read from the startup and noise
 runs' logs, because the specification limits the power at tt alone and sets no limit on the plain
 coils. `live_bias` is the current of M1 per side, in the source coil's lead.
 
 | Row or figure | Unit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | ff_hot_low | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
-| `s21` | dB | 12.23 | 11.06 | 10.16 | 13.75 | 10.75 | 12.38 | 11.99 | 13.12 |
-| `s11` | dB | -10.03 | -9.19 | -9.89 | -10.09 | -8.33 | -10.24 | -9.30 | -10.39 |
-| `nf` | dB | 1.64 | 1.49 | 2.34 | 1.15 | 2.13 | 1.35 | 1.88 | 1.71 |
-| `iip3` | dBm | -5.50 | -4.19 | -4.30 | -6.80 | -4.75 | -5.38 | -7.56 | -8.21 |
-| `p1db_stretch` | dBm | -16.38 | -17.17 | -15.90 | -16.52 | -15.97 | -15.69 | -16.79 | -15.71 |
-| `k_differential` |  | 4.15 | 4.98 | 5.32 | 3.46 | 4.30 | 4.15 | 3.46 | 3.31 |
-| `k_common` |  | 2.60 | 3.11 | 3.29 | 2.15 | 2.85 | 2.61 | 2.32 | 2.16 |
-| `startup` | us | 1.12 | 1.44 | 1.30 | 0.99 | 1.15 | 1.14 | 1.04 | 0.98 |
-| `model_s21` | dB | 0.29 | 0.27 | 0.33 | 0.26 | 0.35 | 0.27 | 0.36 | 0.32 |
-| `restart` | us | 0.54 | 0.68 | 0.66 | 0.43 | 0.46 | 0.63 | 0.43 | 0.42 |
-| `pd_high_start` | us | 0.54 | 0.68 | 0.66 | 0.43 | 0.46 | 0.62 | 0.43 | 0.42 |
-| `pd_off` |  | 6e-05 | 2.1e-05 | 8.5e-05 | 1.9e-05 | 6.1e-05 | 2.7e-05 | 0.0022 | 0.0022 |
-| `live_bias` | mA | 7.69 | 5.33 | 6.36 | 9.26 | 8.67 | 6.64 | 9.75 | 11.03 |
-| `noise.nf_plain_db` | dB | 1.72 | 1.56 | 2.46 | 1.19 | 2.22 | 1.41 | 1.96 | 1.80 |
-| `startup.power_mw` | mW | 19.34 | 12.08 | 14.41 | 25.62 | 19.66 | 18.38 | 22.07 | 30.51 |
+| `p1db_stretch` | dBm | -16.58 | -17.43 | -16.28 | -16.59 | -16.19 | -15.97 | -17.00 | -15.89 |
+| `k_differential` |  | 4.19 | 5.25 | 5.51 | 3.45 | 4.37 | 4.21 | 3.46 | 3.29 |
+| `k_common` |  | 3.77 | 4.60 | 4.67 | 3.39 | 4.08 | 3.98 | 3.27 | 3.14 |
+| `startup` | us | 1.11 | 1.43 | 1.30 | 0.99 | 1.15 | 1.14 | 1.03 | 0.98 |
+| `model_s21` | dB | 0.36 | 0.34 | 0.41 | 0.32 | 0.42 | 0.34 | 0.43 | 0.39 |
+| `restart` | us | 0.53 | 0.67 | 0.66 | 0.43 | 0.46 | 0.62 | 0.43 | 0.42 |
+| `pd_high_start` | us | 0.53 | 0.67 | 0.66 | 0.43 | 0.46 | 0.62 | 0.43 | 0.42 |
+| `pd_off` |  | 5.4e-05 | 1.2e-05 | 7.7e-05 | 1.4e-05 | 5.6e-05 | 2e-05 | 0.0022 | 0.0022 |
+| `live_bias` | mA | 7.72 | 5.35 | 6.40 | 9.29 | 8.69 | 6.67 | 9.78 | 11.08 |
+| `k_differential_low` |  | 28.79 | 32.70 | 35.35 | 24.51 | 29.77 | 28.18 | 24.66 | 23.81 |
+| `k_common_low` |  | 4.70 | 5.58 | 5.85 | 4.27 | 5.07 | 4.94 | 4.15 | 4.03 |
+| `gain_edge_settle_low` | ns | 5.67 | 22.33 | 12.00 | 3.67 | 12.00 | 7.50 | 5.00 | 3.00 |
+| `gain_edge_settle_high` | ns | 4.67 | 21.33 | 11.00 | 2.50 | 11.33 | 2.50 | 4.50 | 2.50 |
+| `gain_edge_bias_peak` |  | 1.31 | 2.56 | 2.42 | 1.16 | 4.29 | 1.25 | 2.31 | 1.40 |
+| `gain_edge_bias_step` |  | 0.098 | 0.078 | 0.15 | 0.063 | 0.18 | 0.078 | 0.17 | 0.11 |
+| `gain_edge_vcas` | mV | 1.55 | 1.69 | 1.64 | 1.47 | 2.34 | 1.68 | 2.21 | 2.09 |
+| `noise.nf_plain_db` | dB | 1.76 | 1.58 | 2.50 | 1.21 | 2.22 | 1.45 | 1.99 | 1.84 |
+| `startup.power_mw` | mW | 19.47 | 12.15 | 14.53 | 25.73 | 19.73 | 18.50 | 22.18 | 30.70 |
 
 Over the mismatch samples at tt, the figures spread as follows.
 
 | Row | Limit | Samples | Least | Greatest |
 |---|---|---|---|---|
-| `s21_mismatch` | at least 10 dB | 12 | 12.01 dB | 12.36 dB |
-| `s11_mismatch` | at most -8 dB | 12 | -10.11 dB | -9.87 dB |
-| `nf_mismatch` | at most 4 dB | 12 | 1.63 dB | 1.66 dB |
-| `iip3_mismatch` | at least -10 dBm | 12 | -5.78 dBm | -5.31 dBm |
-| `k_differential_mismatch` | at least 1 | 12 | 4.10 | 4.18 |
-| `k_common_mismatch` | at least 1 | 12 | 2.55 | 2.63 |
+| `s21_mismatch` | at least 10 dB | 12 | 12.69 dB | 12.89 dB |
+| `s11_mismatch` | at most -8 dB | 12 | -13.02 dB | -12.85 dB |
+| `nf_mismatch` | at most 4 dB | 12 | 1.66 dB | 1.67 dB |
+| `iip3_mismatch` | at least -10 dBm | 12 | -6.31 dBm | -5.87 dBm |
+| `k_differential_mismatch` | at least 1 | 12 | 4.14 | 4.23 |
+| `k_common_mismatch` | at least 1 | 12 | 3.72 | 3.80 |
 | `startup_mismatch` | at most 2 us | 12 | 1.11 us | 1.12 us |
-| `gain_imbalance` | none | 12 | -0.045 dB | 0.0097 dB |
+| `gain_imbalance` | none | 12 | -0.0043 dB | 0.057 dB |
+| `gain_step_mismatch` | at least 8 dB and at most 12 dB | 12 | 8.33 dB | 8.45 dB |
 
 The two-tone testbench runs the extracted core with the fingers that share their nets and sizes
 folded into one instance each, because the unfolded run takes over half an hour a corner. The
@@ -145,6 +201,10 @@ Results section of the README compares one unfolded run with the folded one.
 ![Sdd11 of the extracted core](datasheet/sdd11.png)
 
 Sdd21 and Sdd11 of the extracted core from 0.5 to 20 GHz at tt, ss_hot, ff_cold and ss_hot_bcs (the typical corner, the least and greatest Sdd21 and the worst Sdd11), from `signoff run signoff/mistwine.toml`.
+
+![Sdd21 in both gain modes](datasheet/sdd21_modes.png)
+
+Sdd21 of the extracted core from 0.5 to 20 GHz in high gain (solid) and in low gain (dashed, gain_low high) at tt, ss_hot and ff_cold, from `signoff run signoff/mistwine.toml`.
 
 ![NF of the extracted core](datasheet/nf.png)
 
@@ -182,18 +242,20 @@ The shares of F - 1 at 6 GHz, from the model at every corner:
 
 | Corner | gate coil | Rg | M1, cascode and Rload | gate feed | load coil |
 |---|---|---|---|---|---|
-| tt | 0.14 | 0.079 | 0.30 | 0.01 | 0.0049 |
-| ss_cold | 0.10 | 0.07 | 0.27 | 0.008 | 0.0051 |
-| ss_hot | 0.22 | 0.11 | 0.49 | 0.013 | 0.012 |
-| ff_cold | 0.071 | 0.055 | 0.19 | 0.0076 | 0.002 |
-| ss_hot_bcs | 0.15 | 0.092 | 0.48 | 0.012 | 0.0073 |
-| ff_cold_wcs | 0.10 | 0.063 | 0.22 | 0.008 | 0.0038 |
-| ff_hot_low | 0.15 | 0.085 | 0.39 | 0.012 | 0.0055 |
-| ff_hot_high | 0.15 | 0.083 | 0.33 | 0.012 | 0.0043 |
+| tt | 0.15 | 0.11 | 0.26 | 0.013 | 0.0041 |
+| ss_cold | 0.12 | 0.097 | 0.24 | 0.011 | 0.0043 |
+| ss_hot | 0.24 | 0.15 | 0.43 | 0.016 | 0.01 |
+| ff_cold | 0.079 | 0.075 | 0.17 | 0.01 | 0.0016 |
+| ss_hot_bcs | 0.16 | 0.13 | 0.43 | 0.016 | 0.0061 |
+| ff_cold_wcs | 0.12 | 0.087 | 0.20 | 0.011 | 0.0031 |
+| ff_hot_low | 0.16 | 0.12 | 0.34 | 0.016 | 0.0045 |
+| ff_hot_high | 0.16 | 0.12 | 0.29 | 0.016 | 0.0035 |
 
 ## Regenerating this datasheet
 
 You regenerate this file and its plots after a sign-off run with `make datasheet`, which reads
-build/signoff/mistwine by default. You can name other folders, such as the `signoff sim` folders
-of every bench, with `make datasheet DATASHEET_RUNS="FOLDER ..."`, and leave the model's curves
-out with `DATASHEET_OPTIONS=--no-model`. The prose is kept in doc/datasheet_template.md.
+build/signoff/mistwine and, for the core's area, build/signoff/lna_core by default. You can name
+other folders, such as the `signoff sim` folders of every bench, with
+`make datasheet DATASHEET_RUNS="FOLDER ..."`, where the folder of `signoff run
+signoff/lna_core.toml` must stay among them. You leave the model's curves out with
+`DATASHEET_OPTIONS=--no-model`. The prose is kept in doc/datasheet_template.md.

@@ -8,8 +8,8 @@ gives the matching inductance from shorter metal with less loss. This raises the
 differential Q and lowers the noise figure that the input match costs.
 
 The drawn core (lna_core) contains the input pair, the cascode with its load resistor and tuning
-capacitor, the constant-gm bias reference with its start-up, the bias mirror with its power-down
-switch and the supply decoupling. The gate, source and load coils are placed outside the core and
+capacitor, the steering devices of the gain step with gain_control, the constant-gm bias reference
+with its start-up, the bias mirror with its power-down switch and the supply decoupling. The gate, source and load coils are placed outside the core and
 connect to its coil pins.
 
 ![lna_core as drawn, from the layout script](lna_core.png)

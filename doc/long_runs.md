@@ -1,6 +1,7 @@
 # Records too long for CI
 
-These records are make targets outside CI, and `make long` runs all of them. The start-up record
+These records are make targets outside CI, and `make long` runs all of them. The last section,
+the gain step at the crossings, is the exception: its corners are in CI's own run. The start-up record
 runs the schematic (benches/long/long.toml). The compression and band IIP3 records run the extracted
 lna_core through signoff (benches/long/long_core.toml) with its parallel fingers folded into one
 instance each, as the iip3 bench does, and with the 1 ps step that the IM3 floor needs. The
@@ -85,3 +86,29 @@ of the ramp. The figures are from the schematic, made by `make long-ramp`, which
 
 The bias is inside its band before the ramp ends at every corner, because the constant-gm
 reference holds its current once vdd has passed about 1.05 V.
+
+## Gain step at the crossings
+
+The specification's crossings of supply and temperature are slow and cold at 1.08 V (ss_cold), and
+fast and hot at 1.08 V (ff_hot_low) and at 1.32 V (ff_hot_high). All three are corners of
+signoff/mistwine.toml, so CI runs the gain_edge bench and the sparam bench in low gain there on
+every run, and no separate target is needed. The figures below are from the extracted core, in the
+run `signoff run signoff/mistwine.toml` (each bench alone is
+`signoff sim signoff/mistwine.toml BENCH --corner CORNER --samples 0`).
+
+| Figure | ss_cold | ff_hot_low | ff_hot_high | Limit |
+|---|---|---|---|---|
+| Sdd21, low gain | 3.20 dB | 4.12 dB | 5.28 dB | none |
+| Step, Sdd21 high minus low | 8.40 dB | 8.43 dB | 8.45 dB | 8 to 12 dB |
+| Sdd11, low gain | -11.62 dB | -11.62 dB | -13.27 dB | -8 dB |
+| Least K in low gain, 0.5 to 20 GHz, dm / cm | 32.7 / 5.58 | 24.7 / 4.15 | 23.8 / 4.03 | 1 / 1 |
+| Settling after gain_low rises | 22.3 ns | 5.0 ns | 3.0 ns | 50 ns |
+| Settling after gain_low falls | 21.3 ns | 4.5 ns | 2.5 ns | 50 ns |
+| M1 current, peak deviation over both edges | 2.56% | 2.31% | 1.40% | 5% |
+| M1 current, step between the modes | 0.08% | 0.17% | 0.11% | 1% |
+| vcas, peak movement | 1.69 mV | 2.21 mV | 2.09 mV | 20 mV |
+| Supply power, low gain minus high gain | 0.009 mW | 0.036 mW | 0.032 mW | none |
+
+Settling is slowest at ss_cold, where the 1 um pull-downs of gain_control have the least gate drive
+over their raised threshold and an off gate takes longest to fall. No run at these corners failed.
+
