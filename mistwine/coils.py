@@ -38,6 +38,8 @@ GEOMETRY = {
                             coupling=0.0, lead_length_um=30.0, lead_width_um=15.0),
     "load_coil": Geometry(turns=3, outer_um=330, width_um=10.0, space_um=4.0,
                           coupling=0.5, lead_length_um=40.0, lead_width_um=10.0),
+    "tank_coils": Geometry(turns=2, outer_um=210, width_um=20.0, space_um=3.0,
+                           coupling=0.55, lead_length_um=20.0, lead_width_um=20.0),
 }
 
 # Modified Wheeler coefficients, octagonal
@@ -92,12 +94,14 @@ PLAIN_Q_TARGET = 14.98
 GATE_PORTS = ("in_p", "g_p", "in_n", "g_n", "vss")
 SOURCE_PORTS = ("s", "vss")
 LOAD_PORTS = ("out_p", "out_n", "ct", "vss")
+TANK_PORTS = ("tank_p", "tank_n", "ct", "vss")
 
 # Read-back windings as (input pin, return pin)
 WINDINGS = {
     "gate_coils": (("in_p", "g_p"), ("in_n", "g_n")),
     "plain_coils": (("in_p", "g_p"), ("in_n", "g_n")),
     "load_coil": (("out_p", "ct"), ("out_n", "ct")),
+    "tank_coils": (("tank_p", "ct"), ("tank_n", "ct")),
     "source_coil": (("s", "vss"),),
 }
 
@@ -526,23 +530,27 @@ def source_netlist(geometry, runs=None):
     return net
 
 
-def load_netlist(geometry, runs=None):
-    runs = load_runs() if runs is None else runs
+def centre_tapped_netlist(name, geometry, ends, runs):
+    """Two windings in series aiding from ends[0] to ends[1], with a centre tap at ct.
+
+    runs maps each end to its in-core sections (empty where the coil has no drawn core).
+    """
     l_half, length = split_spiral(geometry)
     r_lead, l_lead = lead_figures(geometry)
     width = geometry.width_um * 1e-6
     net = Netlist()
     r_path = SHEET_OHM * length / width + 2.0 * r_lead
-    check_q_floor("load_coil", l_half + 2.0 * l_lead, r_path)
+    check_q_floor(name, l_half + 2.0 * l_lead, r_path)
 
-    # Half A from out_p to the centre, half B from the centre to out_n
-    start = core_run(net, "out_p", runs["out_p"])
+    # Half A from the first end to the centre, half B from the centre to the second end
+    first_end, second_end = ends
+    start = core_run(net, first_end, runs[first_end])
     lead(net, "pi", start, "w1_head", geometry.lead_length_um, geometry.lead_width_um)
     first = winding(net, "w1", "w1_head", "centre", "vss", length, width, l_half,
-                    2.0 * r_lead + skin_share(runs["out_p"]))
+                    2.0 * r_lead + skin_share(runs[first_end]))
     second = winding(net, "w2", "centre", "w2_tail", "vss", length, width, l_half,
-                     2.0 * r_lead + skin_share(runs["out_n"]))
-    end = core_run(net, "out_n", runs["out_n"])
+                     2.0 * r_lead + skin_share(runs[second_end]))
+    end = core_run(net, second_end, runs[second_end])
     lead(net, "no", end, "w2_tail", geometry.lead_length_um, geometry.lead_width_um)
 
     # Centre tap lead carries common mode only
@@ -551,6 +559,18 @@ def load_netlist(geometry, runs=None):
     main = next(e for e in net.elements if e.name == first)
     net.coupling("K12", first, second, geometry.coupling * l_half / main.value)
     return net
+
+
+def load_netlist(geometry, runs=None):
+    runs = load_runs() if runs is None else runs
+    return centre_tapped_netlist("load_coil", geometry, ("out_p", "out_n"),
+                                 {"out_p": runs["out_p"], "out_n": runs["out_n"]})
+
+
+def tank_netlist(geometry):
+    # vco_core is not drawn yet, so the tank has no in-core runs
+    return centre_tapped_netlist("tank_coils", geometry, ("tank_p", "tank_n"),
+                                 {"tank_p": (), "tank_n": ()})
 
 
 # AC solution of a netlist, used by the fits
@@ -656,6 +676,7 @@ def design(runs=None):
 
     source = GEOMETRY["source_coil"]
     load = GEOMETRY["load_coil"]
+    tank = GEOMETRY["tank_coils"]
     return {
         "gate_coils": (GATE_PORTS, gate_net, [
             f"intertwined octagonal windings, {gate.turns:g} turns in all, outer {gate.outer_um:g} um,"
@@ -680,6 +701,12 @@ def design(runs=None):
             f" width {load.width_um:g} um, space {load.space_um:g} um, k {load.coupling:g}",
             runs_note("out_p", runs["out_p"]),
             runs_note("out_n", runs["out_n"]),
+        ]),
+        "tank_coils": (TANK_PORTS, tank_netlist(tank), [
+            f"intertwined centre-tapped octagonal windings, {tank.turns:g} turns in all,"
+            f" outer {tank.outer_um:g} um, width {tank.width_um:g} um, space {tank.space_um:g} um,"
+            f" k {tank.coupling:g}",
+            "no in-core runs: vco_core is not drawn yet",
         ]),
     }
 
@@ -853,6 +880,8 @@ def report(text=None, workdir=None, stream=sys.stdout):
         print(f"{name:12} " + " ".join(cells), file=stream)
     load = rows["load_coil"]
     print(f"\nload_coil out_p to out_n: {2.0 * load['l_dm'] * 1e9:.3f} nH", file=stream)
+    tank = rows["tank_coils"]
+    print(f"tank_coils tank_p to tank_n: {2.0 * tank['l_dm'] * 1e9:.3f} nH", file=stream)
     print(f"skin ladder fit error 0.5 to 20 GHz: {SKIN_FIT_ERROR * 100:.1f} %", file=stream)
     return rows
 

@@ -105,25 +105,27 @@ def test_failing_ngspice_run_raises(tmp_path):
 
 # Coupling sign
 
-def test_gate_coils_coupling_sign(text, tmp_path):
-    block = coils.subckt_of(text, "gate_coils")
-    readback = coils.read_pair(block, "gate_coils", coils.WINDINGS["gate_coils"], workdir=tmp_path)
-    figures = coils.check_coupling(readback, coils.GEOMETRY["gate_coils"].coupling)
-    print(f"L_self {figures['l_self'] * 1e9:.3f} L_dm {figures['l_dm'] * 1e9:.3f} "
+@pytest.mark.parametrize("name", ["gate_coils", "tank_coils"])
+def test_coupling_sign(text, tmp_path, name):
+    block = coils.subckt_of(text, name)
+    readback = coils.read_pair(block, name, coils.WINDINGS[name], workdir=tmp_path)
+    figures = coils.check_coupling(readback, coils.GEOMETRY[name].coupling)
+    print(f"{name}: L_self {figures['l_self'] * 1e9:.3f} L_dm {figures['l_dm'] * 1e9:.3f} "
           f"L_cm {figures['l_cm'] * 1e9:.3f} nH")
     assert figures["l_dm"] > figures["l_cm"]
 
 
-def test_reversed_winding_is_caught(text, tmp_path):
-    block = coils.subckt_of(text, "gate_coils")
+@pytest.mark.parametrize("name", ["gate_coils", "tank_coils"])
+def test_reversed_winding_is_caught(text, tmp_path, name):
+    block = coils.subckt_of(text, name)
     reversed_block, count = re.subn(r"^(Lw_w2) (\S+) (\S+) ", r"\1 \3 \2 ", block, flags=re.M)
     assert count == 1
-    readback = coils.read_pair(reversed_block, "gate_coils", coils.WINDINGS["gate_coils"],
-                               workdir=tmp_path)
+    readback = coils.read_pair(reversed_block, name, coils.WINDINGS[name], workdir=tmp_path)
     figures = readback.figures()
-    print(f"reversed: L_dm {figures['l_dm'] * 1e9:.3f} L_cm {figures['l_cm'] * 1e9:.3f} nH")
+    print(f"{name} reversed: L_dm {figures['l_dm'] * 1e9:.3f} L_cm {figures['l_cm'] * 1e9:.3f} nH")
+    assert figures["l_dm"] < figures["l_cm"]
     with pytest.raises(coils.CouplingError):
-        coils.check_coupling(readback, coils.GEOMETRY["gate_coils"].coupling)
+        coils.check_coupling(readback, coils.GEOMETRY[name].coupling)
 
 
 # Coil targets at 6 GHz
@@ -165,6 +167,27 @@ def test_source_and_load_targets(table):
     assert 0.0 < table["load_coil"]["k"] <= 0.6
 
 
+def test_tank_coils_targets(table):
+    row = table["tank_coils"]
+    print(f"tank_coils: L_diff {2.0 * row['l_dm'] * 1e9:.3f} nH, k {row['k']:.3f}, "
+          f"Q_self {row['q_self']:.2f}, Q_dm {row['q_dm']:.2f}")
+    assert 0.9e-9 <= 2.0 * row["l_dm"] <= 1.1e-9
+    assert 0.4 <= row["k"] <= 0.6
+    assert row["l_cm"] < row["l_self"] < row["l_dm"]
+    # The coupling raises the differential Q above a lone winding's
+    assert row["q_dm"] > 1.3 * row["q_self"]
+
+
+def test_tank_wheeler_by_hand():
+    # n = 2, 20 um wide at 3 um spacing in 210 um: d_in = 210 - 2 * (40 + 3) = 124 um
+    # d_avg = 167 um, rho = 86 / 334 = 0.25749
+    # L = 2.25 * 4 pi 1e-7 * 4 * 167e-6 / (1 + 3.55 * 0.25749) = 1.88871e-9 / 1.91407
+    #   = 0.98675e-9 H for the whole spiral, so L_self = 0.98675 / (2 * 1.55) = 0.31831 nH
+    l_self, _ = coils.split_spiral(coils.GEOMETRY["tank_coils"])
+    print(f"tank_coils L_self from Wheeler: {l_self * 1e9:.5f} nH")
+    assert l_self == pytest.approx(0.31831e-9, rel=1e-4)
+
+
 def test_q_floor_rejects_a_wide_trace():
     wide = dataclasses.replace(coils.GEOMETRY["gate_coils"], width_um=20.0, outer_um=400.0)
     with pytest.raises(coils.CoilDesignError, match="narrow the trace"):
@@ -187,7 +210,8 @@ def test_metal_resistors_scale_and_substrate_does_not(text):
 def test_subckt_ports(text):
     ports = re.findall(r"^\.subckt (.+)$", text, re.M)
     assert ports == ["gate_coils in_p g_p in_n g_n vss", "plain_coils in_p g_p in_n g_n vss",
-                     "source_coil s vss", "load_coil out_p out_n ct vss"]
+                     "source_coil s vss", "load_coil out_p out_n ct vss",
+                     "tank_coils tank_p tank_n ct vss"]
 
 
 def test_committed_file_is_regenerated_exactly(text):
