@@ -103,7 +103,9 @@ The iip3 bench runs the extracted core with the fingers that share their nets an
 one instance each (`benches/iip3_run.py`), which keeps the 1 ps step that the IM3 floor needs.
 Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one thread, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
-`.ci/run`, with both sign-off runs at the release bars, took CI_TIME on 8 cores.
+`.ci/run` on a clean clone with an empty HOME, with both sign-off runs at the release bars, took
+43 minutes 3 seconds on 8 cores that other simulations were sharing at the time, so it is an upper
+figure for the machine alone.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|

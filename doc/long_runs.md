@@ -57,16 +57,17 @@ The figures below are from the extracted core at tt, made by `make long-iip3`, w
 
 | Tones | IIP3, extracted core | Gain into the mixer gates, extracted core | IIP3, model |
 |---|---|---|---|
-| 5.50 and 5.55 GHz | -6.45 dBm | 29.45 dB | -6.65 dBm |
-| 6.00 and 6.05 GHz | -5.50 dBm | 28.71 dB | -6.82 dBm |
-| 6.50 and 6.55 GHz | -2.50 dBm | 26.12 dB | -4.69 dBm |
+| 5.50 and 5.55 GHz | -6.47 dBm | 29.20 dB | -6.65 dBm |
+| 6.00 and 6.05 GHz | -6.05 dBm | 28.86 dB | -7.06 dBm |
+| 6.50 and 6.55 GHz | -3.35 dBm | 26.73 dB | -5.32 dBm |
 
-The model follows the band's trend but reads 0.2 to 2.2 dB lower at tt, the most at 6.5 GHz, so
+The model follows the band's trend but reads 0.2 to 2.0 dB lower at tt, the most at 6.5 GHz, so
 it is the conservative figure across the band at this corner. At ff_hot_high the model reads higher
-than the iip3 bench (-6.3 against -8.2 dBm), and the IIP3 row is judged on the transistors.
+than the iip3 bench (-6.4 against -8.6 dBm), and the IIP3 row is judged on the transistors.
 
-The target took 111 s, 32 to 34 s for each pair. IIP3 is set at the output, so it falls as the gain
-into the mixer gates rises toward the low end of the band. Their sum stays between 23.0 and 23.6 dB.
+The target took about 3 minutes, 57 to 62 s for each pair, while other runs shared the machine.
+IIP3 is set at the output, so it falls as the gain into the mixer gates rises toward the low end
+of the band. Their sum stays between 22.7 and 23.4 dB.
 
 No run of either target has failed.
 
