@@ -22,29 +22,29 @@ The figures below are from the extracted core at tt, made by `make long-p1db`, w
 
 | Figure | Extracted core | Model |
 |---|---|---|
-| Small-signal gain into the mixer gates | 28.92 dB | 30.07 dB |
-| Input P1dB | -17.58 dBm | -16.38 dBm |
+| Small-signal gain into the mixer gates | 29.03 dB | 30.22 dB |
+| Input P1dB | -17.84 dBm | -16.58 dBm |
 
 | Available power | Gain, extracted core |
 |---|---|
-| -40 dBm | 28.924 dB |
-| -30 dBm | 28.899 dB |
-| -24 dBm | 28.799 dB |
-| -20 dBm | 28.466 dB |
-| -18 dBm | 28.042 dB |
-| -17 dBm | 27.759 dB |
-| -15 dBm | 27.086 dB |
-| -10 dBm | 24.879 dB |
+| -40 dBm | 29.025 dB |
+| -30 dBm | 28.999 dB |
+| -24 dBm | 28.889 dB |
+| -20 dBm | 28.525 dB |
+| -18 dBm | 28.072 dB |
+| -17 dBm | 27.775 dB |
+| -15 dBm | 27.079 dB |
+| -10 dBm | 24.868 dB |
 
-The whole target took 42 minutes, one ngspice run at a time on one thread each. Powers up to
--23 dBm took 31 to 47 s each, and from -21 dBm upward 164 to 198 s each, because ngspice cuts its
-step below 1 ps there. The 20 ns window held 20,000 time points at -40 dBm and 67,000 to 94,000 from
--21 dBm upward. Allow an hour for the target (the bench's own limit is 90 minutes).
+The whole target took 81 minutes, one ngspice run at a time on one thread each, while other
+simulations shared the machine (alone, on the core before the redraw, it took 42 minutes). Powers
+from -21 dBm upward take several times longer than the lower ones, because ngspice cuts its step
+below 1 ps there. Allow an hour and a half for the target (the bench's own limit is 90 minutes).
 The specification's stretch row holds the model's P1dB to -18 dBm, and the transistors clear it by
-0.4 dB at tt. The model reads P1dB 1.2 dB higher than the transistors here. Its gain into the mixer
-gates is 1.15 dB higher, and it takes the output's 1 dB compression at a fixed vdd - 0.2 V, which
-the transistors do not reach, so the stretch row's margin on the model (1.6 dB at ss_cold) is wider
-than on the transistors.
+0.16 dB at tt. The model reads P1dB 1.3 dB higher than the transistors here. Its gain into the
+mixer gates is 1.2 dB higher, and it takes the output's 1 dB compression at a fixed vdd - 0.2 V,
+which the transistors do not reach, so the stretch row's margin on the model (0.6 dB at ss_cold)
+is wider than on the transistors.
 
 ## IIP3 across the band
 
