@@ -1,0 +1,289 @@
+"""VCO band table from one stepped transient"""
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import iip3_run  # noqa: E402
+from iip3_run import BenchError  # noqa: E402
+from mistwine import oscillation, rf  # noqa: E402
+
+DECK = ROOT / "benches" / "vco_band.sp"
+MACRO = ROOT / "circuits" / "mistwine_vco.spice"
+KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SUPPLY_NETS = {"vss": "0", "0": "0", "gnd": "0"}
+
+# Steps of the deck, handed to it
+HOLD = 5e-9
+EDGE = 300e-12
+PUSH = 0.1
+BANDS = 8
+STEPS = 2 * BANDS + 2
+
+# Part of each hold left out while the tank and vtune settle
+SETTLE = 2.5e-9
+
+# Pins of mistwine_vco as the deck connects them
+TOP_NETS = {"lo_p": "lo_p", "lo_n": "lo_n", "vtune": "vtune", "band2": "band2", "band1": "band1",
+            "band0": "band0", "pd": "pd", "vdd": "vdd_die", "vss": "0"}
+
+
+# Netlist reading
+
+def subcircuits(text):
+    """{name: (pins, body lines)} of every .subckt in text, names lowercased."""
+    found, current = {}, None
+    for line in iip3_run.logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            pins = [field.lower() for field in fields[2:] if "=" not in field]
+            current = (fields[1].lower(), pins, [])
+        elif keyword == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current and not keyword.startswith("."):
+            current[2].append(line)
+    return found
+
+
+def instance(line):
+    """(name, nodes, subcircuit) of an X line, or None for any other element."""
+    fields = [field for field in line.split("$")[0].split() if field]
+    if not fields or fields[0][0] not in "Xx":
+        return None
+    positional = [field.lower() for field in fields[1:] if "=" not in field]
+    if len(positional) < 2:
+        raise BenchError(f"instance line without nodes and a subcircuit: {line}")
+    return fields[0].lower(), positional[:-1], positional[-1]
+
+
+def node_path(prefix, node, mapping):
+    """Hierarchical ngspice name of a node seen inside the instance at prefix."""
+    if node in mapping:
+        return mapping[node]
+    if node in SUPPLY_NETS:
+        return SUPPLY_NETS[node]
+    return f"{prefix}.{node}"
+
+
+def core_devices(cells, top="mistwine_vco", core="vco_core", dut="xdut"):
+    """{device path: four terminal nets} of every kit MOS device inside vco_core, however deep."""
+    if top not in cells or core not in cells:
+        raise BenchError(f"the netlist defines no .subckt {top if top not in cells else core}")
+    top_pins, top_body = cells[top]
+    top_map = {pin: TOP_NETS[pin] for pin in top_pins}
+    cores = [found for found in map(instance, top_body) if found and found[2] == core]
+    if len(cores) != 1:
+        raise BenchError(f"{top} holds {len(cores)} instances of {core}, not one")
+    name, nodes, _ = cores[0]
+    pins = cells[core][0]
+    if len(nodes) != len(pins):
+        raise BenchError(f"{name} connects {len(nodes)} nodes to the {len(pins)} pins of {core}")
+    mapping = {pin: node_path(dut, node, top_map) for pin, node in zip(pins, nodes)}
+
+    devices = {}
+
+    def walk(prefix, cell, mapping):
+        for line in cells[cell][1]:
+            found = instance(line)
+            if not found:
+                continue
+            child, nodes, model = found
+            paths = [node_path(prefix, node, mapping) for node in nodes]
+            if model in KIT_MOS:
+                devices[f"{prefix}.{child}"] = paths[:4]
+            elif model in cells:
+                walk(f"{prefix}.{child}", model, dict(zip(cells[model][0], paths)))
+
+    walk(f"{dut}.{name}", core, mapping)
+    if not devices:
+        raise BenchError(f"{core} holds no sg13_lv device")
+    return devices
+
+
+def tank_nets(cells, top="mistwine_vco", core="vco_core", dut="xdut"):
+    """Hierarchical names of the nets on vco_core's tank_p and tank_n pins."""
+    top_pins, top_body = cells[top]
+    top_map = {pin: TOP_NETS[pin] for pin in top_pins}
+    for found in map(instance, top_body):
+        if found and found[2] == core:
+            pins = dict(zip(cells[core][0], found[1]))
+            return tuple(node_path(dut, pins[pin], top_map) for pin in ("tank_p", "tank_n"))
+    raise BenchError(f"{top} holds no instance of {core}")
+
+
+# Deck
+
+def macro_text(netlist):
+    """mistwine_vco and the blocks it includes, with vco_core taken from the sign-off netlist."""
+    lines = []
+    for line in MACRO.read_text().splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if not found:
+            lines.append(line)
+            continue
+        name = found.group(1).strip("\"'")
+        if pathlib.Path(name).name == "vco_core.spice":
+            lines.append(f".include {netlist}")
+            continue
+        for base in (MACRO.parent, ROOT):
+            if (base / name).is_file():
+                lines.append(f".include {base / name}")
+                break
+        else:
+            raise BenchError(f"{MACRO.name} includes {name}, which is missing")
+    return "\n".join(lines) + "\n"
+
+
+def all_text(macro):
+    """The macro's text with every file it includes, for reading subcircuits."""
+    texts = [macro]
+    for name in re.findall(r"^\s*\.include\s+(\S+)", macro, re.M | re.I):
+        texts.append(pathlib.Path(name).read_text())
+    return "\n".join(texts)
+
+
+def stress_lines(devices, last_time):
+    """Control lines that echo the peak voltage between each pair of a device's terminals."""
+    lines = [f"let before_push = time lt {last_time:.6g}"]
+    for device, terminals in devices.items():
+        waves = [f"v({node})" if node != "0" else "0" for node in terminals]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                if terminals[first] == terminals[second]:
+                    continue
+                lines.append(f"let pair = vecmax(abs({waves[first]} - {waves[second]}) * before_push)")
+                lines.append(f'echo "stress {device} $&pair"')
+    return lines
+
+
+def deck_text(header, macro, devices, tanks, params):
+    body = iip3_run.bench_body(DECK, params).replace(".include circuits/mistwine_vco.spice", "")
+    body = body.replace("xdut.tank_p", tanks[0]).replace("xdut.tank_n", tanks[1])
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+
+    # Save the core's terminals and echo the stress after the run
+    extra_save = "save " + " ".join(f"v({node})" for node in nodes)
+    last_time = 2 * BANDS * HOLD
+    body = re.sub(r"^(tran .*)$", lambda match: extra_save + "\n" + match.group(1) + "\n"
+                  + "\n".join(stress_lines(devices, last_time)), body, count=1, flags=re.M)
+    return f"Mistwine VCO band table\n.include {header}\n{macro}\n{body}"
+
+
+# Figures
+
+def read_stress(log):
+    text = pathlib.Path(log).read_text()
+    found = re.findall(r"^stress (\S+) ([-+0-9.eE]+)\s*$", text, re.M)
+    if not found:
+        raise BenchError(f"{log} holds no stress figures")
+    stress = {}
+    for device, value in found:
+        stress[device] = max(stress.get(device, 0.0), float(value))
+    return stress
+
+
+def windows():
+    edges = np.arange(STEPS) * HOLD
+    return oscillation.step_windows(edges, STEPS * HOLD, SETTLE)
+
+
+def figures(data, vdd):
+    print(f"reading {data}")
+    time_s, (tank, tank_cm, lo_p, lo_n, supply) = rf.read_wrdata_waves(
+        data, ["tank", "tank_cm", "v(lo_p)", "v(lo_n)", "i_supply"])
+    held = windows()
+    vtune_low, vtune_high = 0.1, vdd - 0.1
+
+    # Frequency and LO swing in each held step
+    freqs = oscillation.step_frequencies(time_s, tank, held, level=0.0)
+    swing_p = oscillation.step_swings(time_s, lo_p, held)
+    swing_n = oscillation.step_swings(time_s, lo_n, held)
+    cm = np.array([np.mean(tank_cm[(time_s >= begin) & (time_s <= end)]) for begin, end in held])
+
+    # Band table at the two vtune ends
+    table = freqs[:2 * BANDS].reshape(BANDS, 2)
+    print("band  vtune low (GHz)  vtune high (GHz)  Kvco (MHz/V)  LO swing (V pp)  tank cm (V)")
+    kvcos = []
+    for band, (low, high) in enumerate(table):
+        kvco = oscillation.kvco((low, high), (vtune_low, vtune_high))
+        kvcos.append(kvco)
+        swing = min(swing_p[2 * band:2 * band + 2].min(), swing_n[2 * band:2 * band + 2].min())
+        print(f"{band:4d}  {low / 1e9:15.4f}  {high / 1e9:16.4f}  {kvco / 1e6:12.1f}  {swing:15.3f}"
+              f"  {cm[2 * band:2 * band + 2].mean():11.4f}")
+    overlaps = oscillation.band_overlaps(table)
+    print("overlap of neighbouring bands: " + " ".join(f"{value:.2f}" for value in overlaps))
+
+    # Pushing from the repeated band 0 holds
+    pushes = (freqs[2 * BANDS:] - freqs[:2]) / PUSH
+    kvcos = np.array(kvcos)
+    return {
+        "f_low_ghz": table[-1].min() / 1e9,
+        "f_high_ghz": table[0].max() / 1e9,
+        "overlap_min": overlaps.min(),
+        "lo_swing_min_v": min(swing_p[:2 * BANDS].min(), swing_n[:2 * BANDS].min()),
+        "kvco_min_mhz_per_v": kvcos[np.argmin(np.abs(kvcos))] / 1e6,
+        "kvco_max_mhz_per_v": kvcos[np.argmax(np.abs(kvcos))] / 1e6,
+        "pushing_mhz_per_v": pushes[np.argmax(np.abs(pushes))] / 1e6,
+        "tank_cm_v": cm[:2 * BANDS].mean(),
+        "power_mw": np.mean([supply[(time_s >= begin) & (time_s <= end)].mean()
+                             for begin, end in held[:2 * BANDS]]) * vdd * 1e3,
+    }
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        header, netlist, run = iip3_run.signoff_paths()
+        if "SIGNOFF_VDD" not in os.environ:
+            raise BenchError("SIGNOFF_VDD is not set; run this through signoff")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if not MACRO.is_file():
+            raise BenchError(f"{MACRO} is missing")
+
+        # Fold the core's parallel devices and find its terminals
+        merged, count = iip3_run.merge_fingers(netlist.read_text())
+        print(f"merged {iip3_run.count_mos(netlist.read_text())} MOS instances of {netlist.name} into {count}")
+        (run / "vco_core_merged.spice").write_text(merged)
+        macro = macro_text(run / "vco_core_merged.spice")
+        cells = subcircuits(all_text(macro))
+        devices = core_devices(cells)
+        tanks = tank_nets(cells)
+        print(f"stress on {len(devices)} devices of vco_core, tank on {tanks[0]} and {tanks[1]}")
+
+        params = {"hold": HOLD, "edge": EDGE, "push": PUSH, "steps": STEPS}
+        deck = run / "vco_band_run.sp"
+        deck.write_text(deck_text(header, macro, devices, tanks, params))
+
+        # Step every band and both vtune ends in one transient
+        print(f"running ngspice on {deck}")
+        start = time.monotonic()
+        iip3_run.run_ngspice(deck, run / "vco_band.data", run / "ngspice.log")
+        print(f"transient took {time.monotonic() - start:.0f} s")
+        results = figures(run / "vco_band.data", vdd)
+
+        # Report the worst device
+        stress = read_stress(run / "ngspice.log")
+        worst = max(stress, key=stress.get)
+        print(f"largest stress on {worst}")
+        results["stress_max_v"] = stress[worst]
+    except (BenchError, OSError, ValueError) as error:
+        print(f"vco_band_run: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
