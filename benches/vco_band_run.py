@@ -205,9 +205,16 @@ def figures(data, vdd):
     vtune_low, vtune_high = 0.1, vdd - 0.1
 
     # Frequency and LO swing in each held step
-    freqs = oscillation.step_frequencies(time_s, tank, held, level=0.0)
-    swing_p = oscillation.step_swings(time_s, lo_p, held)
-    swing_n = oscillation.step_swings(time_s, lo_n, held)
+    freqs, swing_p, swing_n = [], [], []
+    for step, window in enumerate(held):
+        try:
+            freqs.append(oscillation.step_frequencies(time_s, tank, [window], level=0.0)[0])
+            swing_p.append(oscillation.step_swings(time_s, lo_p, [window])[0])
+            swing_n.append(oscillation.step_swings(time_s, lo_n, [window])[0])
+        except oscillation.OscillationError as error:
+            raise BenchError(f"step {step} (band {step // 2 % BANDS}, vtune {('low', 'high')[step % 2]}, "
+                             f"{window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns): {error}") from error
+    freqs, swing_p, swing_n = np.array(freqs), np.array(swing_p), np.array(swing_n)
     cm = np.array([np.mean(tank_cm[(time_s >= begin) & (time_s <= end)]) for begin, end in held])
 
     # Band table at the two vtune ends

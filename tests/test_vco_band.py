@@ -101,5 +101,17 @@ def test_figures_of_a_missing_or_short_run_raise(tmp_path):
     with pytest.raises(FileNotFoundError):
         vco_band_run.figures(tmp_path / "missing.data", 1.2)
     data = stepped_run(tmp_path / "short.data", band_freqs()[:10])
-    with pytest.raises(ValueError):
+    with pytest.raises((ValueError, BenchError)):
+        vco_band_run.figures(data, 1.2)
+
+
+def test_a_step_without_oscillation_names_its_band(tmp_path):
+    freqs = band_freqs()
+    data = stepped_run(tmp_path / "dead.data", freqs)
+    table = np.loadtxt(data, skiprows=1)
+    hold = vco_band_run.HOLD
+    dead = (table[:, 0] >= 9 * hold) & (table[:, 0] < 10 * hold)
+    table[dead, 1] = 0.0
+    np.savetxt(data, table, header="time tank tank_cm v(lo_p) v(lo_n) i_supply", comments="")
+    with pytest.raises(BenchError, match="band 4, vtune high"):
         vco_band_run.figures(data, 1.2)
