@@ -1,0 +1,23 @@
+* VCO bias
+.include gm_reference.spice
+
+.subckt vco_bias ibias vvar vmid pd vdd vss
+
+* Tail reference
+* The amplifier's constant-gm reference, 0.12 mA in a 40/1 um diode. The tail copies it 25 times.
+Xreference ibias pd vdd vss gm_reference
+
+* Varactor gate bias
+* A quarter of vdd, near 0.3 V, puts the varactors' C-V step near vtune = 0.8 V.
+XRvar_top_1 vdd var_mid vss rppd w=0.5u l=100u b=0
+XRvar_top_2 var_mid var_low vss rppd w=0.5u l=100u b=0
+XRvar_top_3 var_low vvar vss rppd w=0.5u l=100u b=0
+XRvar_bottom vvar vss vss rppd w=0.5u l=100u b=0
+XCvar vvar vss cap_cmim w=20u l=20u
+
+* Bank park level
+* Half of vdd keeps an off switch node's peak below 1.2 V from any terminal.
+XRmid_top vdd vmid vss rppd w=0.5u l=200u b=0
+XRmid_bottom vmid vss vss rppd w=0.5u l=200u b=0
+XCmid vmid vss cap_cmim w=20u l=20u
+.ends vco_bias

@@ -1,0 +1,166 @@
+* VCO core
+.subckt vco_core tank_p tank_n vtune band2 band1 band0 pd ibias vvar vmid vdd vss
+
+* Cross-coupled pair
+* 100 um a side gives 13 mS at 1.57 mA at tt, 2.5 times 2/R_p (R_p about 390 ohm at 5.1 GHz).
+* The wells sit on the common source, so drain to well stays near 1.2 V while the tank swings
+* below vss. Five instances a side keep the RF model's fixed gate resistance near 5 ohm.
+XMpair_p_1 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_p_2 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_p_3 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_p_4 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_p_5 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_n_1 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_n_2 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_n_3 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_n_4 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+XMpair_n_5 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+
+* Tail
+* 25 times the reference's 40/1 um diode, about 3 mA at tt. L = 1 um for output resistance.
+XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
+XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
+
+* Tail filters
+* 10 kohm and 0.6 pF on the gate, a corner near 27 MHz that settles within the start-up budget.
+* The source capacitor to vdd shunts the tail's noise at twice the tank frequency.
+XRtail ibias tail_gate vss rppd w=0.5u l=20u b=0
+XCtail_gate tail_gate vdd cap_cmim w=20u l=20u
+XCtail_source source vdd cap_cmim w=25u l=25u
+
+* Power-down
+* pd lifts the tail gate to vdd here, since the reference alone would release it through Rtail.
+XMpd_inv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd_inv_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtail_off tail_gate pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* Fixed tank capacitor
+* 156 fF across the tank brings band 0 down to about 7.0 GHz at tt.
+XCfixed tank_p tank_n cap_cmim w=10.2u l=10.2u
+
+* Varactor coupling and gate bias
+* 1.9 pF a side, about five times the varactors' largest capacitance. The gates sit at vvar
+* (about 0.3 V) through 41 kohm, so gate to well stays near 1.45 V at the swing's low peak.
+XCcouple_p tank_p var_p cap_cmim w=36u l=36u
+XCcouple_n tank_n var_n cap_cmim w=36u l=36u
+XRvar_p vvar var_p vss rppd w=0.5u l=80u b=0
+XRvar_n vvar var_n vss rppd w=0.5u l=80u b=0
+
+* Varactors
+* Inversion-mode PMOS with the well on vdd and source and drain on vtune. The gate never rises
+* above the well, so the device never accumulates, and its C-V step lies near vtune = 0.8 V.
+* L = 0.2 um trades capacitance ratio (2.2) against channel Q. Small instances keep the RF
+* model's fixed gate resistance from spoiling Q. About 110 fF of differential swing at tt.
+XMvar_p_1 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_2 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_3 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_4 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_5 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_6 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_7 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_8 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_9 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_10 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_11 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_12 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_13 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_14 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_15 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_16 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_17 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_18 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_19 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_20 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_21 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_22 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_23 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p_24 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_1 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_2 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_3 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_4 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_5 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_6 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_7 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_8 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_9 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_10 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_11 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_12 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_13 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_14 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_15 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_16 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_17 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_18 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_19 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_20 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_21 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_22 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_23 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_n_24 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+
+* Band bank
+* A high bit closes its switch and parks its nodes at vss. A low bit opens the switch and parks the
+* nodes at vmid (vdd/2), so an off node peaks near 1.1 V from the switch's gate and body. Only
+* cmim plates touch the tank. The LSB is about 48 fF differential at tt.
+
+* Bank bit 0
+* 72 um2 a side, a 20 um switch
+XCbank0_p tank_p bank0_p cap_cmim w=8.5u l=8.5u
+XCbank0_n tank_n bank0_n cap_cmim w=8.5u l=8.5u
+XMsw0_1 bank0_p bit0 bank0_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw0_2 bank0_p bit0 bank0_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XRbank0_p bank0_p park0 vss rppd w=0.5u l=80u b=0
+XRbank0_n bank0_n park0 vss rppd w=0.5u l=80u b=0
+
+* Drive bit 0
+XMinv0_p bit0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMinv0_n bit0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdrv0_p bit0 bit0_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdrv0_n bit0 bit0_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMpark0_p park0 bit0 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpark0_n park0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Bank bit 1
+* 144 um2 a side, a 40 um switch
+XCbank1_p tank_p bank1_p cap_cmim w=12u l=12u
+XCbank1_n tank_n bank1_n cap_cmim w=12u l=12u
+XMsw1_1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw1_2 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw1_3 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw1_4 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XRbank1_p bank1_p park1 vss rppd w=0.5u l=80u b=0
+XRbank1_n bank1_n park1 vss rppd w=0.5u l=80u b=0
+
+* Drive bit 1
+XMinv1_p bit1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMinv1_n bit1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdrv1_p bit1 bit1_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdrv1_n bit1 bit1_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMpark1_p park1 bit1 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpark1_n park1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Bank bit 2
+* 289 um2 a side, an 80 um switch
+XCbank2_p tank_p bank2_p cap_cmim w=17u l=17u
+XCbank2_n tank_n bank2_n cap_cmim w=17u l=17u
+XMsw2_1 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_3 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_4 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_5 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_6 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_7 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_8 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XRbank2_p bank2_p park2 vss rppd w=0.5u l=80u b=0
+XRbank2_n bank2_n park2 vss rppd w=0.5u l=80u b=0
+
+* Drive bit 2
+XMinv2_p bit2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMinv2_n bit2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMdrv2_p bit2 bit2_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdrv2_n bit2 bit2_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMpark2_p park2 bit2 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpark2_n park2 bit2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends vco_core
