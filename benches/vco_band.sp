@@ -4,17 +4,18 @@ Mistwine VCO band table
 .param coil_metal_r=1.0
 
 * Step timing
-* band counts up from 0 to 7 every two holds with vtune low then high in each band, and the two holds
-* of band 0 are repeated at the end with vdd raised by push for the pushing figure.
+* Each band runs as its own transient from its own operating point, since an opened bank bit parks
+* its nodes through tens of kohm and takes tens of ns to settle after a band edge. vtune steps from
+* low to high halfway through each run, and band 0 runs once more with vdd raised by push for the
+* pushing figure.
 .param hold=5n
 .param edge=300p
 .param push=0.1
-.param steps=18
 .param vtune_low=0.1
 .param vtune_high={vdd - 0.1}
-.param stop={steps*hold}
-.csparam tran_stop={stop}
-.csparam push_start={16*hold}
+.csparam tran_stop={2*hold}
+.csparam vdd_level={vdd}
+.csparam push_level={vdd + push}
 
 * Initial coil current
 * Holding tank_p and tank_n a few mV apart through the op sets a circulating current of about 23 mA
@@ -24,17 +25,17 @@ Mistwine VCO band table
 .ic v(xdut.tank_p)={tank_ic} v(xdut.tank_n)={-tank_ic}
 
 * Supply through the package
-Vsupply vbat 0 pwl(0 {vdd} {16*hold - edge} {vdd} {16*hold} {vdd + push})
+Vsupply vbat 0 dc {vdd}
 Rpkg vbat vpkg 0.2
 Lpkg vpkg vdd_die 1n
 
-* Control drivers
-* The drivers have their own supply, so i(vsupply) carries the macro's current alone. Each control
-* edge is 300 ps behind 1 kohm, and two small inverters give edges near 200 ps.
+* Band drivers
+* The drivers have their own supply, so i(vsupply) carries the macro's current alone. Each band bit
+* comes from a level behind 1 kohm and two small inverters, set for each run below.
 Vdriver vdrv 0 {vdd}
-Vband0 band0_ctl 0 pulse(0 {vdd} {2*hold} {edge} {edge} {2*hold - edge} {4*hold})
-Vband1 band1_ctl 0 pulse(0 {vdd} {4*hold} {edge} {edge} {4*hold - edge} {8*hold})
-Vband2 band2_ctl 0 pulse(0 {vdd} {8*hold} {edge} {edge} {8*hold - edge} {16*hold})
+Vband0 band0_ctl 0 dc 0
+Vband1 band1_ctl 0 dc 0
+Vband2 band2_ctl 0 dc 0
 Rband0 band0_ctl band0_in 1k
 Rband1 band1_ctl band1_in 1k
 Rband2 band2_ctl band2_in 1k
@@ -56,7 +57,7 @@ Vpd pd_ctl 0 0
 Rpd pd_ctl pd 1k
 
 * vtune from a loop filter's output resistance
-Vtune tune_ctl 0 pulse({vtune_low} {vtune_high} {hold} {edge} {edge} {hold - edge} {2*hold})
+Vtune tune_ctl 0 pwl(0 {vtune_low} {hold} {vtune_low} {hold + edge} {vtune_high})
 Rtune tune_ctl vtune 1k
 
 * VCO into the mixer gates
@@ -69,12 +70,38 @@ Xmixer lo_p lo_n vdd_die 0 mixer_quad
 
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsupply)
+set wr_singlescale
+set wr_vecnames
+
+* Run every band, band[2:0] counting up
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      let level = $bit2 * vdd_level
+      alter vband2 dc = $&level
+      let level = $bit1 * vdd_level
+      alter vband1 dc = $&level
+      let level = $bit0 * vdd_level
+      alter vband0 dc = $&level
+      tran 2p $&tran_stop 0 2p
+      let tank = v(xdut.tank_p) - v(xdut.tank_n)
+      let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
+      let i_supply = -i(vsupply)
+      wrdata vco_band_{$bit2}{$bit1}{$bit0}.data tank tank_cm v(lo_p) v(lo_n) i_supply
+      destroy all
+    end
+  end
+end
+
+* Run band 0 again with vdd raised
+alter vband2 dc = 0
+alter vband1 dc = 0
+alter vband0 dc = 0
+alter vsupply dc = $&push_level
 tran 2p $&tran_stop 0 2p
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
 let i_supply = -i(vsupply)
-set wr_singlescale
-set wr_vecnames
-wrdata vco_band.data tank tank_cm v(lo_p) v(lo_n) i_supply
+wrdata vco_band_push.data tank tank_cm v(lo_p) v(lo_n) i_supply
 .endc
 .end

@@ -24,7 +24,6 @@ HOLD = 5e-9
 EDGE = 300e-12
 PUSH = 0.1
 BANDS = 8
-STEPS = 2 * BANDS + 2
 
 # Part of each hold left out while the tank and vtune settle
 SETTLE = 2.5e-9
@@ -152,16 +151,16 @@ def all_text(macro):
     return "\n".join(texts)
 
 
-def stress_lines(devices, last_time):
+def stress_lines(devices):
     """Control lines that echo the peak voltage between each pair of a device's terminals."""
-    lines = [f"let before_push = time lt {last_time:.6g}"]
+    lines = []
     for device, terminals in devices.items():
         waves = [f"v({node})" if node != "0" else "0" for node in terminals]
         for first in range(4):
             for second in range(first + 1, 4):
                 if terminals[first] == terminals[second]:
                     continue
-                lines.append(f"let pair = vecmax(abs({waves[first]} - {waves[second]}) * before_push)")
+                lines.append(f"let pair = vecmax(abs({waves[first]} - {waves[second]}))")
                 lines.append(f'echo "stress {device} $&pair"')
     return lines
 
@@ -171,11 +170,12 @@ def deck_text(header, macro, devices, tanks, params):
     body = body.replace("xdut.tank_p", tanks[0]).replace("xdut.tank_n", tanks[1])
     nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
 
-    # Save the core's terminals and echo the stress after the run
+    # Save the core's terminals and echo the stress after each band's run
     extra_save = "save " + " ".join(f"v({node})" for node in nodes)
-    last_time = 2 * BANDS * HOLD
-    body = re.sub(r"^(tran .*)$", lambda match: extra_save + "\n" + match.group(1) + "\n"
-                  + "\n".join(stress_lines(devices, last_time)), body, count=1, flags=re.M)
+    body = re.sub(r"^save .*$", lambda match: match.group(0) + "\n" + extra_save, body, count=1, flags=re.M)
+    body = re.sub(r"^(\s*)(tran .*)$", lambda match: match.group(0) + "\n"
+                  + "\n".join(match.group(1) + line for line in stress_lines(devices)),
+                  body, count=1, flags=re.M)
     return f"Mistwine VCO band table\n.include {header}\n{macro}\n{body}"
 
 
@@ -192,58 +192,62 @@ def read_stress(log):
     return stress
 
 
-def windows():
-    edges = np.arange(STEPS) * HOLD
-    return oscillation.step_windows(edges, STEPS * HOLD, SETTLE)
+def band_files(run):
+    """Data files of the band runs in band order, and of the pushed run."""
+    return ([run / f"vco_band_{band:03b}.data" for band in range(BANDS)], run / "vco_band_push.data")
 
 
-def figures(data, vdd):
-    print(f"reading {data}")
+def run_figures(path):
+    """Frequency, least LO swing of either side, tank common mode and supply current in each hold."""
     time_s, (tank, tank_cm, lo_p, lo_n, supply) = rf.read_wrdata_waves(
-        data, ["tank", "tank_cm", "v(lo_p)", "v(lo_n)", "i_supply"])
-    held = windows()
-    vtune_low, vtune_high = 0.1, vdd - 0.1
-
-    # Frequency and LO swing in each held step
-    freqs, swing_p, swing_n = [], [], []
+        path, ["tank", "tank_cm", "v(lo_p)", "v(lo_n)", "i_supply"])
+    held = oscillation.step_windows([0.0, HOLD], 2 * HOLD, SETTLE)
+    rows = []
     for step, window in enumerate(held):
         try:
-            freqs.append(oscillation.step_frequencies(time_s, tank, [window], level=0.0)[0])
-            swing_p.append(oscillation.step_swings(time_s, lo_p, [window])[0])
-            swing_n.append(oscillation.step_swings(time_s, lo_n, [window])[0])
+            inside = (time_s >= window[0]) & (time_s <= window[1])
+            rows.append((oscillation.step_frequencies(time_s, tank, [window], level=0.0)[0],
+                         min(oscillation.step_swings(time_s, lo_p, [window])[0],
+                             oscillation.step_swings(time_s, lo_n, [window])[0]),
+                         tank_cm[inside].mean(), supply[inside].mean()))
         except oscillation.OscillationError as error:
-            raise BenchError(f"step {step} (band {step // 2 % BANDS}, vtune {('low', 'high')[step % 2]}, "
-                             f"{window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns): {error}") from error
-    freqs, swing_p, swing_n = np.array(freqs), np.array(swing_p), np.array(swing_n)
-    cm = np.array([np.mean(tank_cm[(time_s >= begin) & (time_s <= end)]) for begin, end in held])
+            raise BenchError(f"{path.name}, vtune {('low', 'high')[step]} ({window[0] * 1e9:.1f} to "
+                             f"{window[1] * 1e9:.1f} ns): {error}") from error
+    return np.array(rows)
+
+
+def figures(run, vdd):
+    bands, pushed = band_files(run)
+    print(f"reading {len(bands) + 1} runs in {run}")
+    rows = np.array([run_figures(path) for path in bands])
+    push_rows = run_figures(pushed)
+    vtune_low, vtune_high = 0.1, vdd - 0.1
 
     # Band table at the two vtune ends
-    table = freqs[:2 * BANDS].reshape(BANDS, 2)
+    table = rows[:, :, 0]
     print("band  vtune low (GHz)  vtune high (GHz)  Kvco (MHz/V)  LO swing (V pp)  tank cm (V)")
     kvcos = []
     for band, (low, high) in enumerate(table):
         kvco = oscillation.kvco((low, high), (vtune_low, vtune_high))
         kvcos.append(kvco)
-        swing = min(swing_p[2 * band:2 * band + 2].min(), swing_n[2 * band:2 * band + 2].min())
-        print(f"{band:4d}  {low / 1e9:15.4f}  {high / 1e9:16.4f}  {kvco / 1e6:12.1f}  {swing:15.3f}"
-              f"  {cm[2 * band:2 * band + 2].mean():11.4f}")
+        print(f"{band:4d}  {low / 1e9:15.4f}  {high / 1e9:16.4f}  {kvco / 1e6:12.1f}"
+              f"  {rows[band, :, 1].min():15.3f}  {rows[band, :, 2].mean():11.4f}")
     overlaps = oscillation.band_overlaps(table)
     print("overlap of neighbouring bands: " + " ".join(f"{value:.2f}" for value in overlaps))
 
-    # Pushing from the repeated band 0 holds
-    pushes = (freqs[2 * BANDS:] - freqs[:2]) / PUSH
+    # Pushing from band 0 at both vtune ends
+    pushes = (push_rows[:, 0] - table[0]) / PUSH
     kvcos = np.array(kvcos)
     return {
         "f_low_ghz": table[-1].min() / 1e9,
         "f_high_ghz": table[0].max() / 1e9,
         "overlap_min": overlaps.min(),
-        "lo_swing_min_v": min(swing_p[:2 * BANDS].min(), swing_n[:2 * BANDS].min()),
+        "lo_swing_min_v": rows[:, :, 1].min(),
         "kvco_min_mhz_per_v": kvcos[np.argmin(np.abs(kvcos))] / 1e6,
         "kvco_max_mhz_per_v": kvcos[np.argmax(np.abs(kvcos))] / 1e6,
         "pushing_mhz_per_v": pushes[np.argmax(np.abs(pushes))] / 1e6,
-        "tank_cm_v": cm[:2 * BANDS].mean(),
-        "power_mw": np.mean([supply[(time_s >= begin) & (time_s <= end)].mean()
-                             for begin, end in held[:2 * BANDS]]) * vdd * 1e3,
+        "tank_cm_v": rows[:, :, 2].mean(),
+        "power_mw": rows[:, :, 3].mean() * vdd * 1e3,
     }
 
 
@@ -267,16 +271,18 @@ def main():
         tanks = tank_nets(cells)
         print(f"stress on {len(devices)} devices of vco_core, tank on {tanks[0]} and {tanks[1]}")
 
-        params = {"hold": HOLD, "edge": EDGE, "push": PUSH, "steps": STEPS}
+        params = {"hold": HOLD, "edge": EDGE, "push": PUSH}
         deck = run / "vco_band_run.sp"
         deck.write_text(deck_text(header, macro, devices, tanks, params))
 
-        # Step every band and both vtune ends in one transient
+        # Run every band and both vtune ends
+        for path in band_files(run)[0]:
+            path.unlink(missing_ok=True)
         print(f"running ngspice on {deck}")
         start = time.monotonic()
-        iip3_run.run_ngspice(deck, run / "vco_band.data", run / "ngspice.log")
+        iip3_run.run_ngspice(deck, band_files(run)[1], run / "ngspice.log")
         print(f"transient took {time.monotonic() - start:.0f} s")
-        results = figures(run / "vco_band.data", vdd)
+        results = figures(run, vdd)
 
         # Report the worst device
         stress = read_stress(run / "ngspice.log")

@@ -59,59 +59,60 @@ def test_stress_takes_the_worst_pair_in_either_order(tmp_path):
         vco_band_run.read_stress(log)
 
 
-# Figures from a stepped run
+# Figures from the band runs
 
-def stepped_run(path, freqs, vdd=1.2, swing=0.9, step=4e-12):
+def band_run(path, freqs, swing=0.9, step=4e-12):
     hold = vco_band_run.HOLD
-    time = np.arange(0.0, hold * len(freqs) + step / 2, step)
-    index = np.minimum((time // hold).astype(int), len(freqs) - 1)
-    phase = 2 * np.pi * np.cumsum(np.take(freqs, index)) * step
+    time = np.arange(0.0, 2 * hold + step / 2, step)
+    phase = 2 * np.pi * np.cumsum(np.where(time < hold, freqs[0], freqs[1])) * step
     tank = 0.8 * np.sin(phase)
     lo_p = 0.6 + swing / 2 * np.sin(phase)
     lo_n = 0.6 - swing / 2 * np.sin(phase)
     columns = [time, tank, np.full_like(time, 0.01), lo_p, lo_n, np.full_like(time, 1e-3)]
     header = "time tank tank_cm v(lo_p) v(lo_n) i_supply"
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
-    return path
 
 
-def band_freqs():
+def write_runs(folder, swings=None):
     # Bands fall by 200 MHz and span 300 MHz each, falling with vtune
-    freqs = []
-    for band in range(8):
+    bands, pushed = vco_band_run.band_files(folder)
+    for band, path in enumerate(bands):
         top = 7.0e9 - 200e6 * band
-        freqs += [top, top - 300e6]
-    return freqs + [7.0e9 + 50e6, 6.7e9 + 50e6]
+        band_run(path, (top, top - 300e6), swing=(swings or {}).get(band, 0.9))
+    band_run(pushed, (7.0e9 + 50e6, 6.7e9 + 50e6))
+    return bands
 
 
 def test_figures_of_a_known_band_table(tmp_path):
-    data = stepped_run(tmp_path / "vco_band.data", band_freqs())
-    results = vco_band_run.figures(data, 1.2)
+    write_runs(tmp_path, swings={5: 0.85})
+    results = vco_band_run.figures(tmp_path, 1.2)
     assert results["f_high_ghz"] == pytest.approx(7.0, abs=1e-3)
     assert results["f_low_ghz"] == pytest.approx(7.0 - 1.4 - 0.3, abs=1e-3)
     assert results["overlap_min"] == pytest.approx(1 / 3, abs=0.01)
     assert results["kvco_max_mhz_per_v"] == pytest.approx(-300.0, rel=0.01)
     assert results["pushing_mhz_per_v"] == pytest.approx(500.0, rel=0.02)
-    assert results["lo_swing_min_v"] == pytest.approx(0.9, rel=0.01)
+    assert results["lo_swing_min_v"] == pytest.approx(0.85, rel=0.01)
     assert results["tank_cm_v"] == pytest.approx(0.01)
     assert results["power_mw"] == pytest.approx(1.2)
 
 
 def test_figures_of_a_missing_or_short_run_raise(tmp_path):
+    bands = write_runs(tmp_path)
+    bands[3].unlink()
     with pytest.raises(FileNotFoundError):
-        vco_band_run.figures(tmp_path / "missing.data", 1.2)
-    data = stepped_run(tmp_path / "short.data", band_freqs()[:10])
+        vco_band_run.figures(tmp_path, 1.2)
+    band_run(bands[3], (6.4e9, 6.1e9), step=4e-12)
+    table = np.loadtxt(bands[3], skiprows=1)
+    np.savetxt(bands[3], table[: len(table) // 2], header="time tank tank_cm v(lo_p) v(lo_n) i_supply",
+               comments="")
     with pytest.raises((ValueError, BenchError)):
-        vco_band_run.figures(data, 1.2)
+        vco_band_run.figures(tmp_path, 1.2)
 
 
-def test_a_step_without_oscillation_names_its_band(tmp_path):
-    freqs = band_freqs()
-    data = stepped_run(tmp_path / "dead.data", freqs)
-    table = np.loadtxt(data, skiprows=1)
-    hold = vco_band_run.HOLD
-    dead = (table[:, 0] >= 9 * hold) & (table[:, 0] < 10 * hold)
-    table[dead, 1] = 0.0
-    np.savetxt(data, table, header="time tank tank_cm v(lo_p) v(lo_n) i_supply", comments="")
-    with pytest.raises(BenchError, match="band 4, vtune high"):
-        vco_band_run.figures(data, 1.2)
+def test_a_run_without_oscillation_names_its_band(tmp_path):
+    bands = write_runs(tmp_path)
+    table = np.loadtxt(bands[4], skiprows=1)
+    table[table[:, 0] > vco_band_run.HOLD, 1] = 0.0
+    np.savetxt(bands[4], table, header="time tank tank_cm v(lo_p) v(lo_n) i_supply", comments="")
+    with pytest.raises(BenchError, match="vco_band_100.data, vtune high"):
+        vco_band_run.figures(tmp_path, 1.2)
