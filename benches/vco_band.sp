@@ -64,9 +64,11 @@ Rtune tune_ctl vtune 1k
 Xdut lo_p lo_n vtune band2 band1 band0 pd vdd_die 0 mistwine_vco
 Xmixer lo_p lo_n vdd_die 0 mixer_quad
 
-* The quad's RF-model gates take femtosecond steps at the default charge tolerance, with no
-* change in the waveforms at 1e-13.
-.options method=gear reltol=1e-4 chgtol=1e-13
+* Tolerances
+* The quad's RF-model gates take femtosecond steps at the default charge tolerance, and 1e-13
+* leaves the waveforms as they were. reltol=1e-3 halves the run and moves band 7's frequencies by
+* 3 to 4 MHz against 1e-4, with the same LO swing.
+.options method=gear reltol=1e-3 chgtol=1e-13
 
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsupply)
