@@ -76,9 +76,11 @@ set wr_singlescale
 set wr_vecnames
 
 * Run every band, band[2:0] counting up
+* reset before each run restores the .ic, which ngspice otherwise applies to the first run alone.
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1
+      reset
       let level = $bit2 * vdd_level
       alter vband2 dc = $&level
       let level = $bit1 * vdd_level
@@ -96,6 +98,7 @@ foreach bit2 0 1
 end
 
 * Run band 0 again with vdd raised
+reset
 alter vband2 dc = 0
 alter vband1 dc = 0
 alter vband0 dc = 0
