@@ -3,7 +3,7 @@
 
 * Supply switch and local rail
 * pd high opens the header and the pull-downs hold both LO outputs low, so the quad is off.
-* Header: about 20 mV drop at the buffer's 1.3 mA
+* Header: 60 um, several times the inverters' PMOS, for the buffer's 1.3 mA at tt
 * Decoupling: two MOS capacitors of about 1.5 pF carry the switching peaks inside the header
 XMhead vbuf pd vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XMdecap_1 vss vbuf vss vss sg13_lv_nmos w=10u l=10u
@@ -12,10 +12,11 @@ XMdecap_2 vss vbuf vss vss sg13_lv_nmos w=10u l=10u
 * Side fed by tank_p, driving lo_n
 * One inverting stage drives the quad directly: at a 0.6 V trip point an sg13_lv inverter gains
 * about one at 6 GHz, so a smaller first stage loses more swing than it saves in input capacitance.
-* Coupling: 600 fF, ten times the stage's input capacitance, so 90% of the tank swing reaches the gates
-* Feedback: 42 kohm sets the gates at the trip point and adds under 0.05 mS to the tank's load
-* Inverter: 16 um NMOS for 0.9 V peak to peak into the quad's 50 fF at ss_cold, PMOS twice as wide for a
-* trip point near vdd/2, 2 um fingers
+* Coupling: 600 fF, about nine times the stage's 68 fF input capacitance at tt, so most of the tank
+* swing reaches the gates
+* Feedback: 42 kohm holds the gates at the trip point with a corner far below the band
+* Inverter: 16 um NMOS for 0.85 V peak to peak into the quad's 50 fF at ss_cold from the tank's planned
+* 0.43 V a side, PMOS twice as wide for a trip point near vdd/2, 2 um fingers
 * Pull-down: small, since its drain loads the output
 XCin_p tank_p in_p cap_cmim w=20u l=20u
 XRfb_p in_p lo_n vss rppd w=0.5u l=80u b=0
