@@ -17,14 +17,16 @@ XMpair_n_4 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 XMpair_n_5 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 
 * Tail
-* 25 times the reference's 40/1 um diode, about 3 mA at tt. L = 1 um for output resistance.
-XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
-XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
+* 23 times the bias block's 40/1 um master diode, about 2.9 mA at tt. L = 1 um for output
+* resistance.
+XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
+XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
 
 * Tail filters
-* 10 kohm and 0.6 pF on the gate, a corner near 27 MHz that settles within the start-up budget.
+* 1 kohm into the tail's 10 pF of gate and 0.6 pF, a corner near 15 MHz. 10 kohm held the tail
+* off for 300 ns after pd.
 * The source capacitor to vdd shunts the tail's noise at twice the tank frequency.
-XRtail ibias tail_gate vss rppd w=0.5u l=20u b=0
+XRtail ibias tail_gate vss rppd w=2u l=8u b=0
 XCtail_gate tail_gate vdd cap_cmim w=20u l=20u
 XCtail_source source vdd cap_cmim w=25u l=25u
 
