@@ -1,0 +1,88 @@
+"""VCO start-up times from the tank envelope"""
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mistwine import oscillation  # noqa: E402
+
+FRACTION = 0.9
+TAIL_CYCLES = 10
+SETTLED_TOLERANCE = 0.03
+
+# Least settled swing that counts as oscillation; the noise seed alone stays near a millivolt
+MIN_SWING_V = 0.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_tank(path):
+    """Time and differential tank voltage from a wrdata file with vector names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing, so the deck's run did not finish")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
+        raise BenchError(f"{path.name} does not hold two columns of samples")
+    return data[:, 0], data[:, 1]
+
+
+def startup_time(time, tank, start):
+    """Time from start until the envelope stays at 90% of its settled peak to peak."""
+    ends, swings = oscillation.envelope(time, tank, start=start)
+    if swings.size < 2 * TAIL_CYCLES:
+        raise BenchError(f"only {swings.size} cycles after {start * 1e9:.1f} ns, the tank did not "
+                         f"start")
+    final = oscillation.settled_value(swings, TAIL_CYCLES)
+    if final < MIN_SWING_V:
+        raise BenchError(f"the tank settles at {final * 1e3:.2f} mV peak to peak, below "
+                         f"{MIN_SWING_V:g} V, so it does not oscillate")
+    before = float(swings[-2 * TAIL_CYCLES:-TAIL_CYCLES].mean())
+    if abs(final - before) > SETTLED_TOLERANCE * final:
+        raise BenchError(f"the envelope still moves by {abs(final - before) / final:.1%} over the "
+                         f"last {2 * TAIL_CYCLES} cycles, so the run is too short to settle")
+    settled = oscillation.settle_time(ends, swings, FRACTION, final=final)
+    return settled - start, final
+
+
+def start_time(log_text):
+    """Instant that the deck printed as the start of the count, in seconds."""
+    match = re.search(r"^start_ns\s*=\s*(\S+)", log_text, re.M)
+    if not match:
+        raise BenchError("run.log holds no start_ns")
+    return float(match.group(1)) * 1e-9
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise BenchError("usage: vco_startup_post.py DATA_STEM FIGURE")
+    stem, figure = arguments
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError("run.log is missing")
+    start = start_time(log.read_text())
+
+    print(f"{stem}: tank envelope from {start * 1e9:g} ns")
+    time, tank = read_tank(folder / f"{stem}.data")
+    delay, swing = startup_time(time, tank, start)
+    print(f"{figure} = {delay * 1e6:.4f}")
+    print(f"{stem}_tank_pp_v = {swing:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, oscillation.OscillationError) as error:
+        print(f"vco_startup: {error}", file=sys.stderr)
+        sys.exit(1)
