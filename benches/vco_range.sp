@@ -33,13 +33,13 @@ Xmixer lo_p lo_n vdd_die 0 mixer_quad
 
 * Start at the expected amplitude
 * .ic on the tank nodes drives amperes through the coil at the operating point. This source puts
-* 22 mA in the coil instead and steps to zero at t = 0, so the tank starts at a zero crossing
+* 22 mA in the coil instead and falls to zero over 50 ps, so the tank starts near a zero crossing
 * with about 0.8 V of differential peak.
-Ikick tank_n tank_p pwl(0 22m 10p 0)
+Ikick tank_n tank_p pwl(0 22m 50p 0)
 
 * Gear, as in the start-up benches: the trapezoidal rule stopped at the first step with the package
-* model in the supply.
-.options method=gear reltol=1e-3 trtol=50
+* model in the supply. trtol=50 stopped at ff_cold with 'timestep too small', 20 does not.
+.options method=gear reltol=1e-3 trtol=20
 .control
 save v(tank_p) v(tank_n) v(vdd_die) v(vtune) v(xcore.source) v(xcore.tail_gate) v(xcore.var_p) v(xcore.var_n) v(xcore.bank0_p) v(xcore.bank0_n) v(xcore.bank1_p) v(xcore.bank1_n) v(xcore.bank2_p) v(xcore.bank2_n) v(xcore.bit0) v(xcore.bit1) v(xcore.bit2)
 set wr_singlescale

@@ -36,6 +36,16 @@ XMpd_inv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd_inv_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtail_off tail_gate pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* Supply decoupling
+* The tail and the bank drivers draw current at twice the tank frequency through the package's
+* 1 nH. With no decoupling the die's supply bounced until the transient stopped at ff_cold. As in
+* lna_core, half of the 9.6 pF sits behind about 26 ohm to damp its ring with the package.
+XCdec_1 vdd vss cap_cmim w=40u l=40u
+XCdec_2 vdd vss cap_cmim w=40u l=40u
+XCdec_3 vdd damp cap_cmim w=40u l=40u
+XCdec_4 vdd damp cap_cmim w=40u l=40u
+XRdamp damp vss vss rppd w=5u l=0.5u b=0
+
 * Fixed tank capacitor
 * 156 fF across the tank brings band 0 down to about 7.0 GHz at tt.
 XCfixed tank_p tank_n cap_cmim w=10.2u l=10.2u
