@@ -17,14 +17,16 @@ XMpair_n_4 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 XMpair_n_5 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 
 * Tail
-* 25 times the reference's 40/1 um diode, about 3 mA at tt. L = 1 um for output resistance.
-XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
-XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=500u l=1u ng=50
+* 23 times the bias block's 40/1 um master diode, about 2.9 mA at tt. L = 1 um for output
+* resistance.
+XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
+XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
 
 * Tail filters
-* 10 kohm and 0.6 pF on the gate, a corner near 27 MHz that settles within the start-up budget.
+* 1 kohm into the tail's 10 pF of gate and 0.6 pF, a corner near 15 MHz. 10 kohm held the tail
+* off for 300 ns after pd.
 * The source capacitor to vdd shunts the tail's noise at twice the tank frequency.
-XRtail ibias tail_gate vss rppd w=0.5u l=20u b=0
+XRtail ibias tail_gate vss rppd w=2u l=8u b=0
 XCtail_gate tail_gate vdd cap_cmim w=20u l=20u
 XCtail_source source vdd cap_cmim w=25u l=25u
 
@@ -33,6 +35,16 @@ XCtail_source source vdd cap_cmim w=25u l=25u
 XMpd_inv_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd_inv_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtail_off tail_gate pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* Supply decoupling
+* The tail and the bank drivers draw current at twice the tank frequency through the package's
+* 1 nH. With no decoupling the die's supply bounced until the transient stopped at ff_cold. As in
+* lna_core, half of the 9.6 pF sits behind about 26 ohm to damp its ring with the package.
+XCdec_1 vdd vss cap_cmim w=40u l=40u
+XCdec_2 vdd vss cap_cmim w=40u l=40u
+XCdec_3 vdd damp cap_cmim w=40u l=40u
+XCdec_4 vdd damp cap_cmim w=40u l=40u
+XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Fixed tank capacitor
 * 156 fF across the tank brings band 0 down to about 7.0 GHz at tt.
