@@ -27,31 +27,32 @@ The conductance is the Miller current of the inverter's lagging output. Across t
 
 The band bench runs the whole macro (`signoff sim signoff/vco.toml vco_band --corner CORNER
 --samples 0`), with each band as its own 10 ns transient and vtune stepped from 0.1 V to vdd - 0.1 V
-halfway through. One tt run took 3 minutes 10 s on one core, 188 s of it in ngspice, and the other
-corners 2 to 3.3 minutes. Kvco is given for band 7 and band 0, and the stress is the largest peak
+halfway through. The figures are from vco_core with its 9.6 pF of supply decoupling and the
+2.9 mA tail. One tt run took about 3 minutes on one core, 176 s of it in ngspice, and the other
+corners 2 to 3.5 minutes. Kvco is given for band 7 and band 0, and the stress is the largest peak
 voltage between two terminals of any vco_core device.
 
 | Corner | Lowest / highest frequency | Least overlap | Least LO swing | Kvco | Pushing | Tank common mode | Stress | Power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.132 / 6.919 GHz | 0.50 | 1.131 V | -288 / -524 MHz/V | -149 MHz/V | 0.8 mV | 1.40 V | 5.66 mW |
-| ss_cold | 5.069 / 6.923 GHz | 0.30 | 0.414 V | -264 / -486 MHz/V | +328 MHz/V | 0.5 mV | 1.41 V | 3.28 mW |
-| ss_hot | 5.009 / 6.885 GHz | 0.38 | 0.428 V | -294 / -542 MHz/V | +299 MHz/V | 0.7 mV | 1.25 V | 3.86 mW |
-| ff_cold | 5.244 / 6.934 GHz | 0.57 | 1.317 V | -276 / -492 MHz/V | +121 MHz/V | 0.2 mV | 1.615 V | 7.46 mW |
-| ff_hot_high | 5.211 / 6.899 GHz | 0.59 | 1.291 V | -281 / -504 MHz/V | +99 MHz/V | -1.1 mV | 1.56 V | 8.62 mW |
+| tt | 5.129 / 6.921 GHz | 0.50 | 1.127 V | -288 / -532 MHz/V | -167 MHz/V | 0.8 mV | 1.40 V | 5.72 mW |
+| ss_cold | 5.062 / 6.909 GHz | 0.30 | 0.379 V | -263 / -492 MHz/V | +348 MHz/V | 0.4 mV | 1.44 V | 3.14 mW |
+| ss_hot | 5.003 / 6.875 GHz | 0.39 | 0.365 V | -295 / -554 MHz/V | +339 MHz/V | 0.5 mV | 1.25 V | 3.70 mW |
+| ff_cold | 5.243 / 6.939 GHz | 0.57 | 1.316 V | -274 / -497 MHz/V | -135 MHz/V | 0.2 mV | 1.614 V | 7.77 mW |
+| ff_hot_high | 5.212 / 6.915 GHz | 0.59 | 1.286 V | -282 / -516 MHz/V | -98 MHz/V | -0.2 mV | 1.56 V | 8.81 mW |
 
 The rows missed on this schematic are the LO swing at ss_cold and ss_hot, the overlap at ss_cold
-(0.30 between bands 0 and 1 and between bands 3 and 4) and the stress at ff_cold (1.615 V on the
-varactor xmvar_p_1). At tt the LO swing lies between 1.13 V (band 7) and 1.18 V (band 0). At the
-ss corners it falls from 0.77 to 0.79 V in band 0 to 0.41 to 0.43 V in band 7. In band 7 at ss_hot
-the tank swings only 0.42 V peak to peak a side (0.84 V differential), half of the plan's
-amplitude, and the buffer gains about 1.15 at 5 GHz.
+(0.30 between bands 0 and 1) and the stress at ff_cold (1.614 V on the varactor xmvar_p_1). At tt
+the LO swing lies between 1.13 V (band 7) and 1.17 V (band 0). At the ss corners it falls from
+0.70 to 0.72 V in band 0 to 0.37 to 0.38 V in band 7. In band 7 the tank swings only 0.49 V
+(ss_cold) and 0.38 V (ss_hot) peak to peak a side, against the plan's 0.86 V, and the buffer gains
+0.88 and 1.13 there.
 
-## LO swing at ss_hot
+## LO swing at the ss corners
 
-The lo_swing row (0.8 V at every band and corner) is missed at ss_hot, 0.43 V in band 7. Three
-attempts were recorded. Each is a run of the buffer bench's circuit at ss_hot with the tone set to
-the 0.21 V a side that the tank reaches in band 7, at 5.0 GHz, and the sizes changed. These runs
-are not kept as a bench.
+The vco_lo_swing row (0.8 V at every band and corner) is missed at ss_hot, 0.37 V in band 7, and
+at ss_cold. Three attempts were recorded, each a run of the buffer bench's circuit at ss_hot with
+the tone set to 0.21 V a side (the tank's swing in band 7 before the core's tail was lowered to
+2.9 mA) at 5.0 GHz, and the sizes changed. These runs are not kept as a bench.
 
 | Attempt | LO swing | C / G a side |
 |---|---|---|
@@ -61,8 +62,8 @@ are not kept as a bench.
 
 PMOS-to-NMOS ratios of 1.5 and 2.5 moved the swing by less than 4%. A wider stage buys little
 swing for much more load on the tank, and a second stage loses its bias at this small an input. The
-row needs the tank to keep about 0.7 V peak to peak a side in band 7 at ss_hot, which is the core's
-amplitude to set.
+row needs the tank to keep about 0.75 V peak to peak a side in every band at the ss corners, which
+is the core's amplitude to set.
 
 ## Design failures
 
