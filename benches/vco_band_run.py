@@ -1,4 +1,4 @@
-"""VCO band table from one stepped transient"""
+"""VCO band table from a run of each band"""
 import os
 import pathlib
 import re
@@ -19,7 +19,7 @@ MACRO = ROOT / "circuits" / "mistwine_vco.spice"
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUPPLY_NETS = {"vss": "0", "0": "0", "gnd": "0"}
 
-# Steps of the deck, handed to it
+# Timing of each band run, handed to the deck
 HOLD = 5e-9
 EDGE = 300e-12
 PUSH = 0.1
