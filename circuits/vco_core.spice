@@ -2,7 +2,7 @@
 .subckt vco_core tank_p tank_n vtune band2 band1 band0 pd ibias vvar vmid vdd vss
 
 * Cross-coupled pair
-* 100 um a side gives 13 mS at 1.57 mA at tt, 2.5 times 2/R_p (R_p about 390 ohm at 5.1 GHz).
+* 100 um a side gives 12.7 mS at 1.47 mA at tt, 2.5 times 2/R_p (R_p about 390 ohm at 5.1 GHz).
 * The wells sit on the common source, so drain to well stays near 1.2 V while the tank swings
 * below vss. Five instances a side keep the RF model's fixed gate resistance near 5 ohm.
 XMpair_p_1 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1

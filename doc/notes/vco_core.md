@@ -1,0 +1,102 @@
+# VCO core
+
+vco_core is a cross-coupled sg13_lv PMOS pair on a PMOS tail, with the tank held at 0 V DC by the
+centre tap of tank_coils. The tank carries AC-coupled inversion-mode PMOS varactors, a 3-bit bank
+of cmim pairs with NMOS switches, and a fixed 156 fF cmim across it. vco_bias holds the amplifier's
+constant-gm reference by instance, a master diode for the tail, and two dividers, one for the
+varactor gates (vvar, a quarter of vdd) and one for the bank's park level (vmid, half of vdd).
+
+| Pin between vco_bias and vco_core | Level at tt | Use |
+|---|---|---|
+| ibias | 0.57 V | gate of the tail's 40/1 um master diode, 0.12 mA |
+| vvar | 0.30 V | varactor gate bias, through 41 kohm a side |
+| vmid | 0.60 V | high level of the bank's park drivers, so an off switch node rests at vdd/2 |
+
+## Figures
+
+Every figure below is from the schematic (vco_core, vco_bias and lo_buffer with tank_coils), with
+the mixer quad on lo_p and lo_n and the supply through the package model. The benches place the
+blocks as mistwine_vco does, because their seed and kick sources need the tank nodes.
+
+| Figure | tt | Command |
+|---|---|---|
+| lowest frequency, band 7, vtune at vdd - 0.1 V | RANGE_LOW | `signoff sim signoff/vco.toml vco_range --corner tt --samples 0` |
+| highest frequency, band 0, vtune at 0.1 V | RANGE_HIGH | same run |
+| peak voltage between two terminals of a core device | RANGE_STRESS | same run |
+| start-up after the pd release, band 7 | STARTUP_PD | `signoff sim signoff/vco.toml vco_startup --corner tt --samples 0` |
+| supply power, oscillating in band 7, with the LO buffer | STARTUP_POWER | same run |
+| start-up from the 100 ns supply ramp, band 7 | STARTUP_RAMP | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0` |
+
+One tt run takes about 1 minute for vco_range, 5 minutes for vco_startup and 11 minutes for
+vco_ramp on one thread. The two start-up benches do not fit the CI budget at twelve mismatch
+samples.
+
+CORNER_TABLE
+
+## Design failures
+
+### The tank cannot start from .ic on its nodes
+
+`.ic` on tank_p and tank_n holds them apart during the operating point, but the coil joins them
+through 0.3 ohm a winding, so the operating point drove 0.95 A through the coil. The transient then
+stopped at 20 ps with 'timestep too small'. vco_range instead lets a 22 mA bench current source
+through the coil at the operating point (13 mV across it) and brings it to zero over 50 ps, so the
+tank starts near a zero crossing with about the expected energy and settles within a few
+nanoseconds.
+
+### The RF model's step size
+
+With every signal-path device on rfmode=1, gear at reltol=1e-4 took 0.35 ps steps, and 20 ns of
+oscillation cost 5 minutes. The benches run gear at reltol=1e-3 with trtol raised (50 in the
+start-up benches, 20 in vco_range, where 50 stopped at ff_cold with 'timestep too small'). The
+frequency moved by under 0.1% against the tight run. The trapezoidal rule stopped with 'timestep
+too small' in the start-up benches as the tail came up and at the first step of vco_range, and gear
+at 20 ps steps damped the tank so that it never started.
+
+### Varactor Q
+
+A single wide varactor instance (w = 80 um, ng = 32) read Q of about 5 at 6 GHz, since the RF
+model adds a fixed gate resistance to every instance. Instances of w = 10 um, ng = 4, L = 0.2 um
+read Q of 12 to 30 over vtune. L = 0.13 um gave Q above 60 with a capacitance ratio of only 1.5,
+and L = 0.3 um a ratio near 3 with Q of 4 to 11.
+
+### Range of the first cut
+
+The first cut ran from 5.6 to 10.1 GHz at tt, because the pair, the coil and the quad add only
+about 0.25 pF. A 156 fF cmim across the tank, varactors half as large again (24 instances a side)
+and a bank about 30% smaller set the range near 5.1 to 7.0 GHz.
+
+### Start-up margin
+
+With 50 um a side the pair gave 9.7 mS at 1.56 mA, 1.9 times 2/R_p in the lowest band at tt.
+100 um a side gives 12.7 mS at 1.47 mA at tt. At ss_hot the pair gives 10.3 mS at 1.19 mA a side, about 1.5
+times 2/R_p with the coil metal at 1.32 times, short of the plan's 2.5. The tail leaves saturation
+there as the common source rises with the swing, and the tank swings only 0.63 V peak to peak in
+band 7 (vco_range at ss_hot). It still starts.
+
+### Tail settling after pd
+
+The tail's gate (about 10 pF at 920 um by 1 um) hung on the reference's pbias behind 10 kohm, so
+the supply current reached 2.5 mA only 300 ns after pd fell. vco_bias now copies the reference
+into the tail's own master diode, and the gate feed is 1 kohm, so the tail settles about 100 ns
+after pd.
+
+### Supply bounce with no decoupling
+
+vco_range stopped at ff_cold with 'timestep too small'. The macro had no decoupling of its own, so
+the tail's current at twice the tank frequency ran through the package's 1 nH. vco_core now holds
+9.6 pF, half of it behind a damping rppd as in lna_core. That alone did not end the stop at
+ff_cold, which trtol=20 did (above).
+
+### A second operating point after alter
+
+In vco_range the band 7 run followed the band 0 run with the band and vtune sources altered. Its
+operating point did not converge, ngspice went on from a transient operating point, and the tank
+read 4 V peak to peak. The deck now sets both levels with alterparam and reset, so the circuit is
+read again and the operating point starts afresh.
+
+### A noise floor taken for oscillation
+
+The envelope counts a cycle relative to the waveform's own range, so a tank resting at a few
+microvolts of seed noise gave a start-up time. The post script now needs a settled swing of at
+least 0.2 V peak to peak, and its test holds that case.
