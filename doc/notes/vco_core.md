@@ -20,18 +20,37 @@ blocks as mistwine_vco does, because their seed and kick sources need the tank n
 
 | Figure | tt | Command |
 |---|---|---|
-| lowest frequency, band 7, vtune at vdd - 0.1 V | RANGE_LOW | `signoff sim signoff/vco.toml vco_range --corner tt --samples 0` |
-| highest frequency, band 0, vtune at 0.1 V | RANGE_HIGH | same run |
-| peak voltage between two terminals of a core device | RANGE_STRESS | same run |
-| start-up after the pd release, band 7 | STARTUP_PD | `signoff sim signoff/vco.toml vco_startup --corner tt --samples 0` |
-| supply power, oscillating in band 7, with the LO buffer | STARTUP_POWER | same run |
-| start-up from the 100 ns supply ramp, band 7 | STARTUP_RAMP | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0` |
+| lowest frequency, band 7, vtune at vdd - 0.1 V | 5.10 GHz | `signoff sim signoff/vco.toml vco_range --corner tt --samples 0` |
+| highest frequency, band 0, vtune at 0.1 V | 6.93 GHz | same run |
+| peak voltage between two terminals of a core device | 1.39 V | same run |
+| start-up after the pd release, band 7 | 0.095 us | `signoff sim signoff/vco.toml vco_startup --corner tt --samples 0` |
+| supply power, oscillating in band 7, with the LO buffer | 5.46 mW | same run |
+| start-up from the 100 ns supply ramp, band 7 | 0.163 us | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0` |
 
-One tt run takes about 1 minute for vco_range, 5 minutes for vco_startup and 11 minutes for
-vco_ramp on one thread. The two start-up benches do not fit the CI budget at twelve mismatch
-samples.
+At tt the tank swings 1.33 V peak to peak (differential) in band 7 and 1.89 V in band 0. One tt
+run took 1.1 minutes for vco_range, 5.4 minutes for vco_startup and 11.1 minutes for vco_ramp,
+each on one thread beside one other run. The two start-up benches do not fit the CI budget at
+twelve mismatch samples, and the mismatch rows were not run.
 
-CORNER_TABLE
+vco_range at every corner (`signoff sim signoff/vco.toml vco_range --corner NAME --samples 0`):
+
+| Corner | Band 7, vtune vdd - 0.1 V | Band 0, vtune 0.1 V | Swing, band 7 / band 0 | Peak terminal voltage |
+|---|---|---|---|---|
+| Limit | 5.5 GHz or less | 6.5 GHz or more | | 1.6 V |
+| tt | 5.10 GHz | 6.93 GHz | 1.33 / 1.89 V | 1.39 V |
+| ss_cold | 5.00 GHz | 6.92 GHz | 0.91 / 1.69 V | 1.23 V |
+| ss_hot | 4.97 GHz | 6.88 GHz | 0.67 / 1.60 V | 1.25 V |
+| ff_cold | 5.21 GHz | 6.95 GHz | 1.96 / 2.26 V | 1.52 V |
+| ff_hot_high | 5.19 GHz | 6.92 GHz | 1.83 / 2.22 V | 1.55 V |
+
+The peak terminal voltage is set in band 0 by a varactor's gate against its well on vdd, and in
+band 7 by an on bank switch, whose nodes swing about 0.2 V below vss against its gate on vdd. At
+ff_hot_high that leaves 55 mV below the 1.6 V limit.
+
+Hand decks with the mixer quad straight on the tank also gave, at tt, band 0 from 6.99 to 6.37 GHz
+and band 7 from 5.45 to 5.13 GHz over vtune, about 105 fF and 110 fF of differential varactor swing
+against an LSB of about 48 fF. Neighbouring bands then overlap by about half a band's span. The
+band table itself was not run.
 
 ## Design failures
 
