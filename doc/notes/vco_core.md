@@ -23,13 +23,14 @@ blocks as mistwine_vco does, because their seed and kick sources need the tank n
 | lowest frequency, band 7, vtune at vdd - 0.1 V | 5.10 GHz | `signoff sim signoff/vco.toml vco_range --corner tt --samples 0` |
 | highest frequency, band 0, vtune at 0.1 V | 6.93 GHz | same run |
 | peak voltage between two terminals of a core device | 1.39 V | same run |
-| start-up after the pd release, band 7 | 0.095 us | `signoff sim signoff/vco.toml vco_startup --corner tt --samples 0` |
+| start-up after the pd release, band 7 | 0.094 us | `signoff sim signoff/vco.toml vco_startup --corner tt --samples 0` |
 | supply power, oscillating in band 7, with the LO buffer | 5.46 mW | same run |
 | start-up from the 100 ns supply ramp, band 7 | 0.163 us | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0` |
 
 At tt the tank swings 1.33 V peak to peak (differential) in band 7 and 1.89 V in band 0. One tt
-run took 1.1 minutes for vco_range, 5.4 minutes for vco_startup and 11.1 minutes for vco_ramp,
-each on one thread beside one other run. The two start-up benches do not fit the CI budget at
+run took 1.1 minutes for vco_range, 5.7 minutes for vco_startup (trtol=20) and 11.1 minutes for
+vco_ramp (trtol=50), each on one thread beside one other run, and the start-up benches are slower
+at the default trtol. The two start-up benches do not fit the CI budget at
 twelve mismatch samples, and the mismatch rows were not run.
 
 vco_range at every corner (`signoff sim signoff/vco.toml vco_range --corner NAME --samples 0`):
@@ -46,6 +47,25 @@ vco_range at every corner (`signoff sim signoff/vco.toml vco_range --corner NAME
 The peak terminal voltage is set in band 0 by a varactor's gate against its well on vdd, and in
 band 7 by an on bank switch, whose nodes swing about 0.2 V below vss against its gate on vdd. At
 ff_hot_high that leaves 55 mV below the 1.6 V limit.
+
+vco_startup and vco_ramp at the corners that were run (`signoff sim signoff/vco.toml vco_startup
+--corner NAME --samples 0`, and vco_ramp likewise):
+
+| Corner | Start-up after pd | Start-up from the ramp | Power, band 7 | Tank swing, band 7 |
+|---|---|---|---|---|
+| Limit | 1 us | 2 us | 6 mW at tt | |
+| tt | 0.094 us | 0.163 us | 5.46 mW | 1.29 V |
+| ss_cold | 0.117 us | not run | 2.80 mW | 0.86 V |
+| ss_hot | 0.143 us | 0.206 us | 3.36 mW | 0.60 V |
+| ff_cold | 0.071 us | not run | 7.50 mW | 1.95 V |
+| ff_hot_high | 0.077 us | not run | 8.62 mW | 1.80 V |
+
+The benches now run gear at reltol=1e-3 with trtol at its default. The ss_cold, ss_hot and
+ff_hot_high rows and both vco_ramp rows were run at trtol=50 and the tt vco_startup row at trtol=20,
+before that change (below). The ff_cold row is from the signoff deck of that corner run by hand
+with trtol at its default (8.6 minutes), since both raised values stopped it. The tt vco_startup
+run took 5.7 minutes at trtol=20. Start-up is set by the bias: the tail reaches its current
+about 100 ns after pd falls, and the tank then grows from the seed within a few nanoseconds.
 
 Hand decks with the mixer quad straight on the tank also gave, at tt, band 0 from 6.99 to 6.37 GHz
 and band 7 from 5.45 to 5.13 GHz over vtune, about 105 fF and 110 fF of differential varactor swing
@@ -66,9 +86,10 @@ nanoseconds.
 ### The RF model's step size
 
 With every signal-path device on rfmode=1, gear at reltol=1e-4 took 0.35 ps steps, and 20 ns of
-oscillation cost 5 minutes. The benches run gear at reltol=1e-3 with trtol raised (50 in the
-start-up benches, 20 in vco_range, where 50 stopped at ff_cold with 'timestep too small'). The
-frequency moved by under 0.1% against the tight run. The trapezoidal rule stopped with 'timestep
+oscillation cost 5 minutes. The benches run gear at reltol=1e-3, vco_range with trtol=20 and the
+start-up benches with trtol at its default. trtol=50 was faster, but stopped at ff_cold with
+'timestep too small' in vco_range, and both 50 and 20 stopped the pd release run of vco_startup
+51 ns in at ff_cold. The frequency moved by under 0.1% against the tight run. The trapezoidal rule stopped with 'timestep
 too small' in the start-up benches as the tail came up and at the first step of vco_range, and gear
 at 20 ps steps damped the tank so that it never started.
 
