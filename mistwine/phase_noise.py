@@ -81,13 +81,13 @@ def tank_phase(time, twin, instants):
     return np.mod(2 * math.pi * (instants - begin) / (end - begin) - math.pi / 2, 2 * math.pi)
 
 
-def phase_lead(time, kicked, twin, start, stop):
-    """Mean phase by which kicked leads twin over the rising crossings in the window, radians."""
+def crossing_leads(time, kicked, twin, start, stop):
+    """(twin's rising crossings in the window, phase in radians by which kicked leads at each)."""
     twin_crossings = oscillation.rising_crossings(time, twin, start, stop, level=0.0)
     kicked_crossings = oscillation.rising_crossings(time, kicked, start, stop, level=0.0)
-    if twin_crossings.size < 3:
+    if twin_crossings.size < 3 or kicked_crossings.size < 2:
         raise PhaseNoiseError(f"the window {start:g} to {stop:g} s holds fewer than three "
-                              "crossings of the twin")
+                              "crossings of each run")
     period = np.diff(twin_crossings).mean()
 
     # Pair each twin crossing with the nearest crossing of the kicked run
@@ -97,16 +97,37 @@ def phase_lead(time, kicked, twin, start, stop):
     delay = paired - twin_crossings
     if np.any(np.abs(delay) > period / 4):
         raise PhaseNoiseError("the kicked run drifts more than a quarter cycle from its twin")
-    return float(-2 * math.pi * delay.mean() / period)
+    return twin_crossings, -2 * math.pi * delay / period
 
 
-def isf_from_injections(time, kicked, twin, instants, charge, q_max, settle_cycles=8):
+def settled_lead(cycles, leads, slowest=0.9):
+    """Final value of a lead that relaxes as a + b r^n over the cycles n after an injection.
+
+    The amplitude that an injection disturbs relaxes geometrically, and through the tank's
+    AM-to-PM conversion the phase follows it, so the settled phase is the fit's a. The ratio r is
+    searched up to slowest, about ten cycles a time constant.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    leads = np.asarray(leads, dtype=float)
+    if cycles.size < 4:
+        raise PhaseNoiseError("a settled phase needs four crossings or more after an injection")
+    best = None
+    for ratio in np.arange(0.0, slowest + 1e-9, 0.005):
+        basis = np.column_stack((np.ones_like(cycles), ratio ** cycles))
+        coefficients = np.linalg.lstsq(basis, leads, rcond=None)[0]
+        error = np.sum((basis @ coefficients - leads) ** 2)
+        if best is None or error < best[0]:
+            best = (error, coefficients[0])
+    return float(best[1])
+
+
+def isf_from_injections(time, kicked, twin, instants, charge, q_max, skip_cycles=1.5):
     """The ISF from a run with charge injected at instants beside a twin run with none.
 
     kicked and twin are the differential tank voltages of both runs on one time base. Each
-    injection's phase shift is the change of the kicked run's lead between the settled ends of
-    the gaps before and after it, and Gamma = shift * q_max / charge. Returns the Isf and the
-    frequency of the twin.
+    injection's phase shift is the settled lead of the kicked run after it less the settled lead
+    after the one before, and Gamma = shift * q_max / charge. Returns the Isf and the frequency of
+    the twin.
     """
     time = np.asarray(time, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
@@ -129,29 +150,27 @@ def isf_from_injections(time, kicked, twin, instants, charge, q_max, settle_cycl
     except OscillationError as error:
         raise PhaseNoiseError(f"the twin run does not oscillate: {error}") from error
     bounds = np.concatenate((instants, [time[-1]]))
-    gap = np.diff(bounds).min()
-    if gap < (settle_cycles + 4) * period:
-        raise PhaseNoiseError(f"injections must lie at least {settle_cycles + 4} cycles apart "
+    if np.diff(bounds).min() < (skip_cycles + 8) * period:
+        raise PhaseNoiseError(f"injections must lie at least {skip_cycles + 8:g} cycles apart "
                               "and before the end of the run")
-    length = gap - (settle_cycles + 0.5) * period
-    start = max(time[0], instants[0] - length - 0.5 * period)
-    if instants[0] - start < 4 * period:
-        raise PhaseNoiseError("the run needs four cycles or more before the first injection")
+    start = instants[0] - 8 * period
+    if start < time[0]:
+        raise PhaseNoiseError("the run needs eight cycles or more before the first injection")
     swing = oscillation.envelope(time, twin, start)[1]
     if swing.min() < 0.5 * swing.max():
         raise PhaseNoiseError("the twin's amplitude moves by more than half, so it is not "
                               "oscillating steadily")
-    frequency = 1.0 / period
 
-    # Settled end of each gap, and the cycles before the first injection
-    windows = [(start, instants[0] - 0.5 * period)]
-    windows += [(begin + settle_cycles * period, begin + settle_cycles * period + length)
-                for begin in instants]
-    leads = np.array([phase_lead(time, kicked, twin, begin, end) for begin, end in windows])
+    # Settled lead before the first injection and after each
+    leads = [crossing_leads(time, kicked, twin, start, instants[0] - 0.5 * period)[1].mean()]
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        crossings, lead = crossing_leads(time, kicked, twin, begin + skip_cycles * period,
+                                         end - 0.5 * period)
+        leads.append(settled_lead((crossings - begin) / period, lead))
 
     shifts = np.diff(leads)
     phases = tank_phase(time, twin, instants)
-    return Isf(phases, shifts * q_max / charge), frequency
+    return Isf(phases, shifts * q_max / charge), 1.0 / period
 
 
 # Phase noise
