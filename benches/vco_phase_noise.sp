@@ -13,7 +13,7 @@ Mistwine VCO phase noise, charges injected beside a twin
 * Sixteen charges, each gap_cycles and a sixteenth of a cycle after the last, so they land at
 * phases spread evenly over the cycle. Each is a triangle a twentieth of a cycle wide. A step of a
 * 32nd of a cycle keeps one copy's run near a minute and a half at tt.
-.param lead_cycles=30
+.param lead_cycles=20
 .param gap_cycles=20
 .param steps_per_cycle=32
 .param period={1/carrier}
@@ -22,7 +22,8 @@ Mistwine VCO phase noise, charges injected beside a twin
 .param width={period/40}
 .param peak={charge/width}
 .param tank_inductance=1.0n
-.param start_current={amplitude/(pow(2*3.14159265*carrier, 2)*tank_inductance)/(period/8)}
+.param coil_dc_r=0.631
+.param tank_ic={amplitude/(2*3.14159265*carrier*tank_inductance)*coil_dc_r*coil_metal_r/2}
 .csparam tran_step={period/steps_per_cycle}
 .csparam tran_stop={first + 16*spacing - period/2}
 
@@ -67,13 +68,6 @@ XMpd_out_n pd pd_b 0 0 sg13_lv_nmos w=0.3u l=0.13u
 Vtune vtune_set 0 {vtune_level}
 Rtune vtune_set vtune 1k
 
-* Start at the expected amplitude
-* An .ic across the tank would hold the coil, a short at DC, at amplitude over its few ohms, and
-* start it with an unphysical current. The tank instead rests at its operating point, centred on
-* 0 V, and a charge of amplitude times the tank capacitance is placed across it in the first
-* eighth of a cycle.
-Istart xdut.tank_n xdut.tank_p pwl(0 0 2p {start_current} {period/8} {start_current} {period/8 + 2p} 0)
-
 * VCO into the mixer gates
 Xdut lo_p lo_n vtune band2 band1 band0 pd vdd_die 0 mistwine_vco
 Xmixer lo_p lo_n vdd_die 0 mixer_quad
@@ -84,6 +78,14 @@ Xmixer lo_p lo_n vdd_die 0 mixer_quad
 * kicked run and differs from it only by the charges.
 Xkicked vco_fixture
 Xtwin vco_fixture
+
+* Start both tanks at the expected amplitude, centred on 0 V
+* Holding tank_p and tank_n a few mV apart through the operating point sets the coil's peak
+* current in the windings (0.631 ohm of DC path in tank_coils), so each tank starts at a zero
+* crossing with the energy of the expected amplitude. An .ic at the amplitude itself would drive
+* amperes through the coil's DC path instead.
+.ic v(xkicked.xdut.tank_p)={tank_ic} v(xkicked.xdut.tank_n)={-tank_ic}
+.ic v(xtwin.xdut.tank_p)={tank_ic} v(xtwin.xdut.tank_n)={-tank_ic}
 
 * Charges across the kicked tank
 Ikick xkicked.xdut.tank_n xkicked.xdut.tank_p pwl(0 0
@@ -104,9 +106,10 @@ Ikick xkicked.xdut.tank_n xkicked.xdut.tank_p pwl(0 0
 + {first+14*spacing-width} 0 {first+14*spacing} {peak} {first+14*spacing+width} 0
 + {first+15*spacing-width} 0 {first+15*spacing} {peak} {first+15*spacing+width} 0)
 
-* The trapezoidal rule keeps the tank's energy, and both copies take the same steps, so the
-* loose truncation tolerance costs the phase difference nothing that the step limit leaves.
-.options method=trap reltol=1e-3 trtol=50
+* The trapezoidal rule keeps the tank's energy, and both copies take the same steps, so a loose
+* truncation tolerance costs the phase difference little. With reltol=1e-3 the start did not
+* converge.
+.options method=trap reltol=1e-4 trtol=50
 .control
 save v(xkicked.xdut.tank_p) v(xkicked.xdut.tank_n) v(xtwin.xdut.tank_p) v(xtwin.xdut.tank_n)
 tran $&tran_step $&tran_stop 0 $&tran_step

@@ -26,6 +26,11 @@ OFFSET_HZ = 1e6
 CHARGE_SHARE = 0.01
 NOISE_PHASES = 32
 
+# Injections, handed to the deck: cycles before the first and between each
+LEAD_CYCLES = 20
+GAP_CYCLES = 20
+INJECTIONS = 16
+
 # Short run from rest: cycles run, and the settled cycles kept at its end
 PRE_CYCLES = 40
 PRE_KEPT = 12
@@ -197,6 +202,7 @@ def settled_cycle(run, deck_includes, head, options, nodes, carrier):
     names = " ".join(vector(node) for node in nodes)
     analysis = (
         "Xkicked vco_fixture\n"
+        ".ic v(xkicked.xdut.tank_p)={tank_ic} v(xkicked.xdut.tank_n)={-tank_ic}\n"
         f"{options}\n"
         ".control\n"
         f"save {names}\n"
@@ -233,9 +239,8 @@ def injected_run(run, deck_includes, head, tail, carrier, charge):
     run_ngspice(deck, run / "ngspice.log")
     time_s, (kicked, twin) = rf.read_wrdata_waves(run / "phase_noise.data", ["kicked", "twin"])
     period = 1 / carrier
-    first = 30 * period
-    spacing = (20 + 1 / 16) * period
-    instants = first + spacing * np.arange(16)
+    spacing = (GAP_CYCLES + 1 / INJECTIONS) * period
+    instants = LEAD_CYCLES * period + spacing * np.arange(INJECTIONS)
     return time_s, kicked, twin, instants
 
 
@@ -332,7 +337,8 @@ def main():
         # Place the charges, about a hundredth of the tank's peak charge
         inductance_guess = 1.0e-9
         charge = CHARGE_SHARE * amplitude / ((2 * math.pi * frequency) ** 2 * inductance_guess)
-        params = {"carrier": f"{frequency:.9e}", "amplitude": f"{amplitude:.4f}", "charge": f"{charge:.4e}"}
+        params = {"carrier": f"{frequency:.9e}", "amplitude": f"{amplitude:.4f}", "charge": f"{charge:.4e}",
+                  "lead_cycles": LEAD_CYCLES, "gap_cycles": GAP_CYCLES}
         head, tail = bench_parts(params)
         time_s, kicked, twin, instants = injected_run(run, deck_includes, head, tail, frequency, charge)
 

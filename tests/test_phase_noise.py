@@ -73,6 +73,24 @@ def test_clustered_phases_raise():
         Isf(np.repeat([0.0, 1.0], 8), np.arange(16.0))
 
 
+# Phase of an instant and settled phase shifts
+
+def test_tank_phase_is_zero_at_the_peak():
+    time = np.arange(0, 10e-9, 1e-12)
+    tank = 0.8 * np.cos(2 * math.pi * 1e9 * time)
+    instants = np.array([3.0e-9, 3.25e-9, 4.5e-9, 5.75e-9])
+    expected = np.array([0.0, 0.5 * math.pi, math.pi, 1.5 * math.pi])
+    error = np.angle(np.exp(1j * (phase_noise.tank_phase(time, tank, instants) - expected)))
+    assert error == pytest.approx(np.zeros(4), abs=1e-3)
+
+
+def test_settled_lead_extrapolates_a_relaxing_phase():
+    cycles = np.arange(2, 20, dtype=float)
+    assert phase_noise.settled_lead(cycles, -1e-3 + 4e-3 * 0.82 ** cycles) == pytest.approx(-1e-3, abs=1e-7)
+    assert phase_noise.settled_lead(cycles, 2e-3 - 1e-3 * 0.5 ** cycles) == pytest.approx(2e-3, abs=1e-7)
+    assert phase_noise.settled_lead(cycles, np.full(cycles.size, 5e-4)) == pytest.approx(5e-4, abs=1e-9)
+
+
 # Phase noise from the ISF
 
 def test_stationary_white_noise_gives_the_formula():

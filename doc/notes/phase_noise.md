@@ -1,0 +1,93 @@
+# Phase noise, an estimate from the ISF
+
+ngspice has no periodic steady-state noise, so the VCO's phase noise is an estimate. The
+phase_noise bench (`benches/vco_phase_noise_run.py` around `benches/vco_phase_noise.sp`) takes the
+impulse sensitivity function Γ(x) of the tank from a transient, the noise current across the tank
+from `.noise` at the operating points that the waveform passes through, and combines them as
+Hajimiri and Lee do for white noise:
+
+L(Δf) = 10 log10( mean over x of Γ(x)² S(x) / (2 q_max² (2π Δf)²) )
+
+S(x) is the one-sided density of the noise current across the tank at the phase x of the cycle, so
+each source counts where Γ is large and not where it is small. Phase 0 is the positive peak of
+v(tank_p) − v(tank_n). The routine is `mistwine/phase_noise.py`, and its tests compare it with a
+sinusoidal Γ and with Leeson's formula on an RLC tank.
+
+## How the bench runs
+
+The bench runs mistwine_vco in band 4 with vtune at vdd/2, near 6 GHz, fed through the package model
+and loaded by the mixer quad's gates, in three ngspice runs a corner:
+
+1. One copy runs 40 cycles from an initial condition at the expected amplitude. Its last 12 cycles
+   give the carrier, the amplitude and the voltage of every net that touches a MOS device at 32
+   phases of one cycle.
+2. Two copies of the fixture run in one transient, so the twin takes exactly the steps and
+   breakpoints of the kicked copy. Sixteen charges of 1% of q_max are injected across the kicked
+   tank as triangles a twentieth of a cycle wide, the first after 20 cycles and each 20 1/16 cycles
+   after the last, which spreads them evenly over the phase. The phase by which the kicked tank
+   leads its twin is read at every rising crossing, and each injection's shift is the settled lead
+   after it less the settled lead after the one before. Γ = Δφ q_max / Δq, fitted with a Fourier
+   series.
+3. `.noise` at the carrier, once for each of the 32 phases. The tank nodes sit on ideal sources at
+   the waveform's values, and half the difference of their currents is the noise current across
+   the tank. Every other net that touches a MOS device is held at its value through 1 H, which is
+   open at the carrier, so each device has the bias that the waveform gives it and the network
+   around it. The same run reads the coil's inductance at the carrier.
+
+q_max is the tank's peak differential voltage times its capacitance, 1/(ω0² L_coil). It scales Γ
+but cancels in L, which depends on Δφ/Δq alone.
+
+The densities come from `.noise` rather than from the kit's noise equations because `.noise` takes
+every source of the kit models (channel noise, the RF model's gate and substrate resistances, the
+rppd resistors, the coil's metal) with its own path to the tank, at the bias of each phase, and
+needs no copy of the PSP equations.
+
+## What the estimate leaves out
+
+- Flicker noise. The 1/f³ region is not modelled. Γ's DC value is printed as isf_dc, and it is
+  small because a differential tank's Γ is nearly odd over the half cycle.
+- Low-frequency noise that tunes the tank directly: the vtune source resistance, the varactor
+  gate-bias resistors and the tail's low-frequency noise through the tank's AM-to-PM conversion.
+- Noise that reaches the tank in common mode, which is taken to shift no phase. Only the
+  differential Γ is measured.
+- The densities are quasi-static. Each phase's bias is held as DC, so the displacement currents of
+  the waveform do not bias the devices, and the density at the carrier stands for the noise near
+  every harmonic.
+- One band and one vtune. Band 4 at mid vtune stands for the range.
+
+## Results
+
+| Corner | Carrier | Tank amplitude, differential peak | Γ rms | Γ dc | q_max | L(1 MHz), estimate |
+|---|---|---|---|---|---|---|
+| Limit | | | | | | -112 dBc/Hz, -115 at tt |
+| tt | 5.863 GHz | 0.762 V | 0.806 | -0.018 | 0.558 pC | -113.94 dBc/Hz |
+
+The figures are from the schematic, in the run
+`signoff sim signoff/vco.toml phase_noise --corner tt --samples 0`, which took 844 s on one thread
+(41 s for the settled cycle, 796 s for the two copies, 5 s for the 32 noise points).
+
+At tt the estimate meets -112 dBc/Hz and misses -115 dBc/Hz by 1.06 dB. Three things set it. The
+tank swings 0.762 V differential peak against the 0.85 V of the plan, which costs 0.95 dB of carrier
+power. Γ rms is 0.806 against 1/√2 for an ideal tank, 1.1 dB more, because the charges also move
+the amplitude, which the varactors turn into phase (Γ has a cosine part, and its zeros sit about
+20° before the voltage peaks). The noise across the tank averages 161 pA²/Hz, about 4.4 times the
+4kT/R of a 450 Ω tank, and it peaks near the voltage peaks, where Γ is small.
+
+## Failures met
+
+- An `.ic` of the full amplitude on tank_p and tank_n holds the coil, a short at DC, across the
+  amplitude through the operating point, so the tank starts with amperes in its windings and rings
+  at tens of volts. A current pulse across the tank in the first eighth of a cycle was tried first.
+  The bench now holds the tank nodes a few mV apart instead, as the band bench does, which sets the
+  coil's peak current through its 0.631 Ω of DC path and starts the tank at a zero crossing with
+  the expected energy.
+- The phase did not settle within a gap. After a charge at the voltage peak the lead jumped by
+  3.2 mrad and then crept back by about 4 mrad over 20 cycles, at about 0.82 a cycle: the charge
+  moves the amplitude, and as the amplitude relaxes the varactors turn it into phase. A mean over
+  the end of each gap read the shift short. The settled lead is now the a of a fit a + b r^n over
+  the crossings of the gap.
+- With `reltol=1e-3` the start stopped with "timestep too small" about 0.3 ns into the run, on both
+  the pulse start and the `.ic` start. The bench runs the trapezoidal rule at `reltol=1e-4` with
+  `trtol=50`, and both copies share every step.
+- Run time. The transient takes steps near 1 ps all through the cycle, not the 32nd of a cycle that
+  the step limit allows, and one copy costs about a second a cycle at tt.
