@@ -176,6 +176,20 @@ def bench_parts(params):
     return "\n".join(head) + "\n", "\n".join(tail) + "\n"
 
 
+def definitions_of(deck_includes, head):
+    """The subcircuits of every project file that the deck includes, and of its own head."""
+    paths = [path for path in re.findall(r"^\.include\s+(\S+)", deck_includes, re.M)
+             if "/ngspice/models/" not in path]
+    return subckts("\n".join(project_text(path) for path in paths) + "\n" + head)
+
+
+def deck_line(tail, pattern, what):
+    found = re.search(pattern, tail, re.M | re.I)
+    if not found:
+        raise BenchError(f"{DECK.name} holds no {what} after the fixture")
+    return found.group(0)
+
+
 def run_ngspice(deck, log):
     print(f"running ngspice on {deck.name}")
     started = time.monotonic()
@@ -195,15 +209,14 @@ def vector(node):
 
 # Steps
 
-def settled_cycle(run, deck_includes, head, options, nodes, carrier):
+def settled_cycle(run, deck_includes, head, start, nodes, carrier):
     """Run the kicked copy alone from rest; frequency, amplitude and node voltages over one cycle."""
     period = 1 / carrier
     step = period / 32
     names = " ".join(vector(node) for node in nodes)
     analysis = (
         "Xkicked vco_fixture\n"
-        ".ic v(xkicked.xdut.tank_p)={tank_ic} v(xkicked.xdut.tank_n)={-tank_ic}\n"
-        f"{options}\n"
+        f"{start}\n"
         ".control\n"
         f"save {names}\n"
         f"tran {step:.6e} {PRE_CYCLES * period:.6e} {(PRE_CYCLES - PRE_KEPT) * period:.6e} {step:.6e}\n"
@@ -244,7 +257,7 @@ def injected_run(run, deck_includes, head, tail, carrier, charge):
     return time_s, kicked, twin, instants
 
 
-def noise_densities(run, deck_includes, head, nodes, values, carrier):
+def noise_densities(run, deck_includes, head, nodes, values, carrier, coils):
     """Noise current across the tank at each sampled phase, from .noise with every device node held.
 
     The tank nodes sit on ideal sources at the waveform's values and carry the noise out, half the
@@ -285,9 +298,8 @@ def noise_densities(run, deck_includes, head, nodes, values, carrier):
     control += [".endc", ".end"]
 
     deck = run / "vco_phase_noise_densities.sp"
-    includes_coils = "" if "tank_coils" in deck_includes_subckts(deck_includes) else f".include {COILS}\n"
     deck.write_text("Mistwine VCO phase noise, densities along the waveform\n" + deck_includes
-                    + includes_coils + head + "\n".join(lines + control) + "\n")
+                    + coils + head + "\n".join(lines + control) + "\n")
     print(f"{NOISE_PHASES} operating points with {len(held)} nets held")
     output = run_ngspice(deck, run / "densities.log")
 
@@ -302,14 +314,6 @@ def noise_densities(run, deck_includes, head, nodes, values, carrier):
     return densities, coil
 
 
-def deck_includes_subckts(deck_includes):
-    names = set()
-    for path in re.findall(r"^\.include\s+(\S+)", deck_includes, re.M):
-        if "/ngspice/models/" not in path:
-            names |= set(subckts(project_text(path)))
-    return names
-
-
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     started = time.monotonic()
@@ -317,21 +321,18 @@ def main():
         header, netlist, run = signoff_paths()
         deck_includes = includes(header, netlist, run)
         head, tail = bench_parts({})
-        options = re.search(r"^\.options\b.*$", tail, re.M | re.I)
-        if not options:
-            raise BenchError(f"{DECK.name} holds no .options line after the fixture")
-        options = options.group(0)
+        start = "\n".join((deck_line(tail, r"^\.ic\s+v\(xkicked\..*$", "start of the kicked copy"),
+                           deck_line(tail, r"^\.options\b.*$", ".options line")))
 
         # Nets that touch a MOS device in one copy of the fixture
-        text = "\n".join(project_text(path) for path in re.findall(r"^\.include\s+(\S+)", deck_includes, re.M)
-                         if "/ngspice/models/" not in path)
-        definitions = subckts(text + "\n" + head)
+        definitions = definitions_of(deck_includes, head)
+        coils = "" if "tank_coils" in definitions else f".include {COILS}\n"
         if "vco_fixture" not in definitions or "mistwine_vco" not in definitions:
             raise BenchError("the deck lacks vco_fixture or the netlist lacks mistwine_vco")
         nodes = sorted(device_nodes(definitions, "vco_fixture", "xkicked", {}) | set(TANK))
 
         # Settle one copy to find the carrier, the amplitude and the waveform's operating points
-        frequency, amplitude, phases, values = settled_cycle(run, deck_includes, head, options, nodes, 6e9)
+        frequency, amplitude, phases, values = settled_cycle(run, deck_includes, head, start, nodes, 6e9)
         print(f"settled at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V differential peak")
 
         # Place the charges, about a hundredth of the tank's peak charge
@@ -343,7 +344,7 @@ def main():
         time_s, kicked, twin, instants = injected_run(run, deck_includes, head, tail, frequency, charge)
 
         # Densities along the waveform, and the coil for the tank's capacitance
-        densities, coil = noise_densities(run, deck_includes, head, nodes, values, frequency)
+        densities, coil = noise_densities(run, deck_includes, head, nodes, values, frequency, coils)
 
         carrier = oscillation.frequency(time_s, twin, instants[0] - 20 / frequency, level=0.0)
         tank_amplitude = 0.5 * oscillation.envelope(time_s, twin, instants[0] - 20 / frequency)[1].mean()

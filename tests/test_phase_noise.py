@@ -125,8 +125,9 @@ def test_flicker_needs_a_dc_term():
 
 def test_rlc_tank_meets_leeson():
     # Leeson without its flicker corner, 10 log10(2FkT/P (f0/(2Q df))^2), with F = 1 and P the
-    # power that the resistor takes, A^2/(2R): the resistor's 4kT/R is the only noise, and
-    # the factor 2 (not 4) is the half that goes into phase, which a limited amplitude keeps.
+    # power that the resistor takes, A^2/(2R), since the resistor's 4kT/R is the only noise. The
+    # factor is 2 and not 4 because the limited amplitude drops the half of that noise that
+    # would go into AM.
     kicks = np.arange(16) * 2 * math.pi / 16
     q_max = CAPACITANCE * AMPLITUDE
     time, kicked, twin, instants = tank_runs(kicks, 0.01 * q_max)
