@@ -57,21 +57,30 @@ needs no copy of the PSP equations.
 
 ## Results
 
-| Corner | Carrier | Tank amplitude, differential peak | Γ rms | Γ dc | q_max | L(1 MHz), estimate |
-|---|---|---|---|---|---|---|
-| Limit | | | | | | -112 dBc/Hz, -115 at tt |
-| tt | 5.863 GHz | 0.762 V | 0.806 | -0.018 | 0.558 pC | -113.94 dBc/Hz |
+Every figure is from the schematic of vco_core at commit 7a48338, with the LO buffer and the tank
+coils of the same tree, and is an estimate.
 
-The figures are from the schematic, in the run
-`signoff sim signoff/vco.toml phase_noise --corner tt --samples 0`, which took 844 s on one thread
-(41 s for the settled cycle, 796 s for the two copies, 5 s for the 32 noise points).
+| Corner | Carrier | Tank amplitude, differential peak | Γ rms | Γ dc | q_max | L(1 MHz), estimate | Bench time |
+|---|---|---|---|---|---|---|---|
+| Limit | | | | | | -112 dBc/Hz, -115 at tt | |
+| tt | 5.860 GHz | 0.744 V | 0.773 | -0.015 | 0.545 pC | -113.77 dBc/Hz | 836 s |
+| ss_cold | 5.819 GHz | 0.578 V | 0.711 | -0.010 | 0.430 pC | -114.74 dBc/Hz | 563 s |
 
-At tt the estimate meets -112 dBc/Hz and misses -115 dBc/Hz by 1.06 dB. Three things set it. The
-tank swings 0.762 V differential peak against the 0.85 V of the plan, which costs 0.95 dB of carrier
-power. Γ rms is 0.806 against 1/√2 for an ideal tank, 1.1 dB more, because the charges also move
-the amplitude, which the varactors turn into phase (Γ has a cosine part, and its zeros sit about
-20° before the voltage peaks). The noise across the tank averages 161 pA²/Hz, about 4.4 times the
-4kT/R of a 450 Ω tank, and it peaks near the voltage peaks, where Γ is small.
+The tt row is from `signoff sim signoff/vco.toml phase_noise --corner tt --samples 0`. The ss_cold
+row is from the same script run outside signoff with the ss_cold models, -40 C, 1.08 V and
+coil_metal_r 1.32 in its header, since two `signoff sim` runs of one bench share an output folder.
+ss_hot, ff_cold and ff_hot_high were not run on this tree. On the core before 7a48338 (f0d2380),
+`signoff sim ... --corner ss_hot` read -111.35 dBc/Hz at 0.535 V, and tt read -113.94 dBc/Hz.
+
+At tt the estimate meets -112 dBc/Hz and misses -115 dBc/Hz by 1.23 dB. Three things set it. The
+tank swings 0.744 V differential peak against the 0.85 V of the plan, which costs 1.2 dB of carrier
+power. Γ rms is 0.773 against 1/√2 for an ideal tank, 0.8 dB more, because a charge also moves the
+amplitude, which the varactors turn into phase (Γ has a cosine part, and its zeros sit about 20°
+before the voltage peaks). The noise across the tank averages 185 pA²/Hz, about 5 times the 4kT/R
+of a 450 Ω tank. It is largest near the voltage peaks, where Γ is small, and least near the zero
+crossings, where Γ peaks, which is worth 0.5 dB against stationary noise of the same mean.
+ss_cold reads lower than tt although its amplitude is smaller, because its tank noise is 116
+pA²/Hz and its Γ has almost no AM-to-PM part. The low amplitude at ss_hot is what misses -112 there.
 
 ## Failures met
 
@@ -89,5 +98,10 @@ the amplitude, which the varactors turn into phase (Γ has a cosine part, and it
 - With `reltol=1e-3` the start stopped with "timestep too small" about 0.3 ns into the run, on both
   the pulse start and the `.ic` start. The bench runs the trapezoidal rule at `reltol=1e-4` with
   `trtol=50`, and both copies share every step.
-- Run time. The transient takes steps near 1 ps all through the cycle, not the 32nd of a cycle that
-  the step limit allows, and one copy costs about a second a cycle at tt.
+- Run time, not fixed. The transient takes steps near 1 ps all through the cycle, not the 32nd of
+  a cycle that the step limit allows, so one copy costs about 1.2 s a cycle at tt and the bench
+  runs 8 to 14 minutes a corner against about 3. In 10-cycle runs at tt the step count fell by a
+  third with a quasi-static mixer quad and by a fifth without the LO buffer, and did not move with
+  quasi-static varactors or a quasi-static pair, so no one device sets the step. `trtol=500` and
+  `reltol=1e-3` stopped the start. The gaps of 20 cycles and the two copies are what the estimate
+  needs, so the bench is over its share of the CI time.
