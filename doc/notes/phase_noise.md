@@ -3,8 +3,8 @@
 ngspice has no periodic steady-state noise, so the VCO's phase noise is an estimate. The
 phase_noise bench (`benches/vco_phase_noise_run.py` around `benches/vco_phase_noise.sp`) takes the
 impulse sensitivity function Γ(x) of the tank from a transient, the noise current across the tank
-from `.noise` at the operating points that the waveform passes through, and combines them as
-Hajimiri and Lee do for white noise:
+from `.noise` at the operating points that the waveform passes through, and combines them for
+white noise as in Hajimiri and Lee, "A general theory of phase noise in electrical oscillators":
 
 L(Δf) = 10 log10( mean over x of Γ(x)² S(x) / (2 q_max² (2π Δf)²) )
 
@@ -44,8 +44,9 @@ needs no copy of the PSP equations.
 
 ## What the estimate leaves out
 
-- Flicker noise. The 1/f³ region is not modelled. Γ's DC value is printed as isf_dc, and it is
-  small because a differential tank's Γ is nearly odd over the half cycle.
+- Flicker noise, so the 1/f³ corner is not known. Γ's DC value is printed as isf_dc (-0.015 at
+  tt), small because Γ(x + π) is close to -Γ(x) across a differential tank, but a pair device's
+  flicker counts through Γ times that device's own modulation, whose DC value is not small.
 - Low-frequency noise that tunes the tank directly: the vtune source resistance, the varactor
   gate-bias resistors and the tail's low-frequency noise through the tank's AM-to-PM conversion.
 - Noise that reaches the tank in common mode, which is taken to shift no phase. Only the
