@@ -66,12 +66,13 @@ coils of the same tree, and is an estimate.
 | Limit | | | | | | -112 dBc/Hz, -115 at tt | |
 | tt | 5.860 GHz | 0.744 V | 0.773 | -0.015 | 0.545 pC | -113.77 dBc/Hz | 836 s |
 | ss_cold | 5.819 GHz | 0.578 V | 0.711 | -0.010 | 0.430 pC | -114.74 dBc/Hz | 563 s |
+| ss_hot | 5.775 GHz | 0.493 V | 0.712 | -0.012 | 0.369 pC | -110.71 dBc/Hz | 422 s |
 
-The tt row is from `signoff sim signoff/vco.toml phase_noise --corner tt --samples 0`. The ss_cold
-row is from the same script run outside signoff with the ss_cold models, -40 C, 1.08 V and
-coil_metal_r 1.32 in its header, since two `signoff sim` runs of one bench share an output folder.
-ss_hot, ff_cold and ff_hot_high were not run on this tree. On the core before 7a48338 (f0d2380),
-`signoff sim ... --corner ss_hot` read -111.35 dBc/Hz at 0.535 V, and tt read -113.94 dBc/Hz.
+The tt and ss_hot rows are from `signoff sim signoff/vco.toml phase_noise --corner CORNER
+--samples 0`. The ss_cold row is from the same script run outside signoff with the ss_cold models,
+-40 C, 1.08 V and coil_metal_r 1.32 in its header, since two `signoff sim` runs of one bench share
+an output folder. ff_cold and ff_hot_high were not run on this tree. On the core before 7a48338
+(f0d2380), tt read -113.94 dBc/Hz and ss_hot -111.35 dBc/Hz.
 
 At tt the estimate meets -112 dBc/Hz and misses -115 dBc/Hz by 1.23 dB. Three things set it. The
 tank swings 0.744 V differential peak against the 0.85 V of the plan, which costs 1.2 dB of carrier
@@ -81,7 +82,9 @@ before the voltage peaks). The noise across the tank averages 185 pA²/Hz, about
 of a 450 Ω tank. It is largest near the voltage peaks, where Γ is small, and least near the zero
 crossings, where Γ peaks, which is worth 0.5 dB against stationary noise of the same mean.
 ss_cold reads lower than tt although its amplitude is smaller, because its tank noise is 116
-pA²/Hz and its Γ has almost no AM-to-PM part. The low amplitude at ss_hot is what misses -112 there.
+pA²/Hz and its Γ has almost no AM-to-PM part. At ss_hot the tank swings only 0.493 V and its
+noise is 195 pA²/Hz, so the estimate misses -112 dBc/Hz by 1.29 dB. The amplitude is the lever at
+both rows that are missed: at a fixed noise, each dB of tank swing is a dB of phase noise.
 
 ## Failures met
 
