@@ -67,11 +67,12 @@ coils of the same tree, and is an estimate.
 | tt | 5.860 GHz | 0.744 V | 0.773 | -0.015 | 0.545 pC | -113.77 dBc/Hz | 836 s |
 | ss_cold | 5.819 GHz | 0.578 V | 0.711 | -0.010 | 0.430 pC | -114.74 dBc/Hz | 563 s |
 | ss_hot | 5.775 GHz | 0.493 V | 0.712 | -0.012 | 0.369 pC | -110.71 dBc/Hz | 422 s |
+| ff_hot_high | 5.859 GHz | 0.962 V | 0.769 | -0.006 | 0.708 pC | -113.93 dBc/Hz | 897 s |
 
 The tt and ss_hot rows are from `signoff sim signoff/vco.toml phase_noise --corner CORNER
---samples 0`. The ss_cold row is from the same script run outside signoff with the ss_cold models,
--40 C, 1.08 V and coil_metal_r 1.32 in its header, since two `signoff sim` runs of one bench share
-an output folder. ff_cold and ff_hot_high were not run on this tree. On the core before 7a48338
+--samples 0`. The ss_cold and ff_hot_high rows are from the same script run outside signoff with
+each corner's models, temperature, supply and coil_metal_r in its header, since two `signoff sim`
+runs of one bench share an output folder. ff_cold was not run. On the core before 7a48338
 (f0d2380), tt read -113.94 dBc/Hz and ss_hot -111.35 dBc/Hz.
 
 At tt the estimate meets -112 dBc/Hz and misses -115 dBc/Hz by 1.23 dB. Three things set it. The
@@ -84,7 +85,8 @@ crossings, where Γ peaks, which is worth 0.5 dB against stationary noise of the
 ss_cold reads lower than tt although its amplitude is smaller, because its tank noise is 116
 pA²/Hz and its Γ has almost no AM-to-PM part. At ss_hot the tank swings only 0.493 V and its
 noise is 195 pA²/Hz, so the estimate misses -112 dBc/Hz by 1.29 dB. The amplitude is the lever at
-both rows that are missed: at a fixed noise, each dB of tank swing is a dB of phase noise.
+both rows that are missed: at a fixed noise, each dB of tank swing is a dB of phase noise. At
+ff_hot_high the swing is 0.962 V but the tank noise rises to 278 pA²/Hz, so it reads as tt does.
 
 ## Failures met
 
