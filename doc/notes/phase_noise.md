@@ -106,7 +106,7 @@ ff_hot_high the swing is 0.962 V but the tank noise rises to 278 pA²/Hz, so it 
   `trtol=50`, and both copies share every step.
 - Run time, not fixed. The transient takes steps near 1 ps all through the cycle, not the 32nd of
   a cycle that the step limit allows, so one copy costs about 1.2 s a cycle at tt and the bench
-  runs 8 to 14 minutes a corner against about 3. In 10-cycle runs at tt the step count fell by a
+  runs 7 to 15 minutes a corner against about 3. In 10-cycle runs at tt the step count fell by a
   third with a quasi-static mixer quad and by a fifth without the LO buffer, and did not move with
   quasi-static varactors or a quasi-static pair, so no one device sets the step. `trtol=500` and
   `reltol=1e-3` stopped the start. The gaps of 20 cycles and the two copies are what the estimate
