@@ -58,7 +58,7 @@ Iseed tank_p tank_n dc 0 trrandom(1 50p 0 0.76u 0)
 * Gear at 5 ps steps at most. Trapezoidal steps stopped with 'timestep too small' as the tail
 * came up, and gear at 20 ps damped the tank so that it never started. A raised trtol (20 or 50)
 * stopped the pd release run at ff_cold 51 ns in, so trtol keeps its default.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 chgtol=1e-13
 .control
 save v(tank_p) v(tank_n) i(vsupply)
 set wr_singlescale

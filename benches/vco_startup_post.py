@@ -18,6 +18,9 @@ SETTLED_TOLERANCE = 0.03
 # Least settled swing that counts as oscillation; the noise seed alone stays near a millivolt
 MIN_SWING_V = 0.2
 
+# Window for the swing at the end of a run
+END_WINDOW_S = 5e-9
+
 
 class BenchError(RuntimeError):
     pass
@@ -55,6 +58,14 @@ def startup_time(time, tank, start):
     return settled - start, final
 
 
+def end_swing(time, tank, window=END_WINDOW_S):
+    """Peak to peak of the tank over the last window of the run, oscillating or not."""
+    last = time >= time[-1] - window
+    if time[-1] - time[0] < window or np.count_nonzero(last) < 2:
+        raise BenchError(f"the run is shorter than the {window * 1e9:g} ns end window")
+    return float(tank[last].max() - tank[last].min())
+
+
 def start_time(log_text):
     """Instant that the deck printed as the start of the count, in seconds."""
     match = re.search(r"^start_ns\s*=\s*(\S+)", log_text, re.M)
@@ -75,7 +86,14 @@ def main(arguments):
 
     print(f"{stem}: tank envelope from {start * 1e9:g} ns")
     time, tank = read_tank(folder / f"{stem}.data")
-    delay, swing = startup_time(time, tank, start)
+    print(f"{stem}_end_pp_v = {end_swing(time, tank):.6g}")
+
+    # A tank that never starts has no start-up time, so that figure is left out and its row fails
+    try:
+        delay, swing = startup_time(time, tank, start)
+    except (BenchError, oscillation.OscillationError) as error:
+        print(f"{stem}: no {figure}: {error}")
+        return
     print(f"{figure} = {delay * 1e6:.4f}")
     print(f"{stem}_tank_pp_v = {swing:.4f}")
 

@@ -5,8 +5,8 @@ The plan of Mistwine was reviewed before design work by readers who had no part 
 below has a failing case, a severity, the fix taken and the test or run that covers it. A second
 reading of the plan found cases S1 to S4, which were then simulated at one corner each where that
 served. The first cut, met on the schematic, was reviewed again before the core was drawn, which
-gave cases C1 to C10. The plan of the gain step was read the same way before it was built, which
-gave G1, G2, g1 and g2. Where a finding is still open it says so.
+gave cases C1 to C10. The plans of the gain step and of the VCO were read the same way before
+they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still open it says so.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +250,44 @@ gave G1, G2, g1 and g2. Where a finding is still open it says so.
      - The gain margin comes from shorter gate routes: M1 is drawn as four columns of 16 fingers a
        side, which halves the row and its gate buses (doc/notes/gate_wiring.md).
      - sparam bench on the extracted core at every corner; the gate wiring table.
+   * - G3
+     - The kit stops sg13_lv devices at 1.6 V between any two terminals. A varactor with its gate
+       on the tank and its well on vtune sees 1.65 V at ff_hot_high, an off bank switch node
+       pulled to vdd 1.66 V, and cross-coupled wells on vdd about 1.75 V from drain to well.
+     - serious
+     - The varactors are AC-coupled through cmim with their gates biased at vvar (a quarter of
+       vdd), the bank's off switch nodes rest at vmid (half of vdd), and the pair's wells sit on
+       its common source. Open in part: the band bench reads 1.614 V on a varactor at ff_cold in
+       one band (signoff/pending); the range bench's two end runs stay at or below 1.55 V.
+     - vco_range (row vco_stress) and vco_band (row vco_stress_bands) at every corner of
+       signoff/vco.toml, on the schematic.
+   * - G4
+     - A 75 fF varactor swing over a 50 fF LSB gives exactly the one-third band overlap at nominal
+       and 27% where cmim is 10% high, and the nominal coverage leaves only 5.8% at each end.
+     - serious
+     - Nominal coverage 5.1 to 6.9 GHz, a varactor swing of about 105 to 110 fF against an LSB of
+       about 48 fF at tt. Open in part: the least overlap reads 0.30 of a band's span at ss_cold
+       (signoff/pending); a fourth bank bit is the lever not yet taken.
+     - vco_range (rows for the lowest and highest frequency) and vco_band (row vco_band_overlap)
+       at every corner of signoff/vco.toml, on the schematic.
+   * - G5
+     - Seventeen ISF runs a corner, eight bands at two vtune ends, start-up and mismatch add up to
+       about 43 minutes of simulation.
+     - serious
+     - Non-start-up benches start near their amplitude from a coil current set at the operating
+       point (an .ic on the tank nodes shorts through the coil), the sixteen charges run in one
+       transient beside their twin, and start-up benches run at 5 ps steps or coarser. Even so
+       the phase-noise bench takes 7 to 15 minutes a corner and the supply-ramp start-up about
+       11 minutes, so those and the mismatch samples run in make long-vco
+       (benches/long/vco_long.toml), recorded in doc/long_runs.md.
+     - the CI time in the README; doc/long_runs.md.
+   * - g3
+     - A PMOS pair with 2.5 times start-up margin at ss_hot needs 12.9 mS a device, about 0.15 to
+       0.2 pF differential of fixed tank capacitance on its own.
+     - minor
+     - The pair, the coil and the quad came to only about 0.25 pF, so the first cut ran up to
+       10.1 GHz at tt; a 156 fF cmim across the tank, larger varactors and a smaller bank set the
+       range near 5.1 to 6.9 GHz. Open in part: the start-up
+       margin at ss_hot reads about 1.5 times 2/R_p, not 2.5, because the tail leaves saturation
+       at 1.08 V (doc/notes/vco_core.md).
+     - vco_range and vco_startup at every corner of signoff/vco.toml, on the schematic.

@@ -99,3 +99,25 @@ def test_whole_run_from_a_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("power_mw = 4\n")
     with pytest.raises(post.BenchError):
         post.main(["vco_ramp", "ramp_start_us"])
+
+
+def test_end_swing_of_a_running_and_a_dead_tank():
+    print("swing over the last 5 ns of a running and of a dead tank")
+    time, tank = growing_tank(10e-9, 20e-9, 60e-9)
+    assert post.end_swing(time, tank) == pytest.approx(1.6, rel=0.01)
+    assert post.end_swing(time, 1e-4 * tank) == pytest.approx(1.6e-4, rel=0.01)
+    with pytest.raises(post.BenchError, match="shorter"):
+        post.end_swing(time[time < 3e-9], tank[time < 3e-9])
+
+
+def test_dead_tank_prints_its_swing_and_no_start_up(tmp_path, monkeypatch, capsys):
+    print("a dead tank gives its end swing and leaves the start-up figure out")
+    time = np.arange(0.0, 60e-9, STEP)
+    tank = 1e-4 * np.sin(2 * np.pi * FREQUENCY * time)
+    write_tank(tmp_path / "vco_startup.data", time, tank)
+    (tmp_path / "run.log").write_text("start_ns = 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["vco_startup", "pd_start_us"])
+    printed = capsys.readouterr().out
+    assert float(printed.split("vco_startup_end_pp_v = ")[1].split()[0]) == pytest.approx(2e-4, rel=0.01)
+    assert "pd_start_us =" not in printed
