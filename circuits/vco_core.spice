@@ -47,8 +47,8 @@ XCdec_4 vdd damp cap_cmim w=40u l=40u
 XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Fixed tank capacitor
-* 156 fF across the tank brings band 0 down to about 7.0 GHz at tt.
-XCfixed tank_p tank_n cap_cmim w=10.2u l=10.2u
+* 123 fF across the tank brings band 0 down to about 7.0 GHz at tt with the wide bank switches.
+XCfixed tank_p tank_n cap_cmim w=9u l=9u
 
 * Varactor coupling and gate bias
 * 1.9 pF a side, about five times the varactors' largest capacitance. The gates sit at vvar
@@ -116,13 +116,15 @@ XMvar_n_24 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
 * A high bit closes its switch and parks its nodes at vss. A low bit opens the switch and parks the
 * nodes at vmid (vdd/2), so an off node peaks near 1.1 V from the switch's gate and body. Only
 * cmim plates touch the tank. The LSB is about 48 fF differential at tt.
+* The switches are four times the first cut's width. At ss_hot in band 7 the first cut's on
+* resistance held the tank to 0.32 V peak to peak a side, and four times as wide gave 0.52 V.
 
 * Bank bit 0
-* 72 um2 a side, a 20 um switch
+* 72 um2 a side, an 80 um switch
 XCbank0_p tank_p bank0_p cap_cmim w=8.5u l=8.5u
 XCbank0_n tank_n bank0_n cap_cmim w=8.5u l=8.5u
-XMsw0_1 bank0_p bit0 bank0_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw0_2 bank0_p bit0 bank0_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw0_1 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw0_2 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
 XRbank0_p bank0_p park0 vss rppd w=0.5u l=80u b=0
 XRbank0_n bank0_n park0 vss rppd w=0.5u l=80u b=0
 
@@ -135,13 +137,13 @@ XMpark0_p park0 bit0 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 XMpark0_n park0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bank bit 1
-* 144 um2 a side, a 40 um switch
+* 144 um2 a side, a 160 um switch
 XCbank1_p tank_p bank1_p cap_cmim w=12u l=12u
 XCbank1_n tank_n bank1_n cap_cmim w=12u l=12u
-XMsw1_1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw1_2 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw1_3 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw1_4 bank1_p bit1 bank1_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw1_1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw1_2 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw1_3 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw1_4 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
 XRbank1_p bank1_p park1 vss rppd w=0.5u l=80u b=0
 XRbank1_n bank1_n park1 vss rppd w=0.5u l=80u b=0
 
@@ -154,17 +156,17 @@ XMpark1_p park1 bit1 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 XMpark1_n park1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bank bit 2
-* 289 um2 a side, an 80 um switch
+* 289 um2 a side, a 320 um switch
 XCbank2_p tank_p bank2_p cap_cmim w=17u l=17u
 XCbank2_n tank_n bank2_n cap_cmim w=17u l=17u
-XMsw2_1 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_3 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_4 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_5 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_6 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_7 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsw2_8 bank2_p bit2 bank2_n vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsw2_1 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_3 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_4 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_5 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_6 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_7 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2_8 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
 XRbank2_p bank2_p park2 vss rppd w=0.5u l=80u b=0
 XRbank2_n bank2_n park2 vss rppd w=0.5u l=80u b=0
 
