@@ -9,13 +9,13 @@ Xreference pbias pd vdd vss gm_reference
 
 * Tail master
 * The tail's 10 pF of gate hung on pbias took the reference 400 ns to settle. A 1:1 copy and a
-* 1:1 NMOS mirror instead draw 0.12 mA from the tail's own 40/1 um diode, which settles that
-* gate within about 10 ns. The tail copies the master 23 times, about 2.9 mA at tt.
+* 1:1 NMOS mirror instead draw current from the tail's own diode, which settles that gate within
+* tens of ns. The copy is half the reference diode and the master 20/1 um, so the two branches
+* draw 0.06 mA each and leave that power to the tail, which copies the master 50 times.
 XMcopy_1 ncopy pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-XMcopy_2 ncopy pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XMn_diode ncopy ncopy vss vss sg13_lv_nmos w=10u l=1u ng=2
 XMn_mirror ibias ncopy vss vss sg13_lv_nmos w=10u l=1u ng=2
-XMmaster ibias ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMmaster ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * Varactor gate bias
 * A quarter of vdd, near 0.3 V, puts the varactors' C-V step near vtune = 0.8 V.

@@ -17,13 +17,13 @@ XMpair_n_4 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 XMpair_n_5 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 
 * Tail
-* 23 times the bias block's 40/1 um master diode, about 2.9 mA at tt. L = 1 um for output
-* resistance.
-XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
-XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=460u l=1u ng=46
+* 50 times the bias block's 20/1 um master diode, 10% above the first cut's current, for swing at
+* the ss corners within the 6 mW at tt. L = 1 um for output resistance.
+XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50
+XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50
 
 * Tail filters
-* 1 kohm into the tail's 10 pF of gate and 0.6 pF, a corner near 15 MHz. 10 kohm held the tail
+* 1 kohm into the tail's 11 pF of gate and 0.6 pF, a corner near 14 MHz. 10 kohm held the tail
 * off for 300 ns after pd.
 * The source capacitor to vdd shunts the tail's noise at twice the tank frequency.
 XRtail ibias tail_gate vss rppd w=2u l=8u b=0
