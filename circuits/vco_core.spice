@@ -47,7 +47,8 @@ XCdec_4 vdd damp cap_cmim w=40u l=40u
 XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Fixed tank capacitor
-* 123 fF across the tank brings band 0 down to about 7.0 GHz at tt with the wide bank switches.
+* 123 fF across the tank, since the wide bank switches add their own capacitance. Band 0 then tops
+* out near 6.6 GHz at every corner.
 XCfixed tank_p tank_n cap_cmim w=9u l=9u
 
 * Varactor coupling and gate bias

@@ -1,6 +1,6 @@
 # LO buffer and band bench
 
-The LO buffer takes each tank node through a 600 fF cmim to one self-biased sg13_lv inverter
+The LO buffer takes each tank node through a 1.2 pF cmim to one self-biased sg13_lv inverter
 (16 um NMOS, 32 um PMOS, 2 um fingers, 42 kohm rppd from output to input), which drives the quad's
 gates on one side. The side fed by tank_p drives lo_n and the side fed by tank_n drives lo_p, so
 lo_p follows tank_p. A 60 um PMOS header cuts both inverters in power-down while two 0.5 um NMOS
@@ -8,8 +8,10 @@ hold lo_p and lo_n low.
 
 ## Figures
 
-Every figure below is from the schematic. The buffer bench drives the buffer alone with a stiff
-tone of 0.43 V a side, the tank's planned amplitude, at 5, 6 and 7 GHz (`signoff sim
+Every figure below is from the schematic, with the first cut's 600 fF coupling capacitors and the
+first cut of vco_core. The capacitors were later doubled for swing at the ss corners
+(doc/notes/vco_core.md, "Swing at the ss corners"). The buffer bench drives the buffer alone with
+a stiff tone of 0.43 V a side, the tank's planned amplitude, at 5, 6 and 7 GHz (`signoff sim
 signoff/vco.toml lo_buffer --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_high --samples 0`). The LO
 swing is the least peak to peak of either side over the three tones. The power and the input
 admittance a side are read at 6 GHz.

@@ -72,6 +72,74 @@ and band 7 from 5.45 to 5.13 GHz over vtune, about 105 fF and 110 fF of differen
 against an LSB of about 48 fF. Neighbouring bands then overlap by about half a band's span. The
 band table itself was not run.
 
+## Swing at the ss corners
+
+The tables above are from the first cut, with bank switches of 20, 40 and 80 um, a 156 fF fixed
+capacitor, a 920 um tail and a 600 fF buffer coupling capacitor. In that cut the tank swung only
+0.32 V peak to peak a side in band 7 at ss_hot, and the vco_lo_swing row (0.8 V) was missed at
+both ss corners. The attempts below were each run at ss_hot in band 7 first, one change at a time,
+and every figure is from the schematic. The band figures come from `signoff sim signoff/vco.toml
+vco_band --corner ss_hot --samples 0` and the range figures from `signoff sim signoff/vco.toml
+vco_range --corner ss_hot --samples 0`.
+
+| Attempt | Change | Least LO swing, ss_hot | Other figures at ss_hot | Kept |
+|---|---|---|---|---|
+| First cut | | 0.365 V, band 7 | band 0 6.87 GHz (vco_band) | |
+| 1 | bank switches four times as wide (80, 160 and 320 um) | 0.623 V, band 7 | band 0 6.39 GHz in vco_range, below the 6.5 GHz row | yes, with attempt 2 |
+| 2 | fixed capacitor from 156 to 123 fF (9 by 9 um) | 0.625 V, band 7 | vco_range: band 0 6.60 GHz, band 7 5.07 GHz, stress 1.25 V | yes |
+| 3 | tail 2 x 505 um on a 20/1 um master, and the master's copy branch halved | 0.739 V, band 7 | band power 4.19 mW | yes |
+| 4 | buffer coupling capacitors from 600 fF to 1.2 pF | 0.761 V, band 7 | band 0 6.59 GHz, stress 1.26 V | yes |
+
+The on resistance of the bank switches was the largest loss in band 7 at the ss corners, where their
+gates see only 1.08 V. Hand decks of band 7 at ss_hot gave 0.32, 0.45, 0.52 and 0.56 V of tank swing
+a side with switches one, two, four and eight times as wide. Four times was kept, because the off
+switches add capacitance that pulled band 0 down to 6.39 GHz, which the smaller fixed capacitor
+recovers.
+
+In a hand deck the tail had headroom in band 7 at ss_hot (0.50 V across it with the common source at
+0.57 V), so its current was raised rather than its width at the same current. Its master and copy branches
+were halved to pay for part of it. In a hand deck of band 7 the tail carries 3.41 mA at tt and
+2.74 mA at ss_hot. The wider tail raised the supply power in band 7 at tt from 5.46 to 5.55 mW
+(`signoff sim signoff/vco.toml vco_startup --corner tt --samples 0`, with attempt 3 alone).
+
+Two changes were tried in hand decks and not kept. Splitting each buffer inverter into four or eight
+instances, to cut the RF model's gate resistance, left the LO swing at 0.74 V with four and lowered
+it to 0.70 V with eight. A 15% wider tail on the old master branches would have cost about 0.6 mW
+at tt.
+
+After attempt 4 the row is still missed at both ss corners, by band 7 at vtune high (`signoff sim
+signoff/vco.toml vco_band --corner NAME --samples 0`):
+
+| Corner | Least LO swing | Band 0, vtune 0.1 V | Band 7, vtune vdd - 0.1 V | Least overlap | Stress (band table) |
+|---|---|---|---|---|---|
+| ss_hot | 0.761 V | 6.586 GHz | 5.119 GHz | 0.51 | 1.26 V |
+| ss_cold | 0.772 V | 6.620 GHz | 5.183 GHz | 0.44 | 1.41 V |
+| tt | 1.209 V | 6.617 GHz | 5.220 GHz | 0.60 | 1.41 V |
+| ff_hot_high | 1.314 V | 6.611 GHz | 5.282 GHz | 0.68 | 1.57 V |
+
+At the ss corners the LO swing falls from 0.86 V in band 0 to its least in band 7, which holds the
+largest bank capacitance and the most switch loss. The tank still swings below the plan's 0.43 V
+peak a side there, because the tank's loss in band 7 remains well above the plan's R_p of 450 ohm
+and the tail carries 20% less at ss_hot than at tt, as the reference tracks the ss devices and the
+wcs resistors. The buffer gains only about 1.2 at that swing. The remaining power at tt
+(about 0.45 mW) is the nearest lever, since a tenth more tail current raised the least LO swing at
+ss_hot by 18%.
+
+vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner NAME --samples 0`):
+
+| Corner | Band 7, vtune vdd - 0.1 V | Band 0, vtune 0.1 V | Swing, band 7 / band 0 | Peak terminal voltage |
+|---|---|---|---|---|
+| Limit | 5.5 GHz or less | 6.5 GHz or more | | 1.6 V |
+| tt | 5.17 GHz | 6.62 GHz | 1.77 / 2.04 V | 1.40 V |
+| ss_cold | 5.12 GHz | 6.63 GHz | 1.37 / 1.78 V | 1.24 V |
+| ff_cold | 5.26 GHz | 6.64 GHz | 2.32 / 2.44 V | 1.53 V |
+| ff_hot_high | 5.25 GHz | 6.62 GHz | 2.23 / 2.41 V | 1.56 V |
+
+ss_hot was run with attempts 1 and 2 alone (table above). With attempts 1 to 4 the supply power in
+band 7 at tt is 5.56 mW and the tank starts 0.122 us after the pd release (`signoff sim
+signoff/vco.toml vco_startup --corner tt --samples 0`). At ff_hot_high the peak terminal voltage
+leaves 45 mV below the 1.6 V limit.
+
 ## Design failures
 
 ### The tank cannot start from .ic on its nodes
