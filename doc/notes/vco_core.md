@@ -114,6 +114,7 @@ signoff/vco.toml vco_band --corner NAME --samples 0`):
 |---|---|---|---|---|---|
 | ss_hot | 0.761 V | 6.586 GHz | 5.119 GHz | 0.51 | 1.26 V |
 | ss_cold | 0.772 V | 6.620 GHz | 5.183 GHz | 0.44 | 1.41 V |
+| ff_cold | 1.336 V | 6.632 GHz | 5.315 GHz | 0.67 | 1.59 V |
 | tt | 1.209 V | 6.617 GHz | 5.220 GHz | 0.60 | 1.41 V |
 | ff_hot_high | 1.314 V | 6.611 GHz | 5.282 GHz | 0.68 | 1.57 V |
 
@@ -132,13 +133,14 @@ vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner
 | Limit | 5.5 GHz or less | 6.5 GHz or more | | 1.6 V |
 | tt | 5.17 GHz | 6.62 GHz | 1.77 / 2.04 V | 1.40 V |
 | ss_cold | 5.12 GHz | 6.63 GHz | 1.37 / 1.78 V | 1.24 V |
+| ss_hot | 5.07 GHz | 6.59 GHz | 1.19 / 1.70 V | 1.25 V |
 | ff_cold | 5.26 GHz | 6.64 GHz | 2.32 / 2.44 V | 1.53 V |
 | ff_hot_high | 5.25 GHz | 6.62 GHz | 2.23 / 2.41 V | 1.56 V |
 
-ss_hot was run with attempts 1 and 2 alone (table above). With attempts 1 to 4 the supply power in
-band 7 at tt is 5.56 mW and the tank starts 0.122 us after the pd release (`signoff sim
-signoff/vco.toml vco_startup --corner tt --samples 0`). At ff_hot_high the peak terminal voltage
-leaves 45 mV below the 1.6 V limit.
+With attempts 1 to 4 the supply power in band 7 at tt is 5.56 mW, and the tank starts 0.122 us
+after the pd release at tt and 0.140 us at ss_hot (`signoff sim signoff/vco.toml vco_startup
+--corner NAME --samples 0`). At ff_hot_high the peak terminal voltage leaves 45 mV below the 1.6 V
+limit. In the band table at ff_cold the varactor xmvar_p_1 peaks at 1.592 V, 8 mV below it.
 
 ## Design failures
 
