@@ -124,7 +124,10 @@ peak a side there, because the tank's loss in band 7 remains well above the plan
 and the tail carries 20% less at ss_hot than at tt, as the reference tracks the ss devices and the
 wcs resistors. The buffer gains only about 1.2 at that swing. The remaining power at tt
 (about 0.45 mW) is the nearest lever, since a tenth more tail current raised the least LO swing at
-ss_hot by 18%.
+ss_hot by 18%. In a hand deck of band 7 with the tail at 2 x 550 um, the LO swing at vtune high rose
+from 0.77 to 0.86 V at ss_hot and the supply current at tt by 0.30 mA (about 0.36 mW), which leaves
+about 0.1 mW below the power row. It was not run on the benches. More swing also raises the stress
+at ff_cold, where a varactor is 8 mV below the 1.6 V row.
 
 vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner NAME --samples 0`):
 
