@@ -142,7 +142,8 @@ vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner
 
 With attempts 1 to 4 the supply power in band 7 at tt is 5.56 mW, and the tank starts 0.122 us
 after the pd release at tt and 0.140 us at ss_hot (`signoff sim signoff/vco.toml vco_startup
---corner NAME --samples 0`). At ff_hot_high the peak terminal voltage leaves 45 mV below the 1.6 V
+--corner NAME --samples 0`). From the supply ramp it starts in 0.198 us at tt (`signoff sim
+signoff/vco.toml vco_ramp --corner tt --samples 0`). At ff_hot_high the peak terminal voltage leaves 45 mV below the 1.6 V
 limit. In the band table at ff_cold the varactor xmvar_p_1 peaks at 1.592 V, 8 mV below it.
 
 ## Design failures
