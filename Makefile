@@ -9,7 +9,7 @@ BENCHES := sparam noise iip3 gain_edge startup
 DATASHEET_RUNS ?= build/signoff/mistwine build/signoff/lna_core
 DATASHEET_OPTIONS ?=
 
-.PHONY: setup coils budget layout runs picture rules typical long long-ramp long-p1db long-iip3 long-vco datasheet check test signoff clean
+.PHONY: setup coils budget layout runs picture rules typical long long-ramp long-p1db long-iip3 long-vco long-vco-crossings datasheet check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -45,7 +45,7 @@ typical: setup
 	done
 
 # Records too long for CI, in doc/long_runs.md
-long: long-ramp long-p1db long-iip3 long-vco
+long: long-ramp long-p1db long-iip3 long-vco long-vco-crossings
 
 # Bias start-up from a 100 us supply ramp, on the schematic
 long-ramp: setup
@@ -64,6 +64,11 @@ long-p1db: setup layout
 # VCO start-up from a supply ramp, phase noise and mismatch, on the schematic
 long-vco: setup
 	signoff run benches/long/vco_long.toml
+
+# VCO band table and start-up at slow and cold at 1.32 V and fast and hot at 1.08 V
+long-vco-crossings: setup
+	signoff sim benches/long/vco_crossings.toml vco_band --corner ss_cold_high,ff_hot_low --samples 0
+	signoff sim benches/long/vco_crossings.toml vco_startup --corner ss_cold_high,ff_hot_low --samples 0
 
 # IIP3 at 5.5, 6.0 and 6.5 GHz on the extracted core
 long-iip3: setup layout

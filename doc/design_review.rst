@@ -257,17 +257,19 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
      - serious
      - The varactors are AC-coupled through cmim with their gates biased at vvar (a quarter of
        vdd), the bank's off switch nodes rest at vmid (half of vdd), and the pair's wells sit on
-       its common source. Open in part: the band bench reads 1.614 V on a varactor at ff_cold in
-       one band (signoff/pending); the range bench's two end runs stay at or below 1.55 V.
+       its common source. The margins are thin: a varactor peaks at 1.592 V at ff_cold in the
+       band bench, and the range bench reads 1.56 V at ff_hot_high, so more tank swing needs the
+       varactor's coupling or bias to change first.
      - vco_range (row vco_stress) and vco_band (row vco_stress_bands) at every corner of
        signoff/vco.toml, on the schematic.
    * - G4
      - A 75 fF varactor swing over a 50 fF LSB gives exactly the one-third band overlap at nominal
        and 27% where cmim is 10% high, and the nominal coverage leaves only 5.8% at each end.
      - serious
-     - Nominal coverage 5.1 to 6.9 GHz, a varactor swing of about 105 to 110 fF against an LSB of
-       about 48 fF at tt. Open in part: the least overlap reads 0.30 of a band's span at ss_cold
-       (signoff/pending); a fourth bank bit is the lever not yet taken.
+     - Coverage 5.07 to 6.64 GHz over the five corners, with varactors of about 105 to 110 fF of
+       differential swing against an LSB of about 48 fF at tt; the least overlap is 0.44 of a
+       band's span, at ss_cold. The high end has the thinner margin (6.59 GHz at ss_hot), and a
+       fourth bank bit stays the first lever.
      - vco_range (rows for the lowest and highest frequency) and vco_band (row vco_band_overlap)
        at every corner of signoff/vco.toml, on the schematic.
    * - G5
@@ -287,7 +289,8 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
      - minor
      - The pair, the coil and the quad came to only about 0.25 pF, so the first cut ran up to
        10.1 GHz at tt; a 156 fF cmim across the tank, larger varactors and a smaller bank set the
-       range near 5.1 to 6.9 GHz. Open in part: the start-up
-       margin at ss_hot reads about 1.5 times 2/R_p, not 2.5, because the tail leaves saturation
-       at 1.08 V (doc/notes/vco_core.md).
+       range near 5.1 to 6.9 GHz; the wider bank switches later took the fixed cmim down to 123 fF.
+       Open in part: before the tail was raised by a tenth the start-up margin at ss_hot read
+       about 1.5 times 2/R_p, not 2.5 (doc/notes/vco_core.md). The tank starts within 0.14 us at
+       ss_hot.
      - vco_range and vco_startup at every corner of signoff/vco.toml, on the schematic.

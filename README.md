@@ -285,7 +285,8 @@ folders of every bench.
 slow supply ramp on the schematic), `make long-p1db` (input P1dB at 6 GHz on the extracted core,
 about 45 minutes), `make long-iip3` (IIP3 at 5.5, 6.0 and 6.5 GHz on the extracted core) and
 `make long-vco` (the VCO's supply-ramp start-up, phase noise, fast-corner start-up and mismatch
-samples, benches/long/vco_long.toml).
+samples, benches/long/vco_long.toml) and `make long-vco-crossings` (the VCO's band table and
+start-up at slow and cold at 1.32 V and fast and hot at 1.08 V, benches/long/vco_crossings.toml).
 
 ## Layout of the repository
 
