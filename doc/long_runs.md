@@ -113,3 +113,31 @@ run `signoff run signoff/mistwine.toml` (each bench alone is
 Settling is slowest at ss_cold, where the 1 um pull-downs of gain_control have the least gate drive
 over their raised threshold and an off gate takes longest to fall. No run at these corners failed.
 
+
+## VCO at the crossings
+
+The VCO's crossings are slow and cold at 1.32 V (ss_cold_high) and fast and hot at 1.08 V
+(ff_hot_low), which benches/long/vco_crossings.toml adds to the VCO's corners. `make
+long-vco-crossings` runs the band table and the start-up after the pd release there, on the
+schematic, with the commands `signoff sim benches/long/vco_crossings.toml vco_band --corner
+ss_cold_high,ff_hot_low --samples 0` and the same for vco_startup. The limits are those of
+signoff/vco.toml.
+
+| Figure | ss_cold_high | ff_hot_low | Limit |
+|---|---|---|---|
+| Lowest frequency, band 7 at vtune high | 5.10 GHz | 5.35 GHz | 5.5 GHz or less |
+| Highest frequency, band 0 at vtune low | 6.60 GHz | 6.63 GHz | 6.5 GHz or more |
+| Least overlap of neighbouring bands | 0.57 | 0.63 | 0.333 |
+| Least LO swing, each side | 1.32 V | 1.10 V | 0.8 V |
+| Peak voltage between two terminals of a core device | 1.599 V | 1.30 V | 1.6 V |
+| Kvco, band 7 / band 0 | -251 / -431 MHz/V | -315 / -496 MHz/V | none |
+| Pushing | +157 MHz/V | +148 MHz/V | none |
+| Supply power in the band table | 5.98 mW | 6.34 mW | none |
+| Start-up after the pd release, band 7 | 0.127 us | 0.113 us | 1 us |
+| Tank swing after start-up, band 7, differential | 1.44 V | 1.88 V | none |
+
+Every figure meets its limit, but the stress at ss_cold_high is 1 mV under 1.6 V. It is set, as
+at ff_cold, by a varactor's gate against its well at the largest swing, so any change that raises
+the tank's swing must first lower the varactors' stress. The runs took about 6 minutes for the
+band table and about 12 minutes for the start-up, both corners at once, while CI shared the
+machine. No run failed.
