@@ -28,6 +28,11 @@ def _window(time, values, start, stop):
     stop = time[-1] if stop is None else float(stop)
     if not stop > start:
         raise OscillationError(f"window {start:g} to {stop:g} s is empty")
+
+    # Let a start computed back to the first sample land on it despite rounding
+    slack = 1e-12 * (time[-1] - time[0])
+    if time[0] - slack <= start < time[0]:
+        start = time[0]
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise OscillationError(f"window {start:g} to {stop:g} s lies outside the transient "
                                f"({time[0]:g} to {time[-1]:g} s)")

@@ -64,6 +64,15 @@ def test_garbled_waveforms_raise():
         oscillation.frequency(time, values, 0, 30e-9)
 
 
+def test_window_start_rounded_below_the_first_sample():
+    print("a window start a rounding error before time zero, and one a step before it")
+    time, values = sine()
+    whole = oscillation.frequency(time, values)
+    assert oscillation.frequency(time, values, -4e-25, None) == pytest.approx(whole, rel=1e-9)
+    with pytest.raises(OscillationError, match="outside"):
+        oscillation.frequency(time, values, -2e-12, None)
+
+
 # Envelope and settling
 
 def growing(tau=3e-9, freq=2e9, final=0.8, stop=40e-9):
