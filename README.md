@@ -105,9 +105,10 @@ The iip3 bench runs the extracted core with the fingers that share their nets an
 one instance each (`benches/iip3_run.py`), which keeps the 1 ps step that the IM3 floor needs.
 Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one thread, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
-`.ci/run` on a clean clone with an empty HOME, with both sign-off runs at the release bars, took
-43 minutes 3 seconds on 8 cores that other simulations were sharing at the time, so it is an upper
-figure for the machine alone.
+`.ci/run` on a clean clone with an empty HOME, with both of the amplifier's sign-off runs at the
+release bars and the VCO's run, took 36 minutes 52 seconds on 8 cores that other simulations were
+sharing at the time, so it is an upper figure for the machine alone. The amplifier's part, with
+the setup, the rules and pytest, took 27 minutes 29 seconds of it.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
@@ -227,9 +228,35 @@ and vco_startup the start-up after pd is released in band 7 and the power there.
 vdd through the package model, drive vtune, band and pd through 1 kohm and kit inverters, and load
 lo_p and lo_n with the mixer quad's gates.
 
-VCO_TABLE
+| Corner | Band 7 low end / band 0 high end | Least overlap | Least LO swing | Start-up after pd | Stress, range / bands | Power, band table | Power, band 7 | Kvco, band 7 / band 0 | Pushing |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | 5.5 / 6.5 GHz | 0.333 | 0.8 V | 1 us | 1.6 V | none | 6 mW at tt | none | none |
+| tt | 5.17 / 6.62 GHz | 0.60 | 1.21 V | 0.121 us | 1.40 / 1.410 V | 6.08 mW | 5.56 mW | -279 / -460 MHz/V | +153 MHz/V |
+| ss_cold | 5.12 / 6.63 GHz | 0.44 | 0.77 V | 0.137 us | 1.24 / 1.413 V | 3.66 mW | 2.73 mW | -252 / -429 MHz/V | +290 MHz/V |
+| ss_hot | 5.07 / 6.59 GHz | 0.51 | 0.76 V | 0.140 us | 1.25 / 1.258 V | 4.20 mW | 3.24 mW | -288 / -479 MHz/V | +286 MHz/V |
+| ff_cold | 5.26 / 6.64 GHz | 0.67 | 1.34 V | in make long-vco | 1.53 / 1.592 V | 8.22 mW | not judged | -271 / -430 MHz/V | +120 MHz/V |
+| ff_hot_high | 5.25 / 6.62 GHz | 0.68 | 1.31 V | in make long-vco | 1.56 / 1.568 V | 9.24 mW | not judged | -283 / -449 MHz/V | +109 MHz/V |
 
-VCO_PROSE
+The power column of the band table is the mean over its sixteen runs (eight bands, two vtune
+ends) and reads 6.08 mW at tt, while the power row judges the start-up bench's band 7, 5.56 mW.
+The difference between the two benches was not analysed, and the band table's figure is above the
+6 mW row, so that row is listed as the project's own open item in signoff/pending. The start-up at
+ff_cold and ff_hot_high is judged by make long-vco, because those runs take up to 12 minutes; an
+earlier cut read 0.071 and 0.077 us there.
+
+The least LO swing misses the 0.8 V row at the slow corners, 0.761 V at ss_hot and 0.772 V at
+ss_cold, both in band 7 with vtune high. In that band the bank's switches add the most loss and
+the tail carries about a fifth less current than at tt, so the tank swings under the plan's 0.43 V
+peak a side and the buffer gains only about 1.2. Four changes raised it from 0.365 V
+(doc/notes/vco_core.md), and the row stands in signoff/pending. The stress is thin at the fast
+corners: a varactor's gate against its well peaks at 1.592 V at ff_cold, and at 1.599 V at the
+slow, cold, high-supply crossing (doc/long_runs.md), so more swing needs the varactors' coupling
+or bias to change first. Kvco falls from about -460 MHz/V in band 0 to -280 MHz/V in band 7, and
+the tank's common mode stays within 3 mV of 0 V.
+
+In the same CI run as the amplifier's figures, `signoff run signoff/vco.toml` with its planted
+fault took 9 minutes 23 seconds of the 36 minutes 52 seconds of `.ci/run` on 8 cores, while two
+phase-noise runs shared the machine.
 
 The records too long for CI (start-up from a supply ramp, the phase-noise estimate, the fast
 corners' start-up and the twelve mismatch samples) are in benches/long/vco_long.toml, run by
