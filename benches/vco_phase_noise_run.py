@@ -10,8 +10,9 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT)]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from iip3_run import logical_lines  # noqa: E402
 from mistwine import oscillation, phase_noise, rf  # noqa: E402
 from mistwine.oscillation import OscillationError  # noqa: E402
 from mistwine.phase_noise import PhaseNoiseError  # noqa: E402
@@ -41,16 +42,6 @@ class BenchError(RuntimeError):
 
 
 # Netlist reading
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def project_text(path, seen=None):
     """A netlist file with its .include files spliced in, apart from the kit's."""

@@ -141,3 +141,28 @@ at ff_cold, by a varactor's gate against its well at the largest swing, so any c
 the tank's swing must first lower the varactors' stress. The runs took about 6 minutes for the
 band table and about 12 minutes for the start-up, both corners at once, while CI shared the
 machine. No run failed.
+
+## VCO phase noise, supply-ramp start-up and mismatch
+
+`make long-vco` runs benches/long/vco_long.toml: the phase-noise estimate at every VCO corner, the
+start-up from a 100 ns supply ramp, the start-up after the pd release at the fast corners, and the
+twelve mismatch samples of both start-ups and of the LO swing. A whole run of it has not been made
+yet; the figures below are from single benches of it, on the schematic, after the swing changes
+of doc/notes/vco_core.md.
+
+| Figure | Corner | Value | Limit | Command |
+|---|---|---|---|---|
+| Phase noise at 1 MHz, band 4, vtune at vdd/2, an estimate | ss_hot | -113.89 dBc/Hz | -112 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner ss_hot --samples 0` |
+| Phase noise at 1 MHz, as above | tt | PN_TT | -115 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner tt --samples 0` |
+| Start-up from the supply ramp, band 7 | tt | 0.198 us | 2 us | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0`, before the ramp bench moved to vco_long.toml |
+
+At ss_hot the estimate read 0.724 rms of the ISF, a carrier of 5.760 GHz and 0.705 V of
+differential peak, against -110.71 dBc/Hz at 0.493 V before the swing changes. PN_TT_PROSE The
+phase-noise bench took 1024 s at ss_hot and the tt run PN_TT_TIME, two corners at once beside
+CI, so the estimate stays out of CI. The first tt run stopped when its measurement window began a
+rounding error (4e-25 s) before the first sample; mistwine/oscillation.py now lets such a window
+begin on that sample, and the run was repeated.
+
+Not run yet: the phase noise at ss_cold, ff_cold and ff_hot_high since the swing changes, the
+supply-ramp start-up at every corner but tt, the pd release start-up at ff_cold and ff_hot_high
+since the swing changes, and every mismatch sample. They stand in signoff/pending.
