@@ -258,8 +258,11 @@ In the same CI run as the amplifier's figures, `signoff run signoff/vco.toml` wi
 fault took 9 minutes 23 seconds of the 36 minutes 52 seconds of `.ci/run` on 8 cores, while two
 phase-noise runs shared the machine.
 
-The records too long for CI (start-up from a supply ramp, the phase-noise estimate, the fast
-corners' start-up and the twelve mismatch samples) are in benches/long/vco_long.toml, run by
+The phase-noise estimate at 1 MHz from the carrier, in band 4 at mid vtune, reads -115.03 dBc/Hz
+at tt and -113.89 dBc/Hz at ss_hot (limits -115 and -112), from `signoff sim
+benches/long/vco_long.toml phase_noise --corner CORNER --samples 0`; the other corners were not
+run on this cut. The records too long for CI (start-up from a supply ramp, the phase-noise
+estimate, the fast corners' start-up and the twelve mismatch samples) are in benches/long/vco_long.toml, run by
 `make long-vco`, and recorded in doc/long_runs.md. How the phase-noise estimate is made is in
 doc/notes/phase_noise.md.
 

@@ -153,12 +153,12 @@ of doc/notes/vco_core.md.
 | Figure | Corner | Value | Limit | Command |
 |---|---|---|---|---|
 | Phase noise at 1 MHz, band 4, vtune at vdd/2, an estimate | ss_hot | -113.89 dBc/Hz | -112 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner ss_hot --samples 0` |
-| Phase noise at 1 MHz, as above | tt | PN_TT | -115 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner tt --samples 0` |
+| Phase noise at 1 MHz, as above | tt | -115.03 dBc/Hz | -115 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner tt --samples 0` |
 | Start-up from the supply ramp, band 7 | tt | 0.198 us | 2 us | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0`, before the ramp bench moved to vco_long.toml |
 
 At ss_hot the estimate read 0.724 rms of the ISF, a carrier of 5.760 GHz and 0.705 V of
-differential peak, against -110.71 dBc/Hz at 0.493 V before the swing changes. PN_TT_PROSE The
-phase-noise bench took 1024 s at ss_hot and the tt run PN_TT_TIME, two corners at once beside
+differential peak, against -110.71 dBc/Hz at 0.493 V before the swing changes. At tt it read 0.797 rms of the ISF, 5.816 GHz and 0.932 V, against -113.77 dBc/Hz at 0.744 V before them, so the typical row is met by 0.03 dB, which is inside the estimate's own error. The
+phase-noise bench took 1024 s at ss_hot and the tt run 1002 s, two corners at once beside
 CI, so the estimate stays out of CI. The first tt run stopped when its measurement window began a
 rounding error (4e-25 s) before the first sample; mistwine/oscillation.py now lets such a window
 begin on that sample, and the run was repeated.

@@ -111,3 +111,11 @@ ff_hot_high the swing is 0.962 V but the tank noise rises to 278 pA²/Hz, so it 
   quasi-static varactors or a quasi-static pair, so no one device sets the step. `trtol=500` and
   `reltol=1e-3` stopped the start. The gaps of 20 cycles and the two copies are what the estimate
   needs, so the bench is over its share of the CI time.
+
+## After the swing changes
+
+With the wider bank switches, the smaller fixed capacitor, the raised tail and the larger buffer
+coupling of doc/notes/vco_core.md, the estimate reads -115.03 dBc/Hz at tt (0.932 V differential
+peak, 0.797 rms of the ISF, 1002 s) and -113.89 dBc/Hz at ss_hot (0.705 V, 0.724, 1024 s), from
+`signoff sim benches/long/vco_long.toml phase_noise --corner NAME --samples 0`. The other corners
+were not run again.
