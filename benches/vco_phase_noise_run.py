@@ -1,6 +1,5 @@
 """VCO phase noise at 1 MHz, an estimate from the impulse sensitivity function"""
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from iip3_run import logical_lines  # noqa: E402
+from iip3_run import BenchError, logical_lines, signoff_paths  # noqa: E402
 from mistwine import oscillation, phase_noise, rf  # noqa: E402
 from mistwine.oscillation import OscillationError  # noqa: E402
 from mistwine.phase_noise import PhaseNoiseError  # noqa: E402
@@ -35,10 +34,6 @@ INJECTIONS = 16
 # Short run from rest: cycles run, and the settled cycles kept at its end
 PRE_CYCLES = 40
 PRE_KEPT = 12
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # Netlist reading
@@ -108,19 +103,6 @@ def device_nodes(definitions, name, prefix, nets):
 
 
 # Decks
-
-def signoff_paths():
-    try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run this through signoff") from None
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    return header, netlist, run
-
 
 def includes(header, netlist, run):
     """The deck's includes: models, the cells that signoff hands over, and the macro around them."""

@@ -61,7 +61,7 @@ tt. Over the twelve mismatch samples at tt, Sdd21 reads 12.69 to 12.89 dB, the s
 Sdd11 -13.02 to -12.85 dB, NF 1.66 to 1.67 dB and IIP3 -6.31 to -5.87 dBm. `signoff run` prints
 every row at every corner and sample.
 
-The issue's margin targets for the drawn core (Sdd21 at least 12.7 dB at tt and 10.5 dB at every
+The margin targets for the drawn core (Sdd21 at least 12.7 dB at tt and 10.5 dB at every
 corner, IIP3 at least -9 dBm at every corner, power at most 20 mW at tt) are met in this run, by
 0.11 dB at tt, 0.20 dB at ss_hot, 0.40 dB at ff_hot_high and 0.53 mW.
 

@@ -106,7 +106,7 @@ strap crosses the bus.
 | lead over the vss ring | 2.75 | 0.00 | 0.00 | 0.00 | 2.75 | 1.43 |
 | whole net | 24.22 | 5.46 | 1.23 | 0.06 | 30.97 | 23.06 |
 
-The columns by net are the released core's. After the redraw the lead from the plate is the TopVia
+The columns by net are the released core's. After the redraw the connection from the plate is the TopVia
 stack at the plate's lower edge, its TopMetal1 pad and the TopMetal2 pin lead down to the ring's
 inner edge, and the split by net is:
 

@@ -87,7 +87,7 @@ about 22 fF a side, and each Cc gives about 8.5 fF (5 fF from its top plate's fr
 plate, 3 fF to g). What was cut, and by how much a side:
 
 - M1 is drawn without its Metal1 gate ring (`gat_ring=No`), which took 10 fF, and without side
-  guard ring segments (`guard_ring=Top+Bottom`), which took another 3 fF. The lead takes the left gate bar, and the right bar
+  guard ring segments (`guard_ring=Top+Bottom`), which took another 3 fF. The gate connection takes the left gate bar, and the right bar
   is fed through the fingers' poly, so each finger's gate resistance is fed from one end. The
   extraction carries no wiring resistance, and the RF model's own gate resistance is unchanged.
 - Strips reach the bars through Metal2 pads under the bars instead of whole Metal2 strips
