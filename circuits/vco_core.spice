@@ -4,7 +4,7 @@
 * Cross-coupled pair
 * 100 um a side gives 12.7 mS at 1.47 mA at tt, 2.5 times 2/R_p (R_p about 390 ohm at 5.1 GHz).
 * The wells sit on the common source, so drain to well stays near 1.2 V while the tank swings
-* below vss. Five instances a side keep the RF model's fixed gate resistance near 5 ohm.
+* below vss. Five instances a side bring the RF model's 40 ohm gate resistance down to 8 ohm.
 XMpair_p_1 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 XMpair_p_2 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
 XMpair_p_3 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
