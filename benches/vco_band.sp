@@ -3,19 +3,21 @@ Mistwine VCO band table
 .include benches/mixer_quad.spice
 .param coil_metal_r=1.0
 
-* Step timing
-* Each band runs as its own transient from its own operating point, since an opened bank bit parks
-* its nodes through tens of kohm and takes tens of ns to settle after a band edge. vtune steps from
-* low to high halfway through each run, and band 0 runs once more with vdd raised by push for the
-* pushing figure.
+* Run timing
+* Each band at each vtune end runs as its own transient from its own operating point. An opened
+* bank bit parks its nodes through tens of kohm and takes tens of ns to settle after a band edge,
+* and a step of vtune kicks the varactor gates, which return through Rvar and the coupling
+* capacitor with a time constant near 80 ns. Band 0 runs once more at each vtune end with vdd
+* raised by push for the pushing figure.
 .param hold=5n
-.param edge=300p
 .param push=0.1
 .param vtune_low=0.1
 .param vtune_high={vdd - 0.1}
-.csparam tran_stop={2*hold}
+.csparam tran_stop={hold}
 .csparam vdd_level={vdd}
 .csparam push_level={vdd + push}
+.csparam vtune_low_level={vtune_low}
+.csparam vtune_high_level={vtune_high}
 
 * Initial coil current
 * Holding tank_p and tank_n a few mV apart through the op sets a circulating current of about 23 mA
@@ -56,8 +58,8 @@ XMband2_out_n band2 band2_b 0 0 sg13_lv_nmos w=0.3u l=0.13u
 Vpd pd_ctl 0 0
 Rpd pd_ctl pd 1k
 
-* vtune from a loop filter's output resistance
-Vtune tune_ctl 0 pwl(0 {vtune_low} {hold} {vtune_low} {hold + edge} {vtune_high})
+* vtune from a loop filter's output resistance, set for each run below
+Vtune tune_ctl 0 dc {vtune_low}
 Rtune tune_ctl vtune 1k
 
 * VCO into the mixer gates
@@ -75,38 +77,47 @@ save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsupply)
 set wr_singlescale
 set wr_vecnames
 
-* Run every band, band[2:0] counting up
+* Run every band at each vtune end (0 the low end, 1 the high end), band[2:0] counting up
 * reset before each run restores the .ic, which ngspice otherwise applies to the first run alone.
-foreach bit2 0 1
-  foreach bit1 0 1
-    foreach bit0 0 1
-      reset
-      let level = $bit2 * vdd_level
-      alter vband2 dc = $&level
-      let level = $bit1 * vdd_level
-      alter vband1 dc = $&level
-      let level = $bit0 * vdd_level
-      alter vband0 dc = $&level
-      tran 2p $&tran_stop 0 2p
-      let tank = v(xdut.tank_p) - v(xdut.tank_n)
-      let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
-      let i_supply = -i(vsupply)
-      wrdata vco_band_{$bit2}{$bit1}{$bit0}.data tank tank_cm v(lo_p) v(lo_n) i_supply
-      destroy all
+foreach end 0 1
+  foreach bit2 0 1
+    foreach bit1 0 1
+      foreach bit0 0 1
+        reset
+        let level = $bit2 * vdd_level
+        alter vband2 dc = $&level
+        let level = $bit1 * vdd_level
+        alter vband1 dc = $&level
+        let level = $bit0 * vdd_level
+        alter vband0 dc = $&level
+        let level = vtune_low_level + $end * (vtune_high_level - vtune_low_level)
+        alter vtune dc = $&level
+        tran 2p $&tran_stop 0 2p
+        let tank = v(xdut.tank_p) - v(xdut.tank_n)
+        let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
+        let i_supply = -i(vsupply)
+        wrdata vco_band_{$bit2}{$bit1}{$bit0}_vtune{$end}.data tank tank_cm v(lo_p) v(lo_n) i_supply
+        destroy all
+      end
     end
   end
 end
 
-* Run band 0 again with vdd raised
-reset
-alter vband2 dc = 0
-alter vband1 dc = 0
-alter vband0 dc = 0
-alter vsupply dc = $&push_level
-tran 2p $&tran_stop 0 2p
-let tank = v(xdut.tank_p) - v(xdut.tank_n)
-let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
-let i_supply = -i(vsupply)
-wrdata vco_band_push.data tank tank_cm v(lo_p) v(lo_n) i_supply
+* Run band 0 again at each vtune end with vdd raised
+foreach end 0 1
+  reset
+  alter vband2 dc = 0
+  alter vband1 dc = 0
+  alter vband0 dc = 0
+  alter vsupply dc = $&push_level
+  let level = vtune_low_level + $end * (vtune_high_level - vtune_low_level)
+  alter vtune dc = $&level
+  tran 2p $&tran_stop 0 2p
+  let tank = v(xdut.tank_p) - v(xdut.tank_n)
+  let tank_cm = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
+  let i_supply = -i(vsupply)
+  wrdata vco_band_push_vtune{$end}.data tank tank_cm v(lo_p) v(lo_n) i_supply
+  destroy all
+end
 .endc
 .end

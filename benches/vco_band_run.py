@@ -19,13 +19,13 @@ MACRO = ROOT / "circuits" / "mistwine_vco.spice"
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUPPLY_NETS = {"vss": "0", "0": "0", "gnd": "0"}
 
-# Timing of each band run, handed to the deck
+# Timing of each run (one band at one vtune end), handed to the deck
 HOLD = 5e-9
-EDGE = 300e-12
 PUSH = 0.1
 BANDS = 8
+ENDS = 2
 
-# Part of each hold left out while the tank and vtune settle
+# Part of each run left out while the tank settles from its initial condition
 SETTLE = 2.5e-9
 
 # Pins of mistwine_vco as the deck connects them
@@ -193,17 +193,20 @@ def read_stress(log):
 
 
 def band_files(run):
-    """Data files of the band runs in band order, and of the pushed run."""
-    return ([run / f"vco_band_{band:03b}.data" for band in range(BANDS)], run / "vco_band_push.data")
+    """Data files of each band's runs at the two vtune ends in band order, and of the pushed runs."""
+    return ([[run / f"vco_band_{band:03b}_vtune{end}.data" for end in range(ENDS)] for band in range(BANDS)],
+            [run / f"vco_band_push_vtune{end}.data" for end in range(ENDS)])
 
 
-def run_figures(path):
-    """Frequency, least LO swing of either side, tank common mode and supply current in each hold."""
-    time_s, (tank, tank_cm, lo_p, lo_n, supply) = rf.read_wrdata_waves(
-        path, ["tank", "tank_cm", "v(lo_p)", "v(lo_n)", "i_supply"])
-    held = oscillation.step_windows([0.0, HOLD], 2 * HOLD, SETTLE)
+def run_figures(paths):
+    """Frequency, least LO swing of either side, tank common mode and supply current of each run."""
     rows = []
-    for step, window in enumerate(held):
+    window = [SETTLE, HOLD]
+    for end, path in enumerate(paths):
+        time_s, (tank, tank_cm, lo_p, lo_n, supply) = rf.read_wrdata_waves(
+            path, ["tank", "tank_cm", "v(lo_p)", "v(lo_n)", "i_supply"])
+        if time_s[-1] < HOLD * (1 - 1e-6):
+            raise BenchError(f"{path.name} stops at {time_s[-1] * 1e9:.2f} ns, before {HOLD * 1e9:.1f} ns")
         try:
             inside = (time_s >= window[0]) & (time_s <= window[1])
             rows.append((oscillation.step_frequencies(time_s, tank, [window], level=0.0)[0],
@@ -211,7 +214,7 @@ def run_figures(path):
                              oscillation.step_swings(time_s, lo_n, [window])[0]),
                          tank_cm[inside].mean(), supply[inside].mean()))
         except oscillation.OscillationError as error:
-            raise BenchError(f"{path.name}, vtune {('low', 'high')[step]} ({window[0] * 1e9:.1f} to "
+            raise BenchError(f"{path.name}, vtune {('low', 'high')[end]} ({window[0] * 1e9:.1f} to "
                              f"{window[1] * 1e9:.1f} ns): {error}") from error
     return np.array(rows)
 
@@ -225,13 +228,14 @@ def figures(run, vdd):
 
     # Band table at the two vtune ends
     table = rows[:, :, 0]
-    print("band  vtune low (GHz)  vtune high (GHz)  Kvco (MHz/V)  LO swing (V pp)  tank cm (V)")
+    print("band  vtune low (GHz)  vtune high (GHz)  Kvco (MHz/V)  LO swing (V pp)  tank cm (V)  power (mW)")
     kvcos = []
     for band, (low, high) in enumerate(table):
         kvco = oscillation.kvco((low, high), (vtune_low, vtune_high))
         kvcos.append(kvco)
         print(f"{band:4d}  {low / 1e9:15.4f}  {high / 1e9:16.4f}  {kvco / 1e6:12.1f}"
-              f"  {rows[band, :, 1].min():15.3f}  {rows[band, :, 2].mean():11.4f}")
+              f"  {rows[band, :, 1].min():15.3f}  {rows[band, :, 2].mean():11.4f}"
+              f"  {rows[band, :, 3].max() * vdd * 1e3:10.3f}")
     overlaps = oscillation.band_overlaps(table)
     print("overlap of neighbouring bands: " + " ".join(f"{value:.2f}" for value in overlaps))
 
@@ -248,6 +252,7 @@ def figures(run, vdd):
         "pushing_mhz_per_v": pushes[np.argmax(np.abs(pushes))] / 1e6,
         "tank_cm_v": rows[:, :, 2].mean(),
         "power_mw": rows[:, :, 3].mean() * vdd * 1e3,
+        "power_max_mw": rows[:, :, 3].max() * vdd * 1e3,
     }
 
 
@@ -271,16 +276,17 @@ def main():
         tanks = tank_nets(cells)
         print(f"stress on {len(devices)} devices of vco_core, tank on {tanks[0]} and {tanks[1]}")
 
-        params = {"hold": HOLD, "edge": EDGE, "push": PUSH}
+        params = {"hold": HOLD, "push": PUSH}
         deck = run / "vco_band_run.sp"
         deck.write_text(deck_text(header, macro, devices, tanks, params))
 
         # Run every band and both vtune ends
-        for path in band_files(run)[0]:
+        bands, pushed = band_files(run)
+        for path in [path for paths in bands for path in paths] + pushed:
             path.unlink(missing_ok=True)
         print(f"running ngspice on {deck}")
         start = time.monotonic()
-        iip3_run.run_ngspice(deck, band_files(run)[1], run / "ngspice.log")
+        iip3_run.run_ngspice(deck, pushed[-1], run / "ngspice.log")
         print(f"transient took {time.monotonic() - start:.0f} s")
         results = figures(run, vdd)
 

@@ -10,7 +10,7 @@ Mistwine VCO start-up from a supply ramp through the package, lowest band
 * Timing
 * Every supply starts at 0 V and reaches vdd after ramp_time.
 .param ramp_time=100n
-.param ramp_window=300n
+.param ramp_window=500n
 .csparam ramp_stop={ramp_window}
 
 * Supply through the package

@@ -9,7 +9,7 @@ Mistwine VCO start-up after pd release, lowest band
 
 * Timing
 .param release_time=2n
-.param release_window=150n
+.param release_window=300n
 .csparam release_at={release_time}
 .csparam release_stop={release_time + release_window}
 
@@ -60,7 +60,7 @@ Iseed tank_p tank_n dc 0 trrandom(1 50p 0 0.76u 0)
 * stopped the pd release run at ff_cold 51 ns in, so trtol keeps its default.
 .options method=gear reltol=1e-3 chgtol=1e-13
 .control
-save v(tank_p) v(tank_n) i(vsupply)
+save v(tank_p) v(tank_n) v(lo_p) v(lo_n) i(vsupply)
 set wr_singlescale
 set wr_vecnames
 
@@ -74,6 +74,7 @@ if stop_reached < release_stop - 1p
 end
 let tank = v(tank_p) - v(tank_n)
 wrdata vco_startup.data tank
+wrdata vco_startup_lo.data v(lo_p) v(lo_n)
 
 * Measure the power over the last 5 ns, oscillating
 let power_from = release_stop - 5n

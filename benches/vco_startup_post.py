@@ -15,6 +15,11 @@ FRACTION = 0.9
 TAIL_CYCLES = 10
 SETTLED_TOLERANCE = 0.03
 
+# The tail's bias settles over tens of ns after the tank has grown, so the swing at the end is
+# also held against the swing this long before the end
+LOOKBACK_S = 25e-9
+DRIFT_TOLERANCE = 0.02
+
 # Least settled swing that counts as oscillation; the noise seed alone stays near a millivolt
 MIN_SWING_V = 0.2
 
@@ -54,6 +59,14 @@ def startup_time(time, tank, start):
     if abs(final - before) > SETTLED_TOLERANCE * final:
         raise BenchError(f"the envelope still moves by {abs(final - before) / final:.1%} over the "
                          f"last {2 * TAIL_CYCLES} cycles, so the run is too short to settle")
+    earlier = ends <= ends[-1] - LOOKBACK_S
+    if np.count_nonzero(earlier) < TAIL_CYCLES:
+        raise BenchError(f"the envelope holds under {TAIL_CYCLES} cycles {LOOKBACK_S * 1e9:g} ns "
+                         f"before its end, so the run is too short to settle")
+    drift = abs(final - float(swings[earlier][-TAIL_CYCLES:].mean())) / final
+    if drift > DRIFT_TOLERANCE:
+        raise BenchError(f"the envelope still moves by {drift:.1%} over the last "
+                         f"{LOOKBACK_S * 1e9:g} ns, so the run is too short to settle")
     settled = oscillation.settle_time(ends, swings, FRACTION, final=final)
     return settled - start, final
 
@@ -66,6 +79,25 @@ def end_swing(time, tank, window=END_WINDOW_S):
     return float(tank[last].max() - tank[last].min())
 
 
+def lo_swing(path, window=END_WINDOW_S):
+    """Least peak to peak of either LO side over the whole cycles of the last window of the run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing, so the deck's run did not finish")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
+        raise BenchError(f"{path.name} does not hold three columns of samples")
+    time = data[:, 0]
+    if time[-1] - time[0] < window:
+        raise BenchError(f"{path.name} is shorter than the {window * 1e9:g} ns end window")
+    last = [(time[-1] - window, time[-1])]
+    return float(min(oscillation.step_swings(time, data[:, 1], last)[0],
+                     oscillation.step_swings(time, data[:, 2], last)[0]))
+
+
 def start_time(log_text):
     """Instant that the deck printed as the start of the count, in seconds."""
     match = re.search(r"^start_ns\s*=\s*(\S+)", log_text, re.M)
@@ -75,9 +107,9 @@ def start_time(log_text):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise BenchError("usage: vco_startup_post.py DATA_STEM FIGURE")
-    stem, figure = arguments
+    if len(arguments) not in (2, 3) or arguments[2:] not in ([], ["--lo"]):
+        raise BenchError("usage: vco_startup_post.py DATA_STEM FIGURE [--lo]")
+    stem, figure = arguments[:2]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
     if not log.is_file():
@@ -96,6 +128,10 @@ def main(arguments):
         return
     print(f"{figure} = {delay * 1e6:.4f}")
     print(f"{stem}_tank_pp_v = {swing:.4f}")
+
+    # LO swing at the quad gates once settled, from the deck's second data file
+    if arguments[2:] == ["--lo"]:
+        print(f"{stem}_lo_swing_v = {lo_swing(folder / f'{stem}_lo.data'):.4f}")
 
 
 if __name__ == "__main__":

@@ -4,23 +4,15 @@
 * Cross-coupled pair
 * 100 um a side gives 12.7 mS at 1.47 mA at tt, 2.5 times 2/R_p (R_p about 390 ohm at 5.1 GHz).
 * The wells sit on the common source, so drain to well stays near 1.2 V while the tank swings
-* below vss. Five instances a side bring the RF model's 40 ohm gate resistance down to 8 ohm.
-XMpair_p_1 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_p_2 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_p_3 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_p_4 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_p_5 tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_n_1 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_n_2 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_n_3 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_n_4 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
-XMpair_n_5 tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1
+* below vss. Five devices a side in parallel (m = 5) bring the RF model's 40 ohm gate resistance
+* down to 8 ohm.
+XMpair_p tank_p tank_n source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1 m=5
+XMpair_n tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1 m=5
 
 * Tail
 * 50 times the bias block's 20/1 um master diode, 10% above the first cut's current, for swing at
 * the ss corners within the 6 mW at tt. L = 1 um for output resistance.
-XMtail_1 source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50
-XMtail_2 source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50
+XMtail source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50 m=2
 
 * Tail filters
 * 1 kohm into the tail's 11 pF of gate and 0.6 pF, a corner near 14 MHz. 10 kohm held the tail
@@ -64,54 +56,8 @@ XRvar_n vvar var_n vss rppd w=0.5u l=80u b=0
 * above the well, so the device never accumulates, and its C-V step lies near vtune = 0.8 V.
 * L = 0.2 um trades capacitance ratio (2.2) against channel Q. Small instances keep the RF
 * model's fixed gate resistance from spoiling Q. About 110 fF of differential swing at tt.
-XMvar_p_1 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_2 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_3 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_4 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_5 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_6 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_7 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_8 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_9 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_10 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_11 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_12 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_13 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_14 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_15 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_16 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_17 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_18 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_19 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_20 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_21 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_22 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_23 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_p_24 vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_1 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_2 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_3 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_4 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_5 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_6 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_7 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_8 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_9 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_10 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_11 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_12 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_13 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_14 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_15 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_16 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_17 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_18 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_19 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_20 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_21 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_22 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_23 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
-XMvar_n_24 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
+XMvar_p vtune var_p vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1 m=24
+XMvar_n vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1 m=24
 
 * Band bank
 * A high bit closes its switch and parks its nodes at vss. A low bit opens the switch and parks the
@@ -124,8 +70,7 @@ XMvar_n_24 vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1
 * 72 um2 a side, an 80 um switch
 XCbank0_p tank_p bank0_p cap_cmim w=8.5u l=8.5u
 XCbank0_n tank_n bank0_n cap_cmim w=8.5u l=8.5u
-XMsw0_1 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw0_2 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw0 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=2
 XRbank0_p bank0_p park0 vss rppd w=0.5u l=80u b=0
 XRbank0_n bank0_n park0 vss rppd w=0.5u l=80u b=0
 
@@ -141,10 +86,7 @@ XMpark0_n park0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 144 um2 a side, a 160 um switch
 XCbank1_p tank_p bank1_p cap_cmim w=12u l=12u
 XCbank1_n tank_n bank1_n cap_cmim w=12u l=12u
-XMsw1_1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw1_2 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw1_3 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw1_4 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=4
 XRbank1_p bank1_p park1 vss rppd w=0.5u l=80u b=0
 XRbank1_n bank1_n park1 vss rppd w=0.5u l=80u b=0
 
@@ -160,14 +102,7 @@ XMpark1_n park1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 289 um2 a side, a 320 um switch
 XCbank2_p tank_p bank2_p cap_cmim w=17u l=17u
 XCbank2_n tank_n bank2_n cap_cmim w=17u l=17u
-XMsw2_1 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_3 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_4 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_5 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_6 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_7 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-XMsw2_8 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+XMsw2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=8
 XRbank2_p bank2_p park2 vss rppd w=0.5u l=80u b=0
 XRbank2_n bank2_n park2 vss rppd w=0.5u l=80u b=0
 

@@ -61,24 +61,25 @@ def test_stress_takes_the_worst_pair_in_either_order(tmp_path):
 
 # Figures from the band runs
 
-def band_run(path, freqs, swing=0.9, step=4e-12):
-    hold = vco_band_run.HOLD
-    time = np.arange(0.0, 2 * hold + step / 2, step)
-    phase = 2 * np.pi * np.cumsum(np.where(time < hold, freqs[0], freqs[1])) * step
-    tank = 0.8 * np.sin(phase)
-    lo_p = 0.6 + swing / 2 * np.sin(phase)
-    lo_n = 0.6 - swing / 2 * np.sin(phase)
-    columns = [time, tank, np.full_like(time, 0.01), lo_p, lo_n, np.full_like(time, 1e-3)]
-    header = "time tank tank_cm v(lo_p) v(lo_n) i_supply"
-    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+def band_run(paths, freqs, swing=0.9, step=4e-12, supply=(1e-3, 1e-3)):
+    time = np.arange(0.0, vco_band_run.HOLD + step / 2, step)
+    for path, freq, current in zip(paths, freqs, supply):
+        phase = 2 * np.pi * freq * time
+        tank = 0.8 * np.sin(phase)
+        lo_p = 0.6 + swing / 2 * np.sin(phase)
+        lo_n = 0.6 - swing / 2 * np.sin(phase)
+        columns = [time, tank, np.full_like(time, 0.01), lo_p, lo_n, np.full_like(time, current)]
+        header = "time tank tank_cm v(lo_p) v(lo_n) i_supply"
+        np.savetxt(path, np.column_stack(columns), header=header, comments="")
 
 
 def write_runs(folder, swings=None):
-    # Bands fall by 200 MHz and span 300 MHz each, falling with vtune
+    # Bands fall by 200 MHz and span 300 MHz each, falling with vtune; band 0 draws the most
     bands, pushed = vco_band_run.band_files(folder)
-    for band, path in enumerate(bands):
+    for band, paths in enumerate(bands):
         top = 7.0e9 - 200e6 * band
-        band_run(path, (top, top - 300e6), swing=(swings or {}).get(band, 0.9))
+        supply = (1.5e-3, 1e-3) if band == 0 else (1e-3, 1e-3)
+        band_run(paths, (top, top - 300e6), swing=(swings or {}).get(band, 0.9), supply=supply)
     band_run(pushed, (7.0e9 + 50e6, 6.7e9 + 50e6))
     return bands
 
@@ -93,26 +94,27 @@ def test_figures_of_a_known_band_table(tmp_path):
     assert results["pushing_mhz_per_v"] == pytest.approx(500.0, rel=0.02)
     assert results["lo_swing_min_v"] == pytest.approx(0.85, rel=0.01)
     assert results["tank_cm_v"] == pytest.approx(0.01)
-    assert results["power_mw"] == pytest.approx(1.2)
+    assert results["power_mw"] == pytest.approx(1.2 * (1 + 0.5 / 16))
+    assert results["power_max_mw"] == pytest.approx(1.8)
 
 
 def test_figures_of_a_missing_or_short_run_raise(tmp_path):
     bands = write_runs(tmp_path)
-    bands[3].unlink()
+    bands[3][1].unlink()
     with pytest.raises(FileNotFoundError):
         vco_band_run.figures(tmp_path, 1.2)
     band_run(bands[3], (6.4e9, 6.1e9), step=4e-12)
-    table = np.loadtxt(bands[3], skiprows=1)
-    np.savetxt(bands[3], table[: len(table) // 2], header="time tank tank_cm v(lo_p) v(lo_n) i_supply",
+    table = np.loadtxt(bands[3][1], skiprows=1)
+    np.savetxt(bands[3][1], table[: len(table) // 2], header="time tank tank_cm v(lo_p) v(lo_n) i_supply",
                comments="")
-    with pytest.raises((ValueError, BenchError)):
+    with pytest.raises(BenchError, match="stops at 2.50 ns"):
         vco_band_run.figures(tmp_path, 1.2)
 
 
 def test_a_run_without_oscillation_names_its_band(tmp_path):
     bands = write_runs(tmp_path)
-    table = np.loadtxt(bands[4], skiprows=1)
-    table[table[:, 0] > vco_band_run.HOLD, 1] = 0.0
-    np.savetxt(bands[4], table, header="time tank tank_cm v(lo_p) v(lo_n) i_supply", comments="")
-    with pytest.raises(BenchError, match="vco_band_100.data, vtune high"):
+    table = np.loadtxt(bands[4][1], skiprows=1)
+    table[:, 1] = 0.0
+    np.savetxt(bands[4][1], table, header="time tank tank_cm v(lo_p) v(lo_n) i_supply", comments="")
+    with pytest.raises(BenchError, match="vco_band_100_vtune1.data, vtune high"):
         vco_band_run.figures(tmp_path, 1.2)

@@ -56,6 +56,16 @@ def test_a_run_that_ends_while_growing_fails():
         post.startup_time(time, tank, 5e-9)
 
 
+def test_a_run_that_ends_while_drifting_slowly_fails():
+    print("a tone that grows from 90 ns and then creeps up with a 30 ns time constant")
+    time = np.arange(0.0, 150e-9, STEP)
+    # 5% short of its final swing at the end, so the last 20 cycles alone look settled
+    scale = np.clip((time - 90e-9) / 10e-9, 0.0, 1.0) * (1 - 0.25 * np.exp(-(time - 100e-9) / 30e-9))
+    tank = 0.8 * scale * np.sin(2 * np.pi * FREQUENCY * time)
+    with pytest.raises(post.BenchError, match="too short"):
+        post.startup_time(time, tank, 5e-9)
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     print("missing and garbled envelope files")
     with pytest.raises(post.BenchError, match="missing"):
@@ -99,6 +109,20 @@ def test_whole_run_from_a_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("power_mw = 4\n")
     with pytest.raises(post.BenchError):
         post.main(["vco_ramp", "ramp_start_us"])
+
+
+def test_lo_swing_takes_the_smaller_side_at_the_end(tmp_path):
+    print("LO swing of two sides, 1.0 and 0.9 V peak to peak at the end")
+    time, tank = growing_tank(10e-9, 20e-9, 60e-9, amplitude=0.5)
+    path = tmp_path / "vco_startup_lo.data"
+    np.savetxt(path, np.column_stack([time, 0.6 + tank, 0.6 - 0.9 * tank]), header="time v(lo_p) v(lo_n)",
+               comments="")
+    assert post.lo_swing(path) == pytest.approx(0.9, rel=0.01)
+    np.savetxt(path, np.column_stack([time, tank]), header="time v(lo_p)", comments="")
+    with pytest.raises(post.BenchError, match="three columns"):
+        post.lo_swing(path)
+    with pytest.raises(post.BenchError, match="missing"):
+        post.lo_swing(tmp_path / "nothing.data")
 
 
 def test_end_swing_of_a_running_and_a_dead_tank():
