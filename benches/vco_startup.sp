@@ -55,9 +55,10 @@ Xmixer lo_p lo_n vdd_die 0 mixer_quad
 * slow rather than fast.
 Iseed tank_p tank_n dc 0 trrandom(1 50p 0 0.76u 0)
 
-* Gear at 5 ps steps at most. Trapezoidal steps stopped with 'timestep too small' as the tail
+* Gear at 3 ps steps at most. Trapezoidal steps stopped with 'timestep too small' as the tail
 * came up, and gear at 20 ps damped the tank so that it never started. A raised trtol (20 or 50)
-* stopped the pd release run at ff_cold 51 ns in, so trtol keeps its default.
+* stopped the pd release run at ff_cold 51 ns in, so trtol keeps its default. At 5 ps steps at
+* most, the 300 ns runs stopped with 'timestep too small' at ff_cold and at ss_cold_high.
 .options method=gear reltol=1e-3 chgtol=1e-13
 .control
 save v(tank_p) v(tank_n) v(lo_p) v(lo_n) i(vsupply)
@@ -66,7 +67,7 @@ set wr_vecnames
 
 * Run the pd release
 echo "vco_startup: pd release"
-tran 3p $&release_stop 0 5p
+tran 3p $&release_stop 0 3p
 let stop_reached = time[length(time) - 1]
 if stop_reached < release_stop - 1p
   echo "vco_startup: the release run stopped early"

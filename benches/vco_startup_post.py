@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mistwine import oscillation  # noqa: E402
+from mistwine import oscillation, rf  # noqa: E402
 
 FRACTION = 0.9
 TAIL_CYCLES = 10
@@ -42,7 +42,10 @@ def read_tank(path):
         raise BenchError(f"{path.name} is garbled: {error}") from error
     if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
         raise BenchError(f"{path.name} does not hold two columns of samples")
-    return data[:, 0], data[:, 1]
+    try:
+        return rf.rising_samples(data[:, 0], data[:, 1], where=path.name)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 def startup_time(time, tank, start):
@@ -90,12 +93,15 @@ def lo_swing(path, window=END_WINDOW_S):
         raise BenchError(f"{path.name} is garbled: {error}") from error
     if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
         raise BenchError(f"{path.name} does not hold three columns of samples")
-    time = data[:, 0]
+    try:
+        time, lo_p, lo_n = rf.rising_samples(data[:, 0], data[:, 1], data[:, 2], where=path.name)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
     if time[-1] - time[0] < window:
         raise BenchError(f"{path.name} is shorter than the {window * 1e9:g} ns end window")
     last = [(time[-1] - window, time[-1])]
-    return float(min(oscillation.step_swings(time, data[:, 1], last)[0],
-                     oscillation.step_swings(time, data[:, 2], last)[0]))
+    return float(min(oscillation.step_swings(time, lo_p, last)[0],
+                     oscillation.step_swings(time, lo_n, last)[0]))
 
 
 def start_time(log_text):

@@ -267,9 +267,10 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
        and 27% where cmim is 10% high, and the nominal coverage leaves only 5.8% at each end.
      - serious
      - Coverage 5.07 to 6.64 GHz over the five corners, with varactors of about 105 to 110 fF of
-       differential swing against an LSB of about 48 fF at tt; the least overlap is 0.44 of a
-       band's span, at ss_cold. The high end has the thinner margin (6.59 GHz at ss_hot), and a
-       fourth bank bit stays the first lever.
+       differential swing against an LSB of about 48 fF at tt; the least overlap is 0.58 of a
+       band's span, at ss_cold, with each vtune end run from its own operating point. The high
+       end has the thinner margin (6.59 GHz at ss_hot), and a fourth bank bit stays the first
+       lever.
      - vco_range (rows for the lowest and highest frequency) and vco_band (row vco_band_overlap)
        at every corner of signoff/vco.toml, on the schematic.
    * - G5
@@ -278,7 +279,8 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
      - serious
      - Non-start-up benches start near their amplitude from a coil current set at the operating
        point (an .ic on the tank nodes shorts through the coil), the sixteen charges run in one
-       transient beside their twin, and start-up benches run at 5 ps steps or coarser. Even so
+       transient beside their twin, start-up benches run at 5 ps steps or coarser, and vco_core
+       writes its parallel devices with m, which runs its benches about three times faster. Even so
        the phase-noise bench takes 7 to 15 minutes a corner and the supply-ramp start-up about
        11 minutes, so those and the mismatch samples run in make long-vco
        (benches/long/vco_long.toml), recorded in doc/long_runs.md.
@@ -291,6 +293,6 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
        10.1 GHz at tt; a 156 fF cmim across the tank, larger varactors and a smaller bank set the
        range near 5.1 to 6.9 GHz; the wider bank switches later took the fixed cmim down to 123 fF.
        Open in part: before the tail was raised by a tenth the start-up margin at ss_hot read
-       about 1.5 times 2/R_p, not 2.5 (doc/notes/vco_core.md). The tank starts within 0.14 us at
-       ss_hot.
+       about 1.5 times 2/R_p, not 2.5 (doc/notes/vco_core.md). The tank reaches 90% of its
+       settled swing within 0.18 us of the pd release at ss_hot.
      - vco_range and vco_startup at every corner of signoff/vco.toml, on the schematic.

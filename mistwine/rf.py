@@ -113,16 +113,31 @@ def read_wrdata_wave(path):
     return time, np.real(next(iter(columns.values())))
 
 
+def rising_samples(time, *columns, where="a transient"):
+    """Time and columns with repeated time points left out.
+
+    Where ngspice cuts its step far below the printed resolution, several points print with the
+    same time; the first of them is kept. Time that falls raises.
+    """
+    time = np.asarray(time, dtype=float)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError(f"{where}: transient time falls after {time[1:][step < 0][0]:.6e} s")
+    keep = np.concatenate([[True], step > 0])
+    return (time[keep],) + tuple(np.asarray(column)[keep] for column in columns)
+
+
 def read_wrdata_waves(path, names):
     """Time and the named waveforms of a transient wrdata file, in the order of names."""
     time, columns = read_wrdata(path)
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: transient time does not rise")
     by_name = {name.lower(): column for name, column in columns.items()}
     missing = [name for name in names if name.lower() not in by_name]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
-    return time, [np.real(by_name[name.lower()]) for name in names]
+    time, *waves = rising_samples(time, *(np.real(by_name[name.lower()]) for name in names), where=str(path))
+    if time.size < 2:
+        raise ValueError(f"{path} holds fewer than two time points")
+    return time, waves
 
 
 # Mixed-mode S

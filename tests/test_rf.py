@@ -367,6 +367,19 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
         rf.read_wrdata_waves(short, ["out_diff", "i_m1"])
 
 
+def test_repeated_time_points_are_left_out_and_falling_time_fails(tmp_path):
+    # ngspice printed four points at 2.8180000000e-07 where its step fell far below the resolution
+    wave = tmp_path / "repeated.data"
+    wave.write_text("time tank\n2.8179905e-07 0.8007\n2.8180000e-07 0.8106\n2.8180000e-07 0.8107\n"
+                    "2.8180000e-07 0.8108\n2.8180100e-07 0.8200\n")
+    time, (tank,) = rf.read_wrdata_waves(wave, ["tank"])
+    assert list(time) == [2.8179905e-07, 2.8180000e-07, 2.8180100e-07]
+    assert list(tank) == [0.8007, 0.8106, 0.8200]
+    wave.write_text("time tank\n1e-9 0.1\n2e-9 0.2\n1.5e-9 0.3\n")
+    with pytest.raises(ValueError, match="falls after 1.5"):
+        rf.read_wrdata_waves(wave, ["tank"])
+
+
 # Noise figure
 
 def test_nf_of_a_3_db_amplifier():

@@ -125,6 +125,18 @@ def test_lo_swing_takes_the_smaller_side_at_the_end(tmp_path):
         post.lo_swing(tmp_path / "nothing.data")
 
 
+def test_repeated_time_points_in_the_tank_file_are_left_out(tmp_path):
+    print("a growing tone with one time point printed three times")
+    time, tank = growing_tank(10e-9, 20e-9, 60e-9)
+    time = np.insert(time, 5000, [time[5000]] * 2)
+    tank = np.insert(tank, 5000, [tank[5000]] * 2)
+    write_tank(tmp_path / "vco_startup.data", time, tank)
+    read_time, read_tank = post.read_tank(tmp_path / "vco_startup.data")
+    assert np.all(np.diff(read_time) > 0) and read_time.size == time.size - 2
+    delay, _ = post.startup_time(read_time, read_tank, 5e-9)
+    assert delay == pytest.approx(23e-9, abs=0.3e-9)
+
+
 def test_end_swing_of_a_running_and_a_dead_tank():
     print("swing over the last 5 ns of a running and of a dead tank")
     time, tank = growing_tank(10e-9, 20e-9, 60e-9)

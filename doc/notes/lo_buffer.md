@@ -28,8 +28,10 @@ The conductance is the Miller current of the inverter's lagging output. Across t
 1.5 kohm differential at tt, which the tank's R_p and the start-up margin must allow for.
 
 The band bench runs the whole macro (`signoff sim signoff/vco.toml vco_band --corner CORNER
---samples 0`), with each band as its own 10 ns transient and vtune stepped from 0.1 V to vdd - 0.1 V
-halfway through. The figures are from vco_core with its 9.6 pF of supply decoupling and the
+--samples 0`). In the first cut's runs below each band was its own 10 ns transient with vtune
+stepped from 0.1 V to vdd - 0.1 V halfway through; the bench now runs each vtune end from its own
+operating point, since the step's kick on the varactor gates takes about 80 ns to settle
+(doc/notes/vco_core.md, Power at tt). The figures are from vco_core with its 9.6 pF of supply decoupling and the
 2.9 mA tail. One tt run took about 3 minutes on one core, 176 s of it in ngspice, and the other
 corners 2 to 3.5 minutes. Kvco is given for band 7 and band 0, and the stress is the largest peak
 voltage between two terminals of any vco_core device.

@@ -122,12 +122,13 @@ At the ss corners the LO swing falls from 0.86 V in band 0 to its least in band 
 largest bank capacitance and the most switch loss. The tank still swings below the plan's 0.43 V
 peak a side there, because the tank's loss in band 7 remains well above the plan's R_p of 450 ohm
 and the tail carries 20% less at ss_hot than at tt, as the reference tracks the ss devices and the
-wcs resistors. The buffer gains only about 1.2 at that swing. The remaining power at tt
-(about 0.45 mW) is the nearest lever, since a tenth more tail current raised the least LO swing at
-ss_hot by 18%. In a hand deck of band 7 with the tail at 2 x 550 um, the LO swing at vtune high rose
-from 0.77 to 0.86 V at ss_hot and the supply current at tt by 0.30 mA (about 0.36 mW), which leaves
-about 0.1 mW below the power row. It was not run on the benches. More swing also raises the stress
-at ff_cold, where a varactor is 8 mV below the 1.6 V row.
+wcs resistors, and the coil's metal is 1.32 times its typical resistance. The buffer gains only
+about 1.2 at that swing. A tenth more tail current raised the least LO swing at ss_hot by 18%, and
+in a hand deck of band 7 with the tail at 2 x 550 um the LO swing at vtune high rose from 0.77 to
+0.86 V at ss_hot for 0.30 mA more at tt (about 0.36 mW). That looked affordable against the 5.56 mW
+that the start-up bench then read in band 7, but that figure was not settled, and settled, band 0
+already draws more than 6 mW at tt (Power at tt, below), so no power is left for it. More swing also
+raises the stress at ff_cold, where a varactor is 8 mV below the 1.6 V row.
 
 vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner NAME --samples 0`):
 
@@ -140,11 +141,78 @@ vco_range with attempts 1 to 4 (`signoff sim signoff/vco.toml vco_range --corner
 | ff_cold | 5.26 GHz | 6.64 GHz | 2.32 / 2.44 V | 1.53 V |
 | ff_hot_high | 5.25 GHz | 6.62 GHz | 2.23 / 2.41 V | 1.56 V |
 
-With attempts 1 to 4 the supply power in band 7 at tt is 5.56 mW, and the tank starts 0.122 us
+With attempts 1 to 4 and the start-up bench's first 150 ns window (too short to settle, Power at
+tt below) the supply power in band 7 at tt read 5.56 mW, and the tank started 0.122 us
 after the pd release at tt and 0.140 us at ss_hot (`signoff sim signoff/vco.toml vco_startup
 --corner NAME --samples 0`). From the supply ramp it starts in 0.198 us at tt (`signoff sim
 signoff/vco.toml vco_ramp --corner tt --samples 0`). At ff_hot_high the peak terminal voltage leaves 45 mV below the 1.6 V
 limit. In the band table at ff_cold the varactor xmvar_p_1 peaks at 1.592 V, 8 mV below it.
+
+## Power at tt
+
+The power row first judged band 7 in the start-up bench, 5.56 mW at tt, while the band table's mean
+over every band read 6.08 mW. Hand decks of the band table's circuit, each held 200 ns at one band
+and one vtune level from its operating point (merged core, one thread each), and the start-up deck
+run to 300 ns at tt gave the settled figures:
+
+| Run, schematic | At 2 to 7 ns | Settled (195 to 200 ns) |
+|---|---|---|
+| tt, band 0, vtune 0.1 V | 6.6170 GHz, 6.28 mW, LO 1.227 V | 6.6197 GHz, 6.22 mW, LO 1.231 V |
+| tt, band 7, vtune 1.1 V | 5.1721 GHz, 5.93 mW, LO 1.212 V | 5.1731 GHz, 5.85 mW, LO 1.214 V |
+| ss_hot, band 7, vtune 0.98 V | 5.0749 GHz, 4.04 mW, LO 0.780 V | 5.0745 GHz, 3.98 mW, LO 0.762 V |
+| ss_hot, band 0, vtune 0.1 V | 6.5859 GHz, 4.41 mW, LO 0.918 V | 6.5887 GHz, 4.35 mW, LO 0.934 V |
+| pd release at tt, band 7 (start-up deck) | 5.56 mW at 147 to 152 ns | 5.86 mW at 297 to 302 ns |
+
+Two bench faults hid the power:
+- The start-up bench stopped 150 ns after pd, while the tail's gate was still settling. The
+  reference starts about 30 ns after pd falls, and the gate then settles with a time constant near
+  30 ns, the master's 1/gm plus the 1 kohm feed into the tail's 11.6 pF. At 150 ns the tank had
+  94% of its final swing and the supply was 0.3 mW low. The bench now runs 300 ns, its post script
+  holds the end swing against the swing 25 ns earlier (2% at most), and it prints the settled LO
+  swing (row vco_lo_swing_settled). The start-up time rose from 0.121 to 0.135 us at tt, since 90%
+  is now taken of the settled swing.
+- The band table stepped vtune from low to high halfway through each 10 ns run. The step kicks the
+  varactor gates through their capacitance, and they return through Rvar and the coupling
+  capacitor with a time constant near 80 ns, so the vtune-high half read band 7 at 5.220 GHz
+  against 5.173 GHz settled. Each vtune end now runs as its own 5 ns transient from its own
+  operating point, and the bench prints each band's power. The power row judges the most of any
+  band at tt.
+
+The short runs from the operating point read power about 1% high, which is on the safe side, and
+LO swing 2 to 6% high at the ss corners, which is not. The CI run gave 0.780 V at ss_hot and
+0.785 V at ss_cold from the band table and 0.754 and 0.741 V settled from the start-up bench
+(`signoff run signoff/vco.toml`), so both LO swing rows are kept.
+
+Supply current by block at tt, band 0 and band 7 (hand deck with a 0 V source in each block's vdd,
+50 to 60 ns after the operating point): the core draws 3.36 mA in both bands, the bias 0.40 mA
+(the reference's two branches at 0.134 mA, the copy branch and the tail's master diode at 0.067 mA
+each), and the buffer 1.44 mA in band 0 and 1.14 mA in band 7. The buffer's current follows the
+frequency, so band 0 draws the most. Against the plan's 3.6, 2.0 and 0.3 mW, the core is at
+4.04 mW (its tail raised for swing at the ss corners), the buffer at 1.73 mW and the bias at
+0.47 mW.
+
+Attempts on power, each a hand deck held 30 ns from the operating point and read over 20 to 30 ns,
+at tt in band 0 with vtune at 0.1 V and at ss_hot in band 7 with vtune at 0.98 V. The short runs
+read the LO swing about 1% above the settled value at ss_hot.
+
+| Attempt | Change | Power, tt, band 0 | LO swing, ss_hot, band 7 | Kept |
+|---|---|---|---|---|
+| none | the design as it stands | 6.25 mW | 0.771 V | |
+| 1 | tail master and copy branch halved (tail 101 times the master) | 6.19 mW | 0.774 V | no |
+| 2 | attempt 1 and buffer inverters at 0.85 of their width | 6.09 mW | 0.749 V | no |
+| 3 | attempt 1 and buffer inverters at 0.75 of their width | 6.02 mW | 0.732 V | no |
+| 4 | attempt 1 and the tail at 2 x 470 um (93%) | 5.90 mW | 0.705 V | no |
+
+Only attempt 4 meets 6 mW, and it takes the LO swing at ss_hot down by 9%. Across the four the LO
+swing at ss_hot falls by about 0.2 V for each milliwatt saved at tt, so meeting 0.8 V settled at
+the ss corners on this bias would need about 6.6 mW at tt. The two rows cannot both be met by
+sizing: the tail's current falls about 20% from tt to the ss corners, where the coil's metal is
+also 32% more resistive and vdd is 1.08 V. None was kept, because each trades one missed row for a
+deeper miss of the other. Attempt 1 alone saves 65 uW at no cost in swing, but it doubles the
+master's share of the tail's noise and its settling time, and the phase noise at tt meets its row
+by 0.03 dB, so it waits for a phase-noise run. The lever that would serve both rows is a tail
+current that does not fall at the ss corners (an amplitude loop, or a reference that tracks the
+tank's loss), which is left for a later cut.
 
 ## Design failures
 
