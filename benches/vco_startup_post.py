@@ -31,8 +31,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def read_tank(path):
-    """Time and differential tank voltage from a wrdata file with vector names."""
+def read_columns(path, count):
+    """Time and count - 1 waveforms from a wrdata file with vector names, time rising."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing, so the deck's run did not finish")
@@ -40,12 +40,17 @@ def read_tank(path):
         data = np.loadtxt(path, skiprows=1)
     except ValueError as error:
         raise BenchError(f"{path.name} is garbled: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
-        raise BenchError(f"{path.name} does not hold two columns of samples")
+    if data.ndim != 2 or data.shape[1] != count or data.shape[0] < 2:
+        raise BenchError(f"{path.name} does not hold {('two', 'three')[count - 2]} columns of samples")
     try:
-        return rf.rising_samples(data[:, 0], data[:, 1], where=path.name)
+        return rf.rising_samples(*data.T, where=path.name)
     except ValueError as error:
         raise BenchError(str(error)) from error
+
+
+def read_tank(path):
+    """Time and differential tank voltage from a wrdata file with vector names."""
+    return read_columns(path, 2)
 
 
 def startup_time(time, tank, start):
@@ -85,18 +90,7 @@ def end_swing(time, tank, window=END_WINDOW_S):
 def lo_swing(path, window=END_WINDOW_S):
     """Least peak to peak of either LO side over the whole cycles of the last window of the run."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing, so the deck's run did not finish")
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
-        raise BenchError(f"{path.name} does not hold three columns of samples")
-    try:
-        time, lo_p, lo_n = rf.rising_samples(data[:, 0], data[:, 1], data[:, 2], where=path.name)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
+    time, lo_p, lo_n = read_columns(path, 3)
     if time[-1] - time[0] < window:
         raise BenchError(f"{path.name} is shorter than the {window * 1e9:g} ns end window")
     last = [(time[-1] - window, time[-1])]

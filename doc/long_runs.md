@@ -125,22 +125,27 @@ signoff/vco.toml.
 
 | Figure | ss_cold_high | ff_hot_low | Limit |
 |---|---|---|---|
-| Lowest frequency, band 7 at vtune high | 5.10 GHz | 5.35 GHz | 5.5 GHz or less |
+| Lowest frequency, band 7 at vtune high | 5.06 GHz | 5.30 GHz | 5.5 GHz or less |
 | Highest frequency, band 0 at vtune low | 6.60 GHz | 6.63 GHz | 6.5 GHz or more |
-| Least overlap of neighbouring bands | 0.57 | 0.63 | 0.333 |
-| Least LO swing, each side | 1.32 V | 1.10 V | 0.8 V |
+| Least overlap of neighbouring bands | 0.65 | 0.70 | 0.333 |
+| Least LO swing, each side, band table | 1.33 V | 1.10 V | 0.8 V |
+| LO swing, each side, settled in band 7 | 1.33 V | 1.10 V | 0.8 V |
 | Peak voltage between two terminals of a core device | 1.599 V | 1.30 V | 1.6 V |
-| Kvco, band 7 / band 0 | -251 / -431 MHz/V | -315 / -496 MHz/V | none |
-| Pushing | +157 MHz/V | +148 MHz/V | none |
-| Supply power in the band table | 5.98 mW | 6.34 mW | none |
-| Start-up after the pd release, band 7 | 0.127 us | 0.113 us | 1 us |
-| Tank swing after start-up, band 7, differential | 1.44 V | 1.88 V | none |
+| Kvco, band 7 / band 0 | -288 / -504 MHz/V | -375 / -593 MHz/V | none |
+| Pushing | -138 MHz/V | -114 MHz/V | none |
+| Supply power, most of any band | 6.24 mW | 6.48 mW | 6 mW at tt only |
+| Supply power, settled in band 7 | 5.66 mW | 6.19 mW | none |
+| Start-up after the pd release, band 7 | 0.144 us | 0.123 us | 1 us |
+| Tank swing after start-up, band 7, differential | 1.57 V | 1.97 V | none |
 
-Every figure meets its limit, but the stress at ss_cold_high is 1 mV under 1.6 V. It is set, as
-at ff_cold, by a varactor's gate against its well at the largest swing, so any change that raises
-the tank's swing must first lower the varactors' stress. The runs took about 6 minutes for the
-band table and about 12 minutes for the start-up, both corners at once, while CI shared the
-machine. No run failed.
+These figures are from the band table of commit facc67f, with each vtune end run from its own
+operating point, and the pd release run of commit a0e8fcd, over 300 ns at 3 ps steps at most. Every
+figure meets its limit, but the stress at ss_cold_high is 1 mV under 1.6 V. It is set, as at
+ff_cold, by a varactor's gate against its well at the largest swing, so any change that raises the
+tank's swing must first lower the varactors' stress. The band table took 2 to 3 minutes a corner
+and the start-up about 8 minutes, both corners at once while the long VCO run shared the machine.
+The first start-up run at ss_cold_high, at 5 ps steps at most, stopped with 'timestep too small'
+119 ns in (doc/notes/vco_core.md); the figures above are from its rerun at 3 ps.
 
 ## VCO phase noise, supply-ramp start-up and mismatch
 

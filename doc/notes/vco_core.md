@@ -282,3 +282,18 @@ read again and the operating point starts afresh.
 The envelope counts a cycle relative to the waveform's own range, so a tank resting at a few
 microvolts of seed noise gave a start-up time. The post script now needs a settled swing of at
 least 0.2 V peak to peak, and its test holds that case.
+
+### Timestep too small in the 300 ns start-up runs
+
+Once the start-up benches ran 300 ns (Power at tt, above), the pd release run stopped with
+'timestep too small' at ff_cold 62 ns in (on the branch of the vtune driver) and at ss_cold_high
+119 ns in (on vdd_die), and the supply-ramp run at ff_cold 122 ns in, all at gear with 5 ps steps
+at most. The same decks with 3 ps steps at most ran to the end at ff_cold and at ss_cold_high, and
+both start-up benches now take 3 ps at most.
+
+### Repeated time points in a tank table
+
+One mismatch sample of the pd release run gave no start-up time: its table printed four points at
+281.8 ns, where ngspice had cut its step far below the eleven printed digits, and the envelope
+refused time that does not rise. The readers of transient tables (mistwine/rf.py and the start-up
+post script) now keep the first of such points and still refuse time that falls.
