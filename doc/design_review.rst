@@ -281,9 +281,9 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
        point (an .ic on the tank nodes shorts through the coil), the sixteen charges run in one
        transient beside their twin, start-up benches run at 5 ps steps or coarser, and vco_core
        writes its parallel devices with m, which runs its benches about three times faster. Even so
-       the phase-noise bench takes 7 to 15 minutes a corner and the supply-ramp start-up about
-       11 minutes, so those and the mismatch samples run in make long-vco
-       (benches/long/vco_long.toml), recorded in doc/long_runs.md.
+       the phase-noise bench takes 3 to 4 minutes a corner and the 500 ns supply-ramp start-up
+       runs beside twelve mismatch samples of three benches, so those run in make long-vco
+       (benches/long/vco_long.toml, 36 minutes on 8 cores), recorded in doc/long_runs.md.
      - the CI time in the README; doc/long_runs.md.
    * - g3
      - A PMOS pair with 2.5 times start-up margin at ss_hot needs 12.9 mS a device, about 0.15 to

@@ -107,7 +107,8 @@ Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one t
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
 `.ci/run` on a clean clone with an empty HOME, with both of the amplifier's sign-off runs at the
 release bars and the VCO's run, took 36 minutes 52 seconds on 8 cores that other simulations were
-sharing at the time, so it is an upper figure for the machine alone. The amplifier's part, with
+sharing at the time, so it is an upper figure for the machine alone. That run was made before the
+VCO's benches were changed to settle; the VCO's own run now takes 8.4 minutes (mistwine_vco, below). The amplifier's part, with
 the setup, the rules and pytest, took 27 minutes 29 seconds of it.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
@@ -223,48 +224,51 @@ the mixer's switching quad.
 The VCO is not drawn yet, so every figure below is from the schematic, in the run
 `signoff run signoff/vco.toml` (each bench alone is `signoff sim signoff/vco.toml BENCH --corner
 CORNER --samples 0`). The vco_range bench gives the two ends of the range and the stress in those
-runs, vco_band every band at both vtune ends (overlap, LO swing, stress, Kvco, pushing, power),
-and vco_startup the start-up after pd is released in band 7 and the power there. The benches feed
+runs. vco_band runs every band at both vtune ends, each as its own 5 ns transient from its own
+operating point, and gives the overlap, the LO swing, the stress, Kvco, pushing and each band's
+power. vco_startup releases pd in band 7 with vtune high and runs 300 ns, long enough for the tail's
+bias to settle, and gives the start-up time and the settled LO swing and power. The benches feed
 vdd through the package model, drive vtune, band and pd through 1 kohm and kit inverters, and load
 lo_p and lo_n with the mixer quad's gates.
 
-| Corner | Band 7 low end / band 0 high end | Least overlap | Least LO swing | Start-up after pd | Stress, range / bands | Power, band table | Power, band 7 | Kvco, band 7 / band 0 | Pushing |
+| Corner | Band 7 low end / band 0 high end | Least overlap | Least LO swing, band table / settled in band 7 | Start-up after pd | Stress, range / bands | Power, most of any band | Power, settled in band 7 | Kvco, band 7 / band 0 | Pushing |
 |---|---|---|---|---|---|---|---|---|---|
-| Limit | 5.5 / 6.5 GHz | 0.333 | 0.8 V | 1 us | 1.6 V | none | 6 mW at tt | none | none |
-| tt | 5.17 / 6.62 GHz | 0.60 | 1.21 V | 0.121 us | 1.40 / 1.410 V | 6.08 mW | 5.56 mW | -279 / -460 MHz/V | +153 MHz/V |
-| ss_cold | 5.12 / 6.63 GHz | 0.44 | 0.77 V | 0.137 us | 1.24 / 1.413 V | 3.66 mW | 2.73 mW | -252 / -429 MHz/V | +290 MHz/V |
-| ss_hot | 5.07 / 6.59 GHz | 0.51 | 0.76 V | 0.140 us | 1.25 / 1.258 V | 4.20 mW | 3.24 mW | -288 / -479 MHz/V | +286 MHz/V |
-| ff_cold | 5.26 / 6.64 GHz | 0.67 | 1.34 V | in make long-vco | 1.53 / 1.592 V | 8.22 mW | not judged | -271 / -430 MHz/V | +120 MHz/V |
-| ff_hot_high | 5.25 / 6.62 GHz | 0.68 | 1.31 V | in make long-vco | 1.56 / 1.568 V | 9.24 mW | not judged | -283 / -449 MHz/V | +109 MHz/V |
+| Limit | 5.5 / 6.5 GHz | 0.333 | 0.8 V | 1 us | 1.6 V | 6 mW at tt | none | none | none |
+| tt | 5.17 / 6.62 GHz | 0.67 | 1.21 / 1.21 V | 0.135 us | 1.40 / 1.415 V | 6.28 mW | 5.86 mW | -327 / -546 MHz/V | -127 MHz/V |
+| ss_cold | 5.12 / 6.63 GHz | 0.58 | 0.785 / 0.741 V | 0.168 us | 1.24 / 1.413 V | 3.87 mW | 3.35 mW | -329 / -552 MHz/V | +311 MHz/V |
+| ss_hot | 5.07 / 6.59 GHz | 0.61 | 0.780 / 0.757 V | 0.176 us | 1.25 / 1.262 V | 4.41 mW | 3.97 mW | -339 / -579 MHz/V | +187 MHz/V |
+| ff_cold | 5.26 / 6.64 GHz | 0.73 | 1.34 / 1.34 V | 0.102 us | 1.53 / 1.592 V | 8.44 mW | 7.98 mW | -316 / -504 MHz/V | -105 MHz/V |
+| ff_hot_high | 5.25 / 6.62 GHz | 0.72 | 1.32 / 1.32 V | 0.111 us | 1.56 / 1.575 V | 9.44 mW | 9.07 mW | -311 / -496 MHz/V | -69 MHz/V |
 
-The power column of the band table is the mean over its sixteen runs (eight bands, two vtune
-ends) and reads 6.08 mW at tt, while the power row judges the start-up bench's band 7, 5.56 mW.
-The difference between the two benches was not analysed, and the band table's figure is above the
-6 mW row, so that row is listed as the project's own open item in signoff/pending. The start-up at
-ff_cold and ff_hot_high is judged by make long-vco, because those runs take up to 12 minutes; an
-earlier cut read 0.071 and 0.077 us there.
+Three rows on two figures are missed, and they stand in signoff/pending with their best figures.
+The power at tt is
+6.28 mW in band 0 with vtune at 0.1 V (6.22 mW once settled), against 6 mW: the buffer's current
+follows the frequency, so band 0 draws 0.36 mW more than band 7. The LO swing misses 0.8 V at the
+ss corners in band 7 with vtune high, 0.741 V settled at ss_cold and 0.757 V at ss_hot. The short
+runs of the band table read it 2 to 6% higher there, so the settled row (vco_lo_swing_settled) is
+the one to read. In band 7 the bank's switches add the most loss, the coil's metal is a third more
+resistive at the ss corners, and the tail carries about a fifth less current than at tt, so the
+buffer gains only about 1.2. The two rows pull against each other: four attempts on power
+(doc/notes/vco_core.md, Power at tt) met 6 mW only by taking the LO swing at ss_hot down to about
+0.71 V, and about 6.6 mW at tt would be needed for 0.8 V at the ss corners on this bias. Four earlier
+attempts raised the LO swing from 0.365 V (same note, Swing at the ss corners). The stress is thin
+at the fast corners: a varactor's gate against its well peaks at 1.592 V at ff_cold, so more swing
+needs the varactors' coupling or bias to change first. Kvco falls from about -550 MHz/V in band 0
+to -330 MHz/V in band 7, and the tank's common mode stays within 3 mV of 0 V.
 
-The least LO swing misses the 0.8 V row at the slow corners, 0.761 V at ss_hot and 0.772 V at
-ss_cold, both in band 7 with vtune high. In that band the bank's switches add the most loss and
-the tail carries about a fifth less current than at tt, so the tank swings under the plan's 0.43 V
-peak a side and the buffer gains only about 1.2. Four changes raised it from 0.365 V
-(doc/notes/vco_core.md), and the row stands in signoff/pending. The stress is thin at the fast
-corners: a varactor's gate against its well peaks at 1.592 V at ff_cold, and at 1.599 V at the
-slow, cold, high-supply crossing (doc/long_runs.md), so more swing needs the varactors' coupling
-or bias to change first. Kvco falls from about -460 MHz/V in band 0 to -280 MHz/V in band 7, and
-the tank's common mode stays within 3 mV of 0 V.
-
-In the same CI run as the amplifier's figures, `signoff run signoff/vco.toml` with its planted
-fault took 9 minutes 23 seconds of the 36 minutes 52 seconds of `.ci/run` on 8 cores, while two
-phase-noise runs shared the machine.
+`signoff run signoff/vco.toml` with its planted fault took 506 s (8.4 minutes) on 8 cores with
+nothing else running, of which 110 s was the fault's run; make check runs it after the amplifier's
+two configurations.
 
 The phase-noise estimate at 1 MHz from the carrier, in band 4 at mid vtune, reads -115.03 dBc/Hz
-at tt and -113.89 dBc/Hz at ss_hot (limits -115 and -112), from `signoff sim
-benches/long/vco_long.toml phase_noise --corner CORNER --samples 0`; the other corners were not
-run on this cut. The records too long for CI (start-up from a supply ramp, the phase-noise
-estimate, the fast corners' start-up and the twelve mismatch samples) are in benches/long/vco_long.toml, run by
-`make long-vco`, and recorded in doc/long_runs.md. How the phase-noise estimate is made is in
-doc/notes/phase_noise.md.
+at tt, -117.01 at ss_cold, -113.88 at ss_hot, -116.38 at ff_cold and -114.83 at ff_hot_high
+(limits -115 at tt and -112 at every corner), from `signoff run benches/long/vco_long.toml` (`make
+long-vco`). The typical row is met by 0.03 dB, inside the estimate's own error. The same run
+gives the start-up from a 100 ns supply ramp within 0.236 us at every corner (ss_hot) and holds
+the pd release start-up (0.133 to 0.137 us), the ramp start-up (0.196 to 0.200 us) and the LO
+swing (at least 1.207 V) over the twelve mismatch samples at tt, where the band ends move by under
+0.3%. Every row of that run is met; it took 36 minutes on 8 cores and is recorded in
+doc/long_runs.md. How the phase-noise estimate is made is in doc/notes/phase_noise.md.
 
 ## Getting started
 

@@ -150,24 +150,40 @@ The first start-up run at ss_cold_high, at 5 ps steps at most, stopped with 'tim
 ## VCO phase noise, supply-ramp start-up and mismatch
 
 `make long-vco` runs benches/long/vco_long.toml: the phase-noise estimate at every VCO corner, the
-start-up from a 100 ns supply ramp, the start-up after the pd release at the fast corners, and the
-twelve mismatch samples of both start-ups and of the LO swing. A whole run of it has not been made
-yet; the figures below are from single benches of it, on the schematic, after the swing changes
-of doc/notes/vco_core.md.
+start-up from a 100 ns supply ramp at every corner, and the twelve mismatch samples at tt of the
+pd release start-up, the supply-ramp start-up and the band table. The whole of it was run once,
+`signoff run benches/long/vco_long.toml` on commit a0e8fcd, on the schematic; it took 2146 s
+(36 minutes) on 8 cores and met every row. The start-up post script was rewritten during the run
+to read both of its tables through one reader, with no change in what it computes (commit
+570f221). The pd release start-up at the fast corners, which it
+then also held, is now judged in CI (signoff/vco.toml); it read 0.102 us at ff_cold and 0.111 us
+at ff_hot_high, with 1.34 and 1.32 V of settled LO swing.
 
-| Figure | Corner | Value | Limit | Command |
-|---|---|---|---|---|
-| Phase noise at 1 MHz, band 4, vtune at vdd/2, an estimate | ss_hot | -113.89 dBc/Hz | -112 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner ss_hot --samples 0` |
-| Phase noise at 1 MHz, as above | tt | -115.03 dBc/Hz | -115 dBc/Hz | `signoff sim benches/long/vco_long.toml phase_noise --corner tt --samples 0` |
-| Start-up from the supply ramp, band 7 | tt | 0.198 us | 2 us | `signoff sim signoff/vco.toml vco_ramp --corner tt --samples 0`, before the ramp bench moved to vco_long.toml |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_high | Limit |
+|---|---|---|---|---|---|---|
+| Phase noise at 1 MHz, band 4, vtune at vdd/2, an estimate | -115.03 dBc/Hz | -117.01 dBc/Hz | -113.88 dBc/Hz | -116.38 dBc/Hz | -114.83 dBc/Hz | -112 dBc/Hz (-115 at tt) |
+| rms of the ISF | 0.796 | 0.736 | 0.724 | 0.860 | 0.792 | none |
+| Carrier | 5.816 GHz | 5.808 GHz | 5.760 GHz | 5.860 GHz | 5.815 GHz | none |
+| Tank amplitude, differential peak | 0.932 V | 0.779 V | 0.705 V | 1.180 V | 1.140 V | none |
+| Start-up from the supply ramp, band 7 | 0.199 us | 0.235 us | 0.236 us | 0.163 us | 0.154 us | 2 us |
 
-At ss_hot the estimate read 0.724 rms of the ISF, a carrier of 5.760 GHz and 0.705 V of
-differential peak, against -110.71 dBc/Hz at 0.493 V before the swing changes. At tt it read 0.797 rms of the ISF, 5.816 GHz and 0.932 V, against -113.77 dBc/Hz at 0.744 V before them, so the typical row is met by 0.03 dB, which is inside the estimate's own error. The
-phase-noise bench took 1024 s at ss_hot and the tt run 1002 s, two corners at once beside
-CI, so the estimate stays out of CI. The first tt run stopped when its measurement window began a
-rounding error (4e-25 s) before the first sample; mistwine/oscillation.py now lets such a window
-begin on that sample, and the run was repeated.
+Over the twelve mismatch samples at tt:
 
-Not run yet: the phase noise at ss_cold, ff_cold and ff_hot_high since the swing changes, the
-supply-ramp start-up at every corner but tt, the pd release start-up at ff_cold and ff_hot_high
-since the swing changes, and every mismatch sample. They stand in signoff/pending.
+| Figure | Least | Greatest | Limit |
+|---|---|---|---|
+| Start-up after the pd release, band 7 | 0.133 us | 0.137 us | 1 us |
+| Start-up from the supply ramp, band 7 | 0.196 us | 0.200 us | 2 us |
+| Least LO swing, each side, band table | 1.207 V | 1.215 V | 0.8 V |
+| LO swing, each side, settled in band 7 | 1.209 V | 1.217 V | none in this run |
+| Band 7 at vtune high (5.172 GHz without mismatch) | 5.162 GHz | 5.180 GHz | none |
+| Band 0 at vtune low (6.617 GHz without mismatch) | 6.609 GHz | 6.632 GHz | none |
+| Supply power, most of any band | 6.10 mW | 6.36 mW | none in this run |
+
+The phase noise at tt meets its -115 dBc/Hz row by 0.03 dB, which is inside the estimate's own
+error, and the worst corner, ss_hot, meets -112 dBc/Hz by 1.9 dB. The phase-noise bench took 155
+to 253 s a corner, against 1000 s before vco_core wrote its parallel devices with m. The mismatch
+samples move the band ends by under 0.3%, and the power by about 2%, so the power row's miss at
+tt (6.28 mW, signoff/pending) holds over mismatch too. No run failed. In the first attempt at this
+run, on commit facc67f at 5 ps steps, the pd release start-up and the ramp start-up at ff_cold
+stopped with 'timestep too small', and one sample's table held a repeated time point
+(doc/notes/vco_core.md); that attempt was stopped, and both were fixed before this run.

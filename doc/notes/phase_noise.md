@@ -118,4 +118,19 @@ With the wider bank switches, the smaller fixed capacitor, the raised tail and t
 coupling of doc/notes/vco_core.md, the estimate reads -115.03 dBc/Hz at tt (0.932 V differential
 peak, 0.797 rms of the ISF, 1002 s) and -113.89 dBc/Hz at ss_hot (0.705 V, 0.724, 1024 s), from
 `signoff sim benches/long/vco_long.toml phase_noise --corner NAME --samples 0`. The other corners
-were not run again.
+were not run again then.
+
+With vco_core's parallel devices written with m (the same circuit, about three times faster to
+simulate), the whole long run (`signoff run benches/long/vco_long.toml`, doc/long_runs.md) gave at
+every corner:
+
+| Corner | Carrier | Differential peak | rms of the ISF | Estimate at 1 MHz | Bench time |
+|---|---|---|---|---|---|
+| tt | 5.816 GHz | 0.932 V | 0.796 | -115.03 dBc/Hz | 253 s |
+| ss_cold | 5.808 GHz | 0.779 V | 0.736 | -117.01 dBc/Hz | 207 s |
+| ss_hot | 5.760 GHz | 0.705 V | 0.724 | -113.88 dBc/Hz | 155 s |
+| ff_cold | 5.860 GHz | 1.180 V | 0.860 | -116.38 dBc/Hz | 230 s |
+| ff_hot_high | 5.815 GHz | 1.140 V | 0.792 | -114.83 dBc/Hz | 225 s |
+
+Every corner meets -112 dBc/Hz, and tt meets -115 dBc/Hz by 0.03 dB, inside the estimate's own
+error. ss_cold reads better than tt at a smaller swing; that was not analysed.

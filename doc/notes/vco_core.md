@@ -108,7 +108,8 @@ it to 0.70 V with eight. A 15% wider tail on the old master branches would have 
 at tt.
 
 After attempt 4 the row is still missed at both ss corners, by band 7 at vtune high (`signoff sim
-signoff/vco.toml vco_band --corner NAME --samples 0`):
+signoff/vco.toml vco_band --corner NAME --samples 0`, with the band table's earlier vtune step,
+whose vtune-high half was not settled; Power at tt, below):
 
 | Corner | Least LO swing | Band 0, vtune 0.1 V | Band 7, vtune vdd - 0.1 V | Least overlap | Stress (band table) |
 |---|---|---|---|---|---|
@@ -180,8 +181,8 @@ Two bench faults hid the power:
 
 The short runs from the operating point read power about 1% high, which is on the safe side, and
 LO swing 2 to 6% high at the ss corners, which is not. The CI run gave 0.780 V at ss_hot and
-0.785 V at ss_cold from the band table and 0.754 and 0.741 V settled from the start-up bench
-(`signoff run signoff/vco.toml`), so both LO swing rows are kept.
+0.785 V at ss_cold from the band table and 0.757 and 0.741 V settled from the start-up bench
+(`signoff run signoff/vco.toml`, at 3 ps steps), so both LO swing rows are kept.
 
 Supply current by block at tt, band 0 and band 7 (hand deck with a 0 V source in each block's vdd,
 50 to 60 ns after the operating point): the core draws 3.36 mA in both bands, the bias 0.40 mA
