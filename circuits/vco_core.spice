@@ -15,8 +15,9 @@ XMpair_n tank_n tank_p source source sg13_lv_pmos w=20u l=0.13u ng=8 rfmode=1 m=
 XMtail source tail_gate vdd vdd sg13_lv_pmos w=505u l=1u ng=50 m=2
 
 * Tail filters
-* 1 kohm into the tail's 11 pF of gate and 0.6 pF, a corner near 14 MHz. 10 kohm held the tail
-* off for 300 ns after pd.
+* 1 kohm into the tail's 11 pF of gate and 0.6 pF, a corner near 14 MHz. With the master diode's
+* 1/gm of about 2 kohm in series the gate settles with a time constant near 30 ns after pd, so the
+* start-up bench runs 300 ns. 10 kohm held the tail off for 300 ns after pd.
 * The source capacitor to vdd shunts the tail's noise at twice the tank frequency.
 XRtail ibias tail_gate vss rppd w=2u l=8u b=0
 XCtail_gate tail_gate vdd cap_cmim w=20u l=20u

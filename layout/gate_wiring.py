@@ -60,7 +60,7 @@ PIECES = [
 ]
 
 CUTS = (
-    # PCell poly from the Metal1 on its bars, the left bar from its lead, the lead from the bus
+    # PCell poly from the Metal1 on its bars, the left bar from its riser, the riser from the bus
     [("Cont", (x + dx, M1_BOTTOM + 1.0, x + dx + 0.3, M1_BOTTOM + 10.0))
      for x in P_COLUMNS for dx in (0.71, 3.27)]
     + [("Via1", (x + 0.6, M1_BOTTOM + 0.95, x + 0.9, M1_BOTTOM + 1.25)) for x in P_COLUMNS]
@@ -72,7 +72,7 @@ CUTS = (
     + [("TopVia1", (-3.1, BUS - 0.5, -1.8, BUS + 0.5))]
     + [("TopMetal1", (-4.6, BUS - 1.0, -4.6 + GAP, BUS + 1.0))]
 
-    # Bottom plate from its pin lead, and the lead where it meets the vss ring
+    # Bottom plate from its pin run, and that run where it meets the vss ring
     + [("TopVia1", (CC_P - 3.1, -24.5, CC_P + 3.1, -22.3))]
     + [("TopMetal2", (CC_P - 7.0, -26.0, CC_P + 7.0, -26.0 + GAP))]
 )

@@ -25,8 +25,8 @@ and loaded by the mixer quad's gates, in three ngspice runs a corner:
    breakpoints of the kicked copy. Sixteen charges of 1% of q_max are injected across the kicked
    tank as triangles a twentieth of a cycle wide, the first after 20 cycles and each 20 1/16 cycles
    after the last, which spreads them evenly over the phase. The phase by which the kicked tank
-   leads its twin is read at every rising crossing, and each injection's shift is the settled lead
-   after it less the settled lead after the one before. Γ = Δφ q_max / Δq, fitted with a Fourier
+   runs ahead of its twin is read at every rising crossing, and each injection's shift is the
+   settled advance after it less the settled advance after the one before. Γ = Δφ q_max / Δq, fitted with a Fourier
    series.
 3. `.noise` at the carrier, once for each of the 32 phases. The tank nodes sit on ideal sources at
    the waveform's values, and half the difference of their currents is the noise current across
@@ -96,10 +96,10 @@ ff_hot_high the swing is 0.962 V but the tank noise rises to 278 pA²/Hz, so it 
   The bench now holds the tank nodes a few mV apart instead, as the band bench does, which sets the
   coil's peak current through its 0.631 Ω of DC path and starts the tank at a zero crossing with
   the expected energy.
-- The phase did not settle within a gap. After a charge at the voltage peak the lead jumped by
+- The phase did not settle within a gap. After a charge at the voltage peak the advance jumped by
   3.2 mrad and then crept back by about 4 mrad over 20 cycles, at about 0.82 a cycle: the charge
   moves the amplitude, and as the amplitude relaxes the varactors turn it into phase. A mean over
-  the end of each gap read the shift short. The settled lead is now the a of a fit a + b r^n over
+  the end of each gap read the shift short. The settled advance is now the a of a fit a + b r^n over
   the crossings of the gap.
 - With `reltol=1e-3` the start stopped with "timestep too small" about 0.3 ns into the run, on both
   the pulse start and the `.ic` start. The bench runs the trapezoidal rule at `reltol=1e-4` with
