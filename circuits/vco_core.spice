@@ -40,13 +40,15 @@ XCdec_4 vdd damp cap_cmim w=40u l=40u
 XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Fixed tank capacitor
-* 123 fF across the tank, since the wide bank switches add their own capacitance. Band 0 then tops
-* out near 6.6 GHz at every corner.
-XCfixed tank_p tank_n cap_cmim w=9u l=9u
+* 91 fF across the tank. Every tank capacitor is cmim, so the cap corner moves the whole band table
+* by about 5%. This size keeps band 0 above 6.5 GHz with wcs cmim at fast and hot, where the pair's
+* and the wide switches' capacitance is also largest.
+XCfixed tank_p tank_n cap_cmim w=7.8u l=7.8u
 
 * Varactor coupling and gate bias
 * 1.9 pF a side, about five times the varactors' largest capacitance. The gates sit at vvar
-* (about 0.3 V) through 41 kohm, so gate to well stays near 1.45 V at the swing's low peak.
+* (0.28 of vdd) through 41 kohm. The swing's low peak sets the stress from gate to well, which is
+* largest in band 0 at 1.32 V.
 XCcouple_p tank_p var_p cap_cmim w=36u l=36u
 XCcouple_n tank_n var_n cap_cmim w=36u l=36u
 XRvar_p vvar var_p vss rppd w=0.5u l=80u b=0
@@ -63,14 +65,15 @@ XMvar_n vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1 m=24
 * Band bank
 * A high bit closes its switch and parks its nodes at vss. A low bit opens the switch and parks the
 * nodes at vmid (vdd/2), so an off node peaks near 1.1 V from the switch's gate and body. Only
-* cmim plates touch the tank. The LSB is about 48 fF differential at tt.
+* cmim plates touch the tank. The LSB is about 55 fF differential at tt. The bank is sized with
+* the fixed capacitor so that band 7 stays below 5.5 GHz with bcs cmim at slow and cold.
 * The switches are four times the first cut's width. At ss_hot in band 7 the first cut's on
 * resistance held the tank to 0.32 V peak to peak a side, and four times as wide gave 0.52 V.
 
 * Bank bit 0
-* 72 um2 a side, an 80 um switch
-XCbank0_p tank_p bank0_p cap_cmim w=8.5u l=8.5u
-XCbank0_n tank_n bank0_n cap_cmim w=8.5u l=8.5u
+* 83 um2 a side, an 80 um switch
+XCbank0_p tank_p bank0_p cap_cmim w=9.1u l=9.1u
+XCbank0_n tank_n bank0_n cap_cmim w=9.1u l=9.1u
 XMsw0 bank0_p bit0 bank0_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=2
 XRbank0_p bank0_p park0 vss rppd w=0.5u l=80u b=0
 XRbank0_n bank0_n park0 vss rppd w=0.5u l=80u b=0
@@ -84,9 +87,9 @@ XMpark0_p park0 bit0 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 XMpark0_n park0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bank bit 1
-* 144 um2 a side, a 160 um switch
-XCbank1_p tank_p bank1_p cap_cmim w=12u l=12u
-XCbank1_n tank_n bank1_n cap_cmim w=12u l=12u
+* 165 um2 a side, a 160 um switch
+XCbank1_p tank_p bank1_p cap_cmim w=12.85u l=12.85u
+XCbank1_n tank_n bank1_n cap_cmim w=12.85u l=12.85u
 XMsw1 bank1_p bit1 bank1_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=4
 XRbank1_p bank1_p park1 vss rppd w=0.5u l=80u b=0
 XRbank1_n bank1_n park1 vss rppd w=0.5u l=80u b=0
@@ -100,9 +103,9 @@ XMpark1_p park1 bit1 vmid vdd sg13_lv_pmos w=0.5u l=0.13u
 XMpark1_n park1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Bank bit 2
-* 289 um2 a side, a 320 um switch
-XCbank2_p tank_p bank2_p cap_cmim w=17u l=17u
-XCbank2_n tank_n bank2_n cap_cmim w=17u l=17u
+* 331 um2 a side, a 320 um switch
+XCbank2_p tank_p bank2_p cap_cmim w=18.2u l=18.2u
+XCbank2_n tank_n bank2_n cap_cmim w=18.2u l=18.2u
 XMsw2 bank2_p bit2 bank2_n vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1 m=8
 XRbank2_p bank2_p park2 vss rppd w=0.5u l=80u b=0
 XRbank2_n bank2_n park2 vss rppd w=0.5u l=80u b=0
