@@ -65,6 +65,13 @@ tt, which are held to the every-corner limits.
 The coil metal R column scales the coils' metal resistance with the corner of the TopMetal2 sheet
 resistance. Temperature enters the coils through their own temperature coefficient.
 
+The outputs sit near vdd through the load coil and swing above it, so the drains of the output
+devices, whose bulk is vss, pass the kit's 1.6 V rating from drain to bulk at inputs below the
+input P1dB. At a DC level of 1.29 V that takes a swing of only 0.31 V above it
+(doc/notes/gain_step.md, Gate stress). The P1dB and desense figures below describe compression,
+not a safe input level. No run of this project has yet found the largest input that keeps every
+device within its rating, so none is given here.
+
 ## Results
 
 The sign-off runs simulate the extraction of the drawn core (capacitance only, finger by finger),
@@ -83,8 +90,8 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 | `s21_typical` | Sdd21 at 6 GHz, typical, extracted | at least 12 dB | 12.81 dB | tt | met | extracted core | signoff run |
 | `s21` | Sdd21 at 6 GHz, every corner, extracted | at least 10 dB | 10.70 dB | ss_hot | met | extracted core | signoff run |
 | `s11` | Sdd11 at 6 GHz, every corner, extracted | at most -8 dB | -10.40 dB | ss_hot_bcs | met | extracted core | signoff run |
-| `nf` | NF at 6 GHz from .noise, 290 K source, every corner, extracted | at most 4 dB | 2.37 dB | ss_hot | met | extracted core | signoff run |
-| `nf_typical_stretch` | NF at 6 GHz, typical, extracted (stretch) | at most 3 dB | 1.66 dB | tt | met (stretch) | extracted core | signoff run |
+| `nf` | NF at 6 GHz from .noise, 290 K source, every corner, extracted | at most 4 dB | 2.13 dB | ss_hot | met | extracted core | signoff run |
+| `nf_typical_stretch` | NF at 6 GHz, typical, extracted (stretch) | at most 3 dB | 1.38 dB | tt | met (stretch) | extracted core | signoff run |
 | `iip3` | IIP3, tones at 6.00 and 6.05 GHz, every corner, schematic or extracted | at least -10 dBm | -8.60 dBm | ff_hot_high | met | extracted core | signoff run |
 | `p1db_stretch` | input P1dB at 6 GHz, from the model (stretch) | at least -18 dBm | -17.43 dBm | ss_cold | met (stretch) | model | signoff run |
 | `k_differential` | least Rollett K, differential mode, 0.5 to 20 GHz, every corner, extracted | at least 1 | 3.29 | ff_hot_high | met | extracted core | signoff run |
@@ -94,7 +101,7 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 | `model_s21` | \|model - extracted transistors\| on Sdd21 at 6 GHz, every corner | at most 1 dB | 0.43 dB | ff_hot_low | met | model | signoff run |
 | `s21_mismatch` | Sdd21 at 6 GHz over mismatch samples | at least 10 dB | 12.69 dB | tt sample 2 | met | extracted core | signoff run |
 | `s11_mismatch` | Sdd11 at 6 GHz over mismatch samples | at most -8 dB | -12.85 dB | tt sample 2 | met | extracted core | signoff run |
-| `nf_mismatch` | NF at 6 GHz over mismatch samples | at most 4 dB | 1.67 dB | tt sample 2 | met | extracted core | signoff run |
+| `nf_mismatch` | NF at 6 GHz over mismatch samples | at most 4 dB | 1.39 dB | tt sample 2 | met | extracted core | signoff run |
 | `iip3_mismatch` | IIP3 over mismatch samples | at least -10 dBm | -6.31 dBm | tt sample 5 | met | extracted core | signoff run |
 | `k_differential_mismatch` | least differential-mode K over mismatch samples | at least 1 | 4.14 | tt sample 12 | met | extracted core | signoff run |
 | `k_common_mismatch` | least common-mode K over mismatch samples | at least 1 | 3.72 | tt sample 10 | met | extracted core | signoff run |
@@ -110,8 +117,8 @@ gates nothing. The status is judged here from the same limits as the sign-off ru
 | `s11_low` | Sdd11 at 6 GHz in low gain, every corner | at most -8 dB | -10.41 dB | ss_hot_bcs | met | extracted core | signoff run |
 | `k_differential_low` | least Rollett K in low gain, differential mode, 0.5 to 20 GHz, every corner | at least 1 | 23.81 | ff_hot_high | met | extracted core | signoff run |
 | `k_common_low` | least Rollett K in low gain, common mode, 0.5 to 20 GHz, every corner | at least 1 | 4.03 | ff_hot_high | met | extracted core | signoff run |
-| `nf_low` | NF at 6 GHz in low gain, 290 K source, every corner | at most 6 dB | 4.70 dB | ss_hot | met | extracted core | signoff run |
-| `nf_low_typical` | NF at 6 GHz in low gain, typical | at most 5 dB | 3.41 dB | tt | met | extracted core | signoff run |
+| `nf_low` | NF at 6 GHz in low gain, 290 K source, every corner | at most 6 dB | 4.56 dB | ss_hot | met | extracted core | signoff run |
+| `nf_low_typical` | NF at 6 GHz in low gain, typical | at most 5 dB | 3.22 dB | tt | met | extracted core | signoff run |
 | `iip3_low` | IIP3 in low gain, tones at 6.00 and 6.05 GHz, every corner | at least -6 dBm | -1.23 dBm | ss_cold | met | extracted core | signoff run |
 | `gain_edge_settle_low` | output amplitude within 0.5 dB of its low-gain value after gain_low rises | at most 50 ns | 22.33 ns | ss_cold | met | extracted core | signoff run |
 | `gain_edge_settle_high` | output amplitude within 0.5 dB of its high-gain value after gain_low falls | at most 50 ns | 21.33 ns | ss_cold | met | extracted core | signoff run |
@@ -129,8 +136,8 @@ The steps are high gain less low gain.
 | `sparam.step_db` | step in Sdd21 | high to low | dB | 8.43 | 8.40 | 8.42 | 8.42 | 8.43 | 8.35 | 8.43 | 8.45 |
 | `sparam.s11_db` | Sdd11 at 6 GHz | high | dB | -12.95 | -11.62 | -12.91 | -12.69 | -10.40 | -13.08 | -11.61 | -13.45 |
 | `sparam.s11_low_db` | Sdd11 at 6 GHz | low | dB | -12.86 | -11.62 | -12.81 | -12.68 | -10.41 | -13.04 | -11.62 | -13.27 |
-| `noise.nf_db` | NF at 6 GHz | high | dB | 1.66 | 1.50 | 2.37 | 1.16 | 2.11 | 1.37 | 1.88 | 1.74 |
-| `noise.nf_low_db` | NF at 6 GHz | low | dB | 3.41 | 3.12 | 4.70 | 2.42 | 4.55 | 2.75 | 4.04 | 3.61 |
+| `noise.nf_db` | NF at 6 GHz | high | dB | 1.38 | 1.21 | 2.13 | 0.84 | 1.86 | 1.07 | 1.61 | 1.46 |
+| `noise.nf_low_db` | NF at 6 GHz | low | dB | 3.22 | 2.92 | 4.56 | 2.18 | 4.41 | 2.53 | 3.88 | 3.43 |
 | `iip3.iip3_dbm` | IIP3 | high | dBm | -6.05 | -4.54 | -4.77 | -7.30 | -5.03 | -6.02 | -7.88 | -8.60 |
 | `iip3.iip3_low_dbm` | IIP3 | low | dBm | 0.37 | -1.23 | -0.37 | 0.13 | -0.079 | 0.53 | -0.81 | 0.041 |
 | `iip3.step_mixer_db` | step into the mixer gates | high to low | dB | 8.69 | 8.61 | 8.47 | 8.85 | 8.53 | 8.52 | 8.60 | 8.80 |
@@ -173,7 +180,7 @@ coils. `live_bias` is the current of M1 per side, in the source coil's lead.
 | `gain_edge_bias_peak` |  | 1.31 | 2.56 | 2.42 | 1.16 | 4.29 | 1.25 | 2.31 | 1.40 |
 | `gain_edge_bias_step` |  | 0.098 | 0.078 | 0.15 | 0.063 | 0.18 | 0.078 | 0.17 | 0.11 |
 | `gain_edge_vcas` | mV | 1.55 | 1.69 | 1.64 | 1.47 | 2.34 | 1.68 | 2.21 | 2.09 |
-| `noise.nf_plain_db` | dB | 1.76 | 1.58 | 2.50 | 1.21 | 2.22 | 1.45 | 1.99 | 1.84 |
+| `noise.nf_plain_db` | dB | 1.48 | 1.29 | 2.27 | 0.90 | 1.97 | 1.15 | 1.72 | 1.56 |
 | `startup.power_mw` | mW | 19.47 | 12.15 | 14.53 | 25.73 | 19.73 | 18.50 | 22.18 | 30.70 |
 
 Over the mismatch samples at tt, the figures spread as follows.
@@ -182,7 +189,7 @@ Over the mismatch samples at tt, the figures spread as follows.
 |---|---|---|---|---|
 | `s21_mismatch` | at least 10 dB | 12 | 12.69 dB | 12.89 dB |
 | `s11_mismatch` | at most -8 dB | 12 | -13.02 dB | -12.85 dB |
-| `nf_mismatch` | at most 4 dB | 12 | 1.66 dB | 1.67 dB |
+| `nf_mismatch` | at most 4 dB | 12 | 1.37 dB | 1.39 dB |
 | `iip3_mismatch` | at least -10 dBm | 12 | -6.31 dBm | -5.87 dBm |
 | `k_differential_mismatch` | at least 1 | 12 | 4.14 | 4.23 |
 | `k_common_mismatch` | at least 1 | 12 | 3.72 | 3.80 |

@@ -55,6 +55,13 @@ tt, which are held to the every-corner limits.
 The coil metal R column scales the coils' metal resistance with the corner of the TopMetal2 sheet
 resistance. Temperature enters the coils through their own temperature coefficient.
 
+The outputs sit near vdd through the load coil and swing above it, so the drains of the output
+devices, whose bulk is vss, pass the kit's 1.6 V rating from drain to bulk at inputs below the
+input P1dB. At a DC level of 1.29 V that takes a swing of only 0.31 V above it
+(doc/notes/gain_step.md, Gate stress). The P1dB and desense figures below describe compression,
+not a safe input level. No run of this project has yet found the largest input that keeps every
+device within its rating, so none is given here.
+
 ## Results
 
 The sign-off runs simulate the extraction of the drawn core (capacitance only, finger by finger),

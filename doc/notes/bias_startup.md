@@ -74,7 +74,8 @@ one corner each and no mismatch samples.
 The least Sdd21 is now at ss_hot rather than ss_cold, at the same 10.7 dB, while IIP3 at
 ff_hot_high gained 0.5 dB. Start-up, restart and pd_high_start stay between 0.42 and 1.43 us at
 every corner, and pd_off stays below 0.003% of the live current. NF reads 2.42 dB at ss_hot, the
-corner with the least current.
+corner with the least current, with the noise bench's source then at 317 K rather than 290 K, which
+adds 0.093 to F.
 
 ### Current raised for the drawn core
 

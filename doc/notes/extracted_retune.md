@@ -92,7 +92,8 @@ The load coil hardly moves Sdd21 at 6 GHz, because the 100 ohm port sets the out
 The source coil trades match for gain: a smaller one lowers Re(Zin), and Sdd21 rises because the
 input's effective transconductance goes as wT / (Rs + Re(Zin)). Attempt 7 keeps 2.8 dB of Sdd11
 margin at tt and 2.2 dB at ss_hot_bcs, the corner with the least. At attempt 7, the noise bench
-read NF 1.66 dB at tt and the two-tone bench -8.81 dBm at ff_hot_high
+read NF 1.66 dB at tt (with its source then at 317 K, which adds 0.093 to F) and the two-tone bench
+-8.81 dBm at ff_hot_high
 (`signoff sim signoff/mistwine.toml noise --corner tt --samples 0`, and `iip3` at ff_hot_high). The
 other corners, the mismatch samples and the gain-step rows were not run.
 

@@ -20,6 +20,11 @@ gain 3.85 to 5.93 dB (ss_hot_bcs). The power changes by 0.01 to 0.03 mW between 
 Against the first cut, high-gain Sdd21 rose by up to 0.07 dB, Sdd11 moved by 0.04 dB or less, the
 common-mode K rose (2.88 to 3.31 at tt) and IIP3 at tt fell from -4.91 to -4.98 dBm.
 
+The NF figures in this note were read with the noise bench's source at 317 K rather than 290 K,
+which adds 0.093 to F, and on the schematic before Rload was lowered for the drawn core. The
+schematic as it stands reads NF in low gain from 2.83 dB (ff_cold) to 5.21 dB (ss_hot), referred
+to 290 K (`signoff sim signoff/mistwine.toml noise --schematic --samples 0` at the eight corners).
+
 ## Noise in low gain
 
 The first cut split each side 40/88/88, a share a = 0.31 for the output in low gain. It gave a step
