@@ -41,8 +41,8 @@ XRdamp damp vss vss rppd w=5u l=0.5u b=0
 
 * Fixed tank capacitor
 * 91 fF across the tank. Every tank capacitor is cmim, so the cap corner moves the whole band table
-* by about 5%. This size keeps band 0 above 6.5 GHz with wcs cmim at fast and hot, where the pair's
-* and the wide switches' capacitance is also largest.
+* by about 5%. This size keeps band 0 above 6.5 GHz with wcs cmim at ff and 85 C, where band 0 is
+* lowest.
 XCfixed tank_p tank_n cap_cmim w=7.8u l=7.8u
 
 * Varactor coupling and gate bias

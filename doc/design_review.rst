@@ -6,7 +6,8 @@ below has a failing case, a severity, the fix taken and the test or run that cov
 reading of the plan found cases S1 to S4, which were then simulated at one corner each where that
 served. The first cut, met on the schematic, was reviewed again before the core was drawn, which
 gave cases C1 to C10. The plans of the gain step and of the VCO were read the same way before
-they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still open it says so.
+they were built, which gave G1 to G5, g1, g2 and g3. F1 to F3 were found on the built design.
+Where a finding is still open it says so.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +102,9 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
    * - R15
      - One source resistor named in .noise doubles F.
      - minor
-     - One balun source, 50 ohm a side at 290 K, NF from the input-referred density over 100 ohm.
-     - noise bench.
+     - One balun source, 50 ohm a side, noiseless, with the source's own 4kT0R at 290 K added to the
+       input-referred density, and F taken over that.
+     - noise bench; tests/test_noise_bench.py.
    * - S1
      - A reference that never starts leaves M1 on leakage, which settles soon after the ramp and
        would pass a band taken around its own final value.
@@ -255,22 +257,22 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
        on the tank and its well on vtune sees 1.65 V at ff_hot_high, an off bank switch node
        pulled to vdd 1.66 V, and cross-coupled wells on vdd about 1.75 V from drain to well.
      - serious
-     - The varactors are AC-coupled through cmim with their gates biased at vvar (a quarter of
-       vdd), the bank's off switch nodes rest at vmid (half of vdd), and the pair's wells sit on
-       its common source. The margins are thin: a varactor peaks at 1.592 V at ff_cold in the
-       band bench, and the range bench reads 1.56 V at ff_hot_high, so more tank swing needs the
-       varactor's coupling or bias to change first.
+     - The varactors are AC-coupled through cmim with their gates biased at vvar (0.28 of vdd),
+       the bank's off switch nodes rest at vmid (half of vdd), and the pair's wells sit on its
+       common source. The margins are thin at 1.32 V: in the band bench an on bank switch peaks
+       at 1.575 V at ff_hot_wcs and a varactor at 1.578 V at ss_cold_high, so more tank swing
+       needs the varactor's coupling or bias to change first.
      - vco_range (row vco_stress) and vco_band (row vco_stress_bands) at every corner of
        signoff/vco.toml, on the schematic.
    * - G4
      - A 75 fF varactor swing over a 50 fF LSB gives exactly the one-third band overlap at nominal
        and 27% where cmim is 10% high, and the nominal coverage leaves only 5.8% at each end.
      - serious
-     - Coverage 5.07 to 6.64 GHz over the five corners, with varactors of about 105 to 110 fF of
-       differential swing against an LSB of about 48 fF at tt; the least overlap is 0.58 of a
-       band's span, at ss_cold, with each vtune end run from its own operating point. The high
-       end has the thinner margin (6.59 GHz at ss_hot), and a fourth bank bit stays the first
-       lever.
+     - Coverage 5.43 to 6.57 GHz over the nine corners, the four crossings of passives against
+       transistors among them, with varactors of about 105 to 110 fF of differential swing
+       against an LSB of about 55 fF at tt. The least overlap is 0.48 of a band's span, at
+       ss_cold, with each vtune end run from its own operating point. A fourth bank bit stays
+       the first lever for more range.
      - vco_range (rows for the lowest and highest frequency) and vco_band (row vco_band_overlap)
        at every corner of signoff/vco.toml, on the schematic.
    * - G5
@@ -283,7 +285,8 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
        writes its parallel devices with m, which runs its benches about three times faster. Even so
        the phase-noise bench takes 3 to 4 minutes a corner and the 500 ns supply-ramp start-up
        runs beside twelve mismatch samples of three benches, so those run in make long-vco
-       (benches/long/vco_long.toml, 36 minutes on 8 cores), recorded in doc/long_runs.md.
+       (benches/long/vco_long.toml, 81 minutes on 8 cores, partly shared), recorded in
+       doc/long_runs.md.
      - the CI time in the README; doc/long_runs.md.
    * - g3
      - A PMOS pair with 2.5 times start-up margin at ss_hot needs 12.9 mS a device, about 0.15 to
@@ -291,8 +294,26 @@ they were built, which gave G1 to G5, g1, g2 and g3. Where a finding is still op
      - minor
      - The pair, the coil and the quad came to only about 0.25 pF, so the first cut ran up to
        10.1 GHz at tt; a 156 fF cmim across the tank, larger varactors and a smaller bank set the
-       range near 5.1 to 6.9 GHz; the wider bank switches later took the fixed cmim down to 123 fF.
+       range near 5.1 to 6.9 GHz. The wider bank switches, and later the range at the crossings of
+       passives against transistors, took the fixed cmim down to 91 fF.
        Open in part: before the tail was raised by a tenth the start-up margin at ss_hot read
        about 1.5 times 2/R_p, not 2.5 (doc/notes/vco_core.md). The tank reaches 90% of its
        settled swing within 0.18 us of the pd release at ss_hot.
      - vco_range and vco_startup at every corner of signoff/vco.toml, on the schematic.
+   * - F1
+     - With wcs cmim at fast devices band 0 reached 6.41 GHz (ff_hot_wcs), since no VCO corner
+       crossed passives against transistors.
+     - minor
+     - 91 fF fixed cmim, bank 15% larger, varactor gates at 0.28 of vdd.
+     - vco_range and vco_band at four crossing corners of signoff/vco.toml.
+   * - F2
+     - The noise bench's source resistors sat at 317 K, so every NF read about 0.3 dB high.
+     - minor
+     - Noiseless source resistors, with 4kT0R at 290 K added.
+     - tests/test_noise_bench.py, a noiseless through at -40 and 85 C.
+   * - F3
+     - The VCO's phase-noise estimate leaves out the varactor bias resistors' low-frequency noise,
+       and no document warned that the output drains pass 1.6 V below P1dB.
+     - serious
+     - Both phase-noise rows stand as failing, and the datasheet states the stress.
+     - signoff/pending, README, datasheet.

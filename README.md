@@ -40,14 +40,14 @@ high gain minus Sdd21 in low gain, both at 6 GHz from the sparam bench.
 | Corner | Sdd21, high / low | Step | Sdd11, high / low | NF, high / low | IIP3, high / low | Least K, dm / cm, high | Least K, dm / cm, low | Power | M1 current |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 12 dB at tt, else 10 dB / none | 8 to 12 dB | -8 dB / -8 dB | 4.0 dB (3.0 stretch at tt) / 6 dB (5 at tt) | -10 dBm / -6 dBm | 1 / 1 | 1 / 1 | 20 mW at tt | 3 mA |
-| tt | 12.81 / 4.38 dB | 8.43 dB | -12.95 / -12.86 dB | 1.66 / 3.41 dB | -6.05 / 0.37 dBm | 4.19 / 3.77 | 28.8 / 4.70 | 19.47 mW | 7.73 mA |
-| ss_cold | 11.60 / 3.20 dB | 8.40 dB | -11.62 / -11.62 dB | 1.50 / 3.12 dB | -4.54 / -1.23 dBm | 5.25 / 4.60 | 32.7 / 5.58 | 12.15 mW | 5.35 mA |
-| ss_hot | 10.70 / 2.28 dB | 8.42 dB | -12.91 / -12.81 dB | 2.37 / 4.70 dB | -4.78 / -0.37 dBm | 5.51 / 4.67 | 35.3 / 5.85 | 14.53 mW | 6.40 mA |
-| ff_cold | 14.36 / 5.94 dB | 8.42 dB | -12.69 / -12.68 dB | 1.16 / 2.42 dB | -7.30 / 0.13 dBm | 3.45 / 3.39 | 24.5 / 4.27 | 25.73 mW | 9.29 mA |
-| ss_hot_bcs | 11.30 / 2.88 dB | 8.43 dB | -10.40 / -10.41 dB | 2.11 / 4.55 dB | -5.03 / -0.08 dBm | 4.37 / 4.08 | 29.8 / 5.07 | 19.73 mW | 8.69 mA |
-| ff_cold_wcs | 12.95 / 4.60 dB | 8.35 dB | -13.08 / -13.04 dB | 1.37 / 2.75 dB | -6.02 / 0.53 dBm | 4.21 / 3.99 | 28.2 / 4.94 | 18.50 mW | 6.68 mA |
-| ff_hot_low | 12.56 / 4.12 dB | 8.43 dB | -11.61 / -11.62 dB | 1.88 / 4.04 dB | -7.88 / -0.81 dBm | 3.46 / 3.27 | 24.7 / 4.15 | 22.18 mW | 9.78 mA |
-| ff_hot_high | 13.72 / 5.28 dB | 8.45 dB | -13.45 / -13.27 dB | 1.74 / 3.61 dB | -8.60 / 0.04 dBm | 3.29 / 3.14 | 23.8 / 4.03 | 30.70 mW | 11.08 mA |
+| tt | 12.81 / 4.38 dB | 8.43 dB | -12.95 / -12.86 dB | 1.38 / 3.22 dB | -6.05 / 0.37 dBm | 4.19 / 3.77 | 28.8 / 4.70 | 19.47 mW | 7.73 mA |
+| ss_cold | 11.60 / 3.20 dB | 8.40 dB | -11.62 / -11.62 dB | 1.21 / 2.92 dB | -4.54 / -1.23 dBm | 5.25 / 4.60 | 32.7 / 5.58 | 12.15 mW | 5.35 mA |
+| ss_hot | 10.70 / 2.28 dB | 8.42 dB | -12.91 / -12.81 dB | 2.13 / 4.56 dB | -4.78 / -0.37 dBm | 5.51 / 4.67 | 35.3 / 5.85 | 14.53 mW | 6.40 mA |
+| ff_cold | 14.36 / 5.94 dB | 8.42 dB | -12.69 / -12.68 dB | 0.84 / 2.18 dB | -7.30 / 0.13 dBm | 3.45 / 3.39 | 24.5 / 4.27 | 25.73 mW | 9.29 mA |
+| ss_hot_bcs | 11.30 / 2.88 dB | 8.43 dB | -10.40 / -10.41 dB | 1.86 / 4.41 dB | -5.03 / -0.08 dBm | 4.37 / 4.08 | 29.8 / 5.07 | 19.73 mW | 8.69 mA |
+| ff_cold_wcs | 12.95 / 4.60 dB | 8.35 dB | -13.08 / -13.04 dB | 1.07 / 2.53 dB | -6.02 / 0.53 dBm | 4.21 / 3.99 | 28.2 / 4.94 | 18.50 mW | 6.68 mA |
+| ff_hot_low | 12.56 / 4.12 dB | 8.43 dB | -11.61 / -11.62 dB | 1.61 / 3.88 dB | -7.88 / -0.81 dBm | 3.46 / 3.27 | 24.7 / 4.15 | 22.18 mW | 9.78 mA |
+| ff_hot_high | 13.72 / 5.28 dB | 8.45 dB | -13.45 / -13.27 dB | 1.46 / 3.43 dB | -8.60 / 0.04 dBm | 3.29 / 3.14 | 23.8 / 4.03 | 30.70 mW | 11.08 mA |
 
 Sdd21 peaks below the band, near 5.1 GHz at every corner (13.47 dB at tt, 0.66 dB above its value
 at 6 GHz, from the tt sparam run's sparam.s4p), while Sdd11 has its least value at 6.0 GHz. The
@@ -55,11 +55,17 @@ input match sets the band here; the gain's peak was not moved to 6 GHz, and what
 broken down. The sparam bench gives Sdd21, Sdd11, the step and K, the noise bench NF, the iip3 bench IIP3 (two
 -35 dBm tones at 6.00 and 6.05 GHz, the lower side), and the startup bench the power and M1's
 current. With a plain coil of the same differential inductance in place of the coupled gate coils,
-NF in high gain reads 1.76 dB at tt and 1.22 to 2.51 dB over the corners (noise bench). The step
+NF in high gain reads 1.48 dB at tt and 0.90 to 2.27 dB over the corners (noise bench), 0.06 to
+0.15 dB above the coupled coils. The step
 into the mixer gates (iip3 bench, gain at -35 dBm) is 8.47 to 8.86 dB over the corners, 8.69 dB at
 tt. Over the twelve mismatch samples at tt, Sdd21 reads 12.69 to 12.89 dB, the step 8.33 to 8.45 dB,
-Sdd11 -13.02 to -12.85 dB, NF 1.66 to 1.67 dB and IIP3 -6.31 to -5.87 dBm. `signoff run` prints
+Sdd11 -13.02 to -12.85 dB, NF 1.37 to 1.39 dB and IIP3 -6.31 to -5.87 dBm. `signoff run` prints
 every row at every corner and sample.
+
+The outputs swing above vdd, so the output drains pass the kit's 1.6 V rating from drain to bulk
+at inputs below the input P1dB. The P1dB and desense figures (Model, below) describe compression,
+not a safe input level, and no run of the project has found the largest input that keeps every
+device within its rating.
 
 The margin targets for the drawn core (Sdd21 at least 12.7 dB at tt and 10.5 dB at every
 corner, IIP3 at least -9 dBm at every corner, power at most 20 mW at tt) are met in this run, by
@@ -92,7 +98,9 @@ the ramp (limit 2 us, worst at ss_cold) and 0.42 to 0.67 us after a pd pulse.
 The schematic's NF is the conservative figure. Its RF instances carry the model's own gate
 resistance, while the extraction connects every finger and gives a lower gate resistance. The
 schematic figures of the gain step, from the same benches with `--schematic`, are in
-doc/notes/gain_step.md (step 8.40 dB at its least, low-gain NF 5.94 dB at ss_hot).
+doc/notes/gain_step.md (step 8.40 dB at its least). The schematic as it stands reads NF 1.82 dB at
+tt in high gain and 5.21 dB at ss_hot in low gain (`signoff sim signoff/mistwine.toml noise
+--schematic --samples 0`).
 
 On the drawn core, `make rules` measures the farthest N+ area outside a well at 17.06 um from a
 substrate tie (LU.b, limit 20 um). The least space beside a wide line is 0.36 um on Metal1 (limit
@@ -106,10 +114,10 @@ one instance each (`benches/iip3_run.py`), which keeps the 1 ps step that the IM
 Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one thread, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
 `.ci/run` on a clean clone with an empty HOME, with both of the amplifier's sign-off runs at the
-release bars and the VCO's run, took 36 minutes 52 seconds on 8 cores that other simulations were
-sharing at the time, so it is an upper figure for the machine alone. That run was made before the
-VCO's benches were changed to settle; the VCO's own run now takes 8.4 minutes (mistwine_vco, below). The amplifier's part, with
-the setup, the rules and pytest, took 27 minutes 29 seconds of it.
+release bars and the VCO's run at its nine corners, took 82 minutes on 8 cores that other
+simulations were sharing for most of it, so it is an upper figure for the machine alone. The
+amplifier's part, with the setup, the rules and pytest, took 51 minutes of it, and the VCO's run 39
+(mistwine_vco, below).
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
@@ -234,41 +242,55 @@ lo_p and lo_n with the mixer quad's gates.
 | Corner | Band 7 low end / band 0 high end | Least overlap | Least LO swing, band table / settled in band 7 | Start-up after pd | Stress, range / bands | Power, most of any band | Power, settled in band 7 | Kvco, band 7 / band 0 | Pushing |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 5.5 / 6.5 GHz | 0.333 | 0.8 V | 1 us | 1.6 V | 6 mW at tt | none | none | none |
-| tt | 5.17 / 6.62 GHz | 0.67 | 1.21 / 1.21 V | 0.135 us | 1.40 / 1.415 V | 6.28 mW | 5.86 mW | -327 / -546 MHz/V | -127 MHz/V |
-| ss_cold | 5.12 / 6.63 GHz | 0.58 | 0.785 / 0.741 V | 0.168 us | 1.24 / 1.413 V | 3.87 mW | 3.35 mW | -329 / -552 MHz/V | +311 MHz/V |
-| ss_hot | 5.07 / 6.59 GHz | 0.61 | 0.780 / 0.757 V | 0.176 us | 1.25 / 1.262 V | 4.41 mW | 3.97 mW | -339 / -579 MHz/V | +187 MHz/V |
-| ff_cold | 5.26 / 6.64 GHz | 0.73 | 1.34 / 1.34 V | 0.102 us | 1.53 / 1.592 V | 8.44 mW | 7.98 mW | -316 / -504 MHz/V | -105 MHz/V |
-| ff_hot_high | 5.25 / 6.62 GHz | 0.72 | 1.32 / 1.32 V | 0.111 us | 1.56 / 1.575 V | 9.44 mW | 9.07 mW | -311 / -496 MHz/V | -69 MHz/V |
+| tt | 5.11 / 6.78 GHz | 0.60 | 1.21 / 1.21 V | 0.136 us | 1.40 / 1.415 V | 6.32 mW | 5.85 mW | -311 / -573 MHz/V | -126 MHz/V |
+| ss_cold | 5.05 / 6.80 GHz | 0.48 | 0.746 / 0.705 V | 0.169 us | 1.24 / 1.398 V | 3.88 mW | 3.32 mW | -304 / -565 MHz/V | +381 MHz/V |
+| ss_hot | 5.01 / 6.76 GHz | 0.52 | 0.746 / 0.721 V | 0.178 us | 1.25 / 1.261 V | 4.43 mW | 3.93 mW | -320 / -604 MHz/V | +284 MHz/V |
+| ff_cold | 5.20 / 6.77 GHz | 0.67 | 1.34 / 1.34 V | 0.102 us | 1.53 / 1.567 V | 8.48 mW | 7.96 mW | -303 / -530 MHz/V | -100 MHz/V |
+| ff_hot_high | 5.19 / 6.75 GHz | 0.66 | 1.31 / 1.31 V | 0.111 us | 1.55 / 1.574 V | 9.48 mW | 9.05 mW | -299 / -524 MHz/V | -64 MHz/V |
+| ff_cold_wcs | 4.89 / 6.60 GHz | 0.61 | 1.31 / 1.31 V | 0.129 us | 1.53 / 1.561 V | 6.96 mW | 6.40 mW | -279 / -539 MHz/V | -94 MHz/V |
+| ff_hot_wcs | 4.88 / 6.57 GHz | 0.60 | 1.27 / 1.27 V | 0.142 us | 1.56 / 1.575 V | 7.70 mW | 7.36 mW | -274 / -528 MHz/V | -59 MHz/V |
+| ss_hot_bcs | 5.38 / 6.96 GHz | 0.56 | 1.12 / 1.13 V | 0.143 us | 1.31 / 1.308 V | 5.87 mW | 5.52 mW | -322 / -558 MHz/V | +225 MHz/V |
+| ss_cold_bcs | 5.43 / 6.99 GHz | 0.52 | 1.17 / 1.17 V | 0.136 us | 1.31 / 1.403 V | 5.16 mW | 4.77 mW | -300 / -522 MHz/V | +205 MHz/V |
+
+The last four corners cross passives against transistors: ff_cold_wcs and ff_hot_wcs are ff at
+1.32 V with wcs resistors and cmim and the coil metal at 1.32 times, ss_hot_bcs and ss_cold_bcs
+are ss at 1.08 V with bcs passives and the coil metal at 0.68 times. Since every tank capacitor is
+cmim, they set the ends of the range. Band 0 reaches 6.57 GHz at ff_hot_wcs, 1.1% above its row,
+and band 7 reaches 5.43 GHz at ss_cold_bcs, 1.3% below its row.
 
 Three rows on two figures are missed, and they stand in signoff/pending with their best figures.
-The power at tt is
-6.28 mW in band 0 with vtune at 0.1 V (6.22 mW once settled), against 6 mW: the buffer's current
-follows the frequency, so band 0 draws 0.36 mW more than band 7. The LO swing misses 0.8 V at the
-ss corners in band 7 with vtune high, 0.741 V settled at ss_cold and 0.757 V at ss_hot. The short
-runs of the band table read it 2 to 6% higher there, so the settled row (vco_lo_swing_settled) is
-the one to read. In band 7 the bank's switches add the most loss, the coil's metal is a third more
-resistive at the ss corners, and the tail carries about a fifth less current than at tt, so the
-buffer gains only about 1.2. The two rows pull against each other: four attempts on power
-(doc/notes/vco_core.md, Power at tt) met 6 mW only by taking the LO swing at ss_hot down to about
-0.71 V, and about 6.6 mW at tt would be needed for 0.8 V at the ss corners on this bias. Four earlier
-attempts raised the LO swing from 0.365 V (same note, Swing at the ss corners). The stress is thin
-at the fast corners: a varactor's gate against its well peaks at 1.592 V at ff_cold, so more swing
-needs the varactors' coupling or bias to change first. Kvco falls from about -550 MHz/V in band 0
-to -330 MHz/V in band 7, and the tank's common mode stays within 3 mV of 0 V.
+The power at tt is 6.32 mW in band 0 with vtune at 0.1 V, against 6 mW: the buffer's current
+follows the frequency, so band 0 draws 0.33 mW more than band 7. The LO swing misses 0.8 V at the
+ss corners in bands 4 to 7, least in band 7 with vtune high, 0.705 V settled at ss_cold and
+0.721 V at ss_hot. The short runs of the band table read it 3 to 6% higher there, so the settled
+row (vco_lo_swing_settled) is the one to read. In band 7 the bank's switches add the most loss,
+the coil's metal is a third more resistive at the ss corners, and the tail carries about a fifth
+less current than at tt, so the buffer gains only about 1.2. The two rows pull against each other:
+four attempts on power (doc/notes/vco_core.md, Power at tt) met 6 mW only by taking the LO swing
+at ss_hot down to about 0.71 V, and about 6.6 mW at tt would be needed for 0.8 V at the ss corners
+on this bias. Four earlier attempts raised the LO swing from 0.365 V (same note, Swing at the ss
+corners), and the bank widened for the range at the crossings took about 5% of it back (same note,
+Range at crossings of passives against transistors). The stress is thin at 1.32 V: the on switch of bit 2 peaks at
+1.575 V at ff_hot_wcs and ff_hot_high, and a varactor's gate against its well at 1.567 V at
+ff_cold and at 1.578 V at ss with 1.32 V and -40 C (benches/long/vco_crossings.toml). Kvco falls from about
+-550 MHz/V in band 0 to -300 MHz/V in band 7, and the tank's common mode stays within 3 mV of 0 V.
 
-`signoff run signoff/vco.toml` with its planted fault took 506 s (8.4 minutes) on 8 cores with
-nothing else running, of which 110 s was the fault's run; make check runs it after the amplifier's
-two configurations.
+`signoff run signoff/vco.toml` with its planted fault took 39 minutes (1569 s for the rows and
+768 s for the fault) in a run of `.ci/run` on 8 cores that the long VCO run shared for its last
+quarter hour, so it is an upper figure for the machine alone. The start-up bench at the nine corners
+takes most of it. make check runs it after the amplifier's two configurations.
 
-The phase-noise estimate at 1 MHz from the carrier, in band 4 at mid vtune, reads -115.03 dBc/Hz
-at tt, -117.01 at ss_cold, -113.88 at ss_hot, -116.38 at ff_cold and -114.83 at ff_hot_high
-(limits -115 at tt and -112 at every corner), from `signoff run benches/long/vco_long.toml` (`make
-long-vco`). The typical row is met by 0.03 dB, inside the estimate's own error. The same run
-gives the start-up from a 100 ns supply ramp within 0.236 us at every corner (ss_hot) and holds
-the pd release start-up (0.133 to 0.137 us), the ramp start-up (0.196 to 0.200 us) and the LO
-swing (at least 1.207 V) over the twelve mismatch samples at tt, where the band ends move by under
-0.3%. Every row of that run is met; it took 36 minutes on 8 cores and is recorded in
-doc/long_runs.md. How the phase-noise estimate is made is in doc/notes/phase_noise.md.
+The phase-noise estimate at 1 MHz from the carrier, in band 4 at mid vtune, counts white noise at
+the carrier alone. It leaves out the low-frequency noise of the varactor gates' bias resistors,
+which alone puts the phase noise at 1 MHz above -115 dBc/Hz at tt, so both phase-noise rows
+(-115 dBc/Hz at tt and -112 dBc/Hz at every corner) are failing, and they stand in
+signoff/pending. The white part of the estimate reads -114.94 dBc/Hz at tt, -117.11 at ss_cold,
+-113.78 at ss_hot, -116.26 at ff_cold and -114.72 at ff_hot_high, from `signoff run
+benches/long/vco_long.toml` (`make long-vco`). The same run gives the start-up from a 100 ns supply
+ramp within 0.237 us at every corner (ss_hot) and holds the pd release start-up (0.134 to
+0.137 us), the ramp start-up (0.197 to 0.201 us) and the LO swing (at least 1.204 V) over the
+twelve mismatch samples at tt, where the band ends move by under 0.3%. Every other row of that run
+is met. It took 81 minutes on 8 cores and is recorded in doc/long_runs.md. How the phase-noise estimate is made is in doc/notes/phase_noise.md.
 
 ## Getting started
 
@@ -291,8 +313,10 @@ build/gds/lna_core.gds), runs pytest, and then runs `signoff run --release` on t
 configurations and `signoff run` on the VCO's. signoff/mistwine.toml holds every row of the
 specification on the extracted core, with the model, the gain step's rows and the circuit faults,
 and signoff/lna_core.toml holds DRC, LVS, the extraction, the start-up row and the layout fault.
-signoff/vco.toml holds the VCO's own rows on its schematic and its planted fault, with its corners
-in signoff/vco.limits.toml (the project's own file, not locked).
+signoff/vco.toml holds the VCO's benches, its own rows on its schematic, its planted fault and the
+four corners that cross passives against transistors, and it includes the locked limits of
+signoff/vco.limits.toml (the five table corners and the range, overlap, typical LO swing and
+start-up rows).
 
 `signoff` is a tool that the project needs, and the last line of each `signoff run` is its verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list

@@ -125,65 +125,61 @@ signoff/vco.toml.
 
 | Figure | ss_cold_high | ff_hot_low | Limit |
 |---|---|---|---|
-| Lowest frequency, band 7 at vtune high | 5.06 GHz | 5.30 GHz | 5.5 GHz or less |
-| Highest frequency, band 0 at vtune low | 6.60 GHz | 6.63 GHz | 6.5 GHz or more |
-| Least overlap of neighbouring bands | 0.65 | 0.70 | 0.333 |
-| Least LO swing, each side, band table | 1.33 V | 1.10 V | 0.8 V |
-| LO swing, each side, settled in band 7 | 1.33 V | 1.10 V | 0.8 V |
-| Peak voltage between two terminals of a core device | 1.599 V | 1.30 V | 1.6 V |
-| Kvco, band 7 / band 0 | -288 / -504 MHz/V | -375 / -593 MHz/V | none |
-| Pushing | -138 MHz/V | -114 MHz/V | none |
-| Supply power, most of any band | 6.24 mW | 6.48 mW | 6 mW at tt only |
-| Supply power, settled in band 7 | 5.66 mW | 6.19 mW | none |
+| Lowest frequency, band 7 at vtune high | 4.99 GHz | 5.24 GHz | 5.5 GHz or less |
+| Highest frequency, band 0 at vtune low | 6.77 GHz | 6.77 GHz | 6.5 GHz or more |
+| Least overlap of neighbouring bands | 0.58 | 0.63 | 0.333 |
+| Least LO swing, each side, band table | 1.32 V | 1.10 V | 0.8 V |
+| LO swing, each side, settled in band 7 | 1.32 V | 1.10 V | 0.8 V |
+| Peak voltage between two terminals of a core device | 1.578 V | 1.27 V | 1.6 V |
+| Kvco, band 7 / band 0 | -275 / -535 MHz/V | -356 / -617 MHz/V | none |
+| Pushing | -138 MHz/V | +125 MHz/V | none |
+| Supply power, most of any band | 6.28 mW | 6.51 mW | 6 mW at tt only |
+| Supply power, settled in band 7 | 5.64 mW | 6.18 mW | none |
 | Start-up after the pd release, band 7 | 0.144 us | 0.123 us | 1 us |
-| Tank swing after start-up, band 7, differential | 1.57 V | 1.97 V | none |
+| Tank swing after start-up, band 7, differential | 1.52 V | 1.94 V | none |
 
-These figures are from the band table of commit facc67f, with each vtune end run from its own
-operating point, and the pd release run of commit a0e8fcd, over 300 ns at 3 ps steps at most. Every
-figure meets its limit, but the stress at ss_cold_high is 1 mV under 1.6 V. It is set, as at
-ff_cold, by a varactor's gate against its well at the largest swing, so any change that raises the
-tank's swing must first lower the varactors' stress. The band table took 2 to 3 minutes a corner
-and the start-up about 8 minutes, both corners at once while the long VCO run shared the machine.
-The first start-up run at ss_cold_high, at 5 ps steps at most, stopped with 'timestep too small'
-119 ns in (doc/notes/vco_core.md); the figures above are from its rerun at 3 ps.
+These figures are from the band table, with each vtune end run from its own operating point, and
+the pd release run over 300 ns at 3 ps steps at most, both on commit de1c29a. Every figure meets its
+limit. The stress at ss_cold_high, 22 mV under 1.6 V, is set by a varactor's gate against its well
+in band 0, so any change that raises the tank's swing there must first lower the varactors'
+stress. The band table took about 8 minutes a corner and the start-up about 12, both corners at
+once while a sign-off run shared the machine. No run failed.
 
 ## VCO phase noise, supply-ramp start-up and mismatch
 
 `make long-vco` runs benches/long/vco_long.toml: the phase-noise estimate at every VCO corner, the
-start-up from a 100 ns supply ramp at every corner, and the twelve mismatch samples at tt of the
-pd release start-up, the supply-ramp start-up and the band table. The whole of it was run once,
-`signoff run benches/long/vco_long.toml` on commit a0e8fcd, on the schematic; it took 2146 s
-(36 minutes) on 8 cores and met every row. The start-up post script was rewritten during the run
-to read both of its tables through one reader, with no change in what it computes (commit
-570f221). The pd release start-up at the fast corners, which it
-then also held, is now judged in CI (signoff/vco.toml); it read 0.102 us at ff_cold and 0.111 us
-at ff_hot_high, with 1.34 and 1.32 V of settled LO swing.
+start-up from a 100 ns supply ramp at every corner, the range bench, and the twelve mismatch
+samples at tt of the pd release start-up, the supply-ramp start-up and the band table. It was run
+whole, `signoff run benches/long/vco_long.toml` on commit de1c29a, on the schematic. It took 4853 s
+(81 minutes) on 8 cores, which a sign-off run shared for its first quarter hour, and ended SIGNOFF
+FAIL on the typical phase-noise row alone.
+
+The phase-noise estimate counts white noise at the carrier alone. It leaves out the low-frequency
+noise of the varactor gates' bias resistors, which alone puts the phase noise at 1 MHz above
+-115 dBc/Hz at tt, so both phase-noise rows are failing whatever the estimate reads, and they stand
+in signoff/pending. The table gives the estimate as its white part.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_high | Limit |
 |---|---|---|---|---|---|---|
-| Phase noise at 1 MHz, band 4, vtune at vdd/2, an estimate | -115.03 dBc/Hz | -117.01 dBc/Hz | -113.88 dBc/Hz | -116.38 dBc/Hz | -114.83 dBc/Hz | -112 dBc/Hz (-115 at tt) |
-| rms of the ISF | 0.796 | 0.736 | 0.724 | 0.860 | 0.792 | none |
-| Carrier | 5.816 GHz | 5.808 GHz | 5.760 GHz | 5.860 GHz | 5.815 GHz | none |
-| Tank amplitude, differential peak | 0.932 V | 0.779 V | 0.705 V | 1.180 V | 1.140 V | none |
-| Start-up from the supply ramp, band 7 | 0.199 us | 0.235 us | 0.236 us | 0.163 us | 0.154 us | 2 us |
+| Phase noise at 1 MHz, band 4, vtune at vdd/2, white part of the estimate | -114.94 dBc/Hz | -117.11 dBc/Hz | -113.78 dBc/Hz | -116.26 dBc/Hz | -114.72 dBc/Hz | -112 dBc/Hz (-115 at tt) |
+| rms of the ISF | 0.798 | 0.723 | 0.720 | 0.866 | 0.797 | none |
+| Carrier | 5.818 GHz | 5.802 GHz | 5.757 GHz | 5.863 GHz | 5.819 GHz | none |
+| Tank amplitude, differential peak | 0.922 V | 0.767 V | 0.691 V | 1.174 V | 1.133 V | none |
+| Start-up from the supply ramp, band 7 | 0.199 us | 0.236 us | 0.237 us | 0.163 us | 0.154 us | 2 us |
 
 Over the twelve mismatch samples at tt:
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
-| Start-up after the pd release, band 7 | 0.133 us | 0.137 us | 1 us |
-| Start-up from the supply ramp, band 7 | 0.196 us | 0.200 us | 2 us |
-| Least LO swing, each side, band table | 1.207 V | 1.215 V | 0.8 V |
-| LO swing, each side, settled in band 7 | 1.209 V | 1.217 V | none in this run |
-| Band 7 at vtune high (5.172 GHz without mismatch) | 5.162 GHz | 5.180 GHz | none |
-| Band 0 at vtune low (6.617 GHz without mismatch) | 6.609 GHz | 6.632 GHz | none |
-| Supply power, most of any band | 6.10 mW | 6.36 mW | none in this run |
+| Start-up after the pd release, band 7 | 0.134 us | 0.137 us | 1 us |
+| Start-up from the supply ramp, band 7 | 0.197 us | 0.201 us | 2 us |
+| Least LO swing, each side, band table | 1.204 V | 1.212 V | 0.8 V |
+| LO swing, each side, settled in band 7 | 1.206 V | 1.214 V | none in this run |
+| Band 7 at vtune high (5.109 GHz without mismatch) | 5.099 GHz | 5.116 GHz | none |
+| Band 0 at vtune low (6.771 GHz without mismatch) | 6.762 GHz | 6.786 GHz | none |
+| Supply power, most of any band | 6.14 mW | 6.39 mW | none in this run |
 
-The phase noise at tt meets its -115 dBc/Hz row by 0.03 dB, which is inside the estimate's own
-error, and the worst corner, ss_hot, meets -112 dBc/Hz by 1.9 dB. The phase-noise bench took 155
-to 253 s a corner, against 1000 s before vco_core wrote its parallel devices with m. The mismatch
-samples move the band ends by under 0.3%, and the power by about 2%, so the power row's miss at
-tt (6.28 mW, signoff/pending) holds over mismatch too. No run failed. In the first attempt at this
-run, on commit facc67f at 5 ps steps, the pd release start-up and the ramp start-up at ff_cold
-stopped with 'timestep too small', and one sample's table held a repeated time point
-(doc/notes/vco_core.md); that attempt was stopped, and both were fixed before this run.
+The white part alone misses the typical row by 0.06 dB. The phase-noise bench took 315 to 513 s a
+corner while the mismatch samples shared the machine. The mismatch samples move the band ends by
+under 0.3%, and the power by about 2%, so the power row's miss at tt (6.32 mW, signoff/pending)
+holds over mismatch too. Every other row of the run is met, and no run stopped.

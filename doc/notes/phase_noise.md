@@ -49,6 +49,9 @@ needs no copy of the PSP equations.
   flicker counts through Γ times that device's own modulation, whose DC value is not small.
 - Low-frequency noise that tunes the tank directly: the vtune source resistance, the varactor
   gate-bias resistors and the tail's low-frequency noise through the tank's AM-to-PM conversion.
+  This term is not small. The varactor gates hang on about 41 kohm a side, and their thermal noise
+  alone puts the phase noise at 1 MHz above -115 dBc/Hz at tt, so both phase-noise rows are
+  failing whatever the estimate reads, and they stand in signoff/pending.
 - Noise that reaches the tank in common mode, which is taken to shift no phase. Only the
   differential Γ is measured.
 - The densities are quasi-static. Each phase's bias is held as DC, so the displacement currents of

@@ -2,19 +2,20 @@
 
 vco_core is a cross-coupled sg13_lv PMOS pair on a PMOS tail, with the tank held at 0 V DC by the
 centre tap of tank_coils. The tank carries AC-coupled inversion-mode PMOS varactors, a 3-bit bank
-of cmim pairs with NMOS switches, and a fixed 156 fF cmim across it. vco_bias holds the amplifier's
+of cmim pairs with NMOS switches, and a fixed 91 fF cmim across it. vco_bias holds the amplifier's
 constant-gm reference by instance, a master diode for the tail, and two dividers, one for the
-varactor gates (vvar, a quarter of vdd) and one for the bank's park level (vmid, half of vdd).
+varactor gates (vvar, 0.28 of vdd) and one for the bank's park level (vmid, half of vdd).
 
 | Pin between vco_bias and vco_core | Level at tt | Use |
 |---|---|---|
-| ibias | 0.57 V | gate of the tail's 40/1 um master diode, 0.12 mA |
-| vvar | 0.30 V | varactor gate bias, through 41 kohm a side |
+| ibias | 0.57 V | gate of the tail's 20/1 um master diode, about 0.06 mA |
+| vvar | 0.33 V | varactor gate bias, through 41 kohm a side |
 | vmid | 0.60 V | high level of the bank's park drivers, so an off switch node rests at vdd/2 |
 
-## Figures
+## Figures of the first cut
 
-Every figure below is from the schematic (vco_core, vco_bias and lo_buffer with tank_coils), with
+The README gives the figures of the design as it stands, from the sign-off run. Every figure in
+this section and the next two is from the schematic (vco_core, vco_bias and lo_buffer with tank_coils), with
 the mixer quad on lo_p and lo_n and the supply through the package model. The benches place the
 blocks as mistwine_vco does, because their seed and kick sources need the tank nodes.
 
@@ -248,6 +249,45 @@ and L = 0.3 um a ratio near 3 with Q of 4 to 11.
 The first cut ran from 5.6 to 10.1 GHz at tt, because the pair, the coil and the quad add only
 about 0.25 pF. A 156 fF cmim across the tank, varactors half as large again (24 instances a side)
 and a bank about 30% smaller set the range near 5.1 to 7.0 GHz.
+
+### Range at crossings of passives against transistors
+
+The fixed capacitor, the bank and the varactor coupling are all cmim, so the cap corner moves the
+whole band table by about 5%. The range was first centred on the VCO's five corners, which pair fast
+devices only with fast passives and slow with slow, and no bench ran the crossings. With wcs cmim
+at fast devices, band 0 at vtune 0.1 V read 6.438 GHz at ff_cold_wcs and 6.413 GHz at ff at 1.32 V
+and 85 C (ff_hot_wcs), below the 6.5 GHz row. With bcs cmim at slow devices band 7 at vtune high
+read 5.488 GHz at ss at 1.08 V and -40 C (ss_cold_bcs), 12 MHz inside 5.5 GHz, so the table could
+not simply move up. The four crossings are now corners of signoff/vco.toml.
+
+The span was widened with the fixed capacitor and the bank, each attempt run with `signoff sim
+signoff/vco.toml vco_range` at the nine corners:
+
+| Attempt | Change | Band 0, ff_hot_wcs | Band 7, ss_cold_bcs | Tank swing, band 7, ss_hot | Kept |
+|---|---|---|---|---|---|
+| none | 121 fF fixed cmim, bank as before | 6.413 GHz | 5.488 GHz | 1.19 V | |
+| A | 91 fF fixed (7.8 um), bank cmims 14.6% larger | 6.571 GHz | 5.416 GHz | 1.138 V | yes |
+| B | 84 fF fixed (7.5 um), bank cmims 20% larger | 6.606 GHz | 5.380 GHz | 1.116 V | no |
+| C | A with bank switches 15% wider | 6.505 GHz | 5.415 GHz | 1.163 V | no |
+
+B gave the most range but the least swing in band 7, where the LO swing is already short at the
+ss corners. The wider switches of C add off capacitance, which pulls band 0 back to 6.505 GHz.
+
+A raised band 0's frequency and with it the tank's swing, and the band table at ss, 1.32 V, -40 C
+(ss_cold_high, benches/long/vco_crossings.toml) read a varactor's gate 1.613 V below its well in
+band 0, against 1.599 V before. The varactor gates now sit at 0.28 of vdd (the divider's bottom
+rppd 115 um long in place of 100 um), which gave 1.578 V there and 1.5675 V at ff_cold, and moved
+band 7 at ss_cold_bcs up by 13 MHz to 5.429 GHz. A divider at 0.29 of vdd (120 um) gave 1.5725 V
+and 5.434 GHz.
+
+The sign-off run of the change (`signoff run signoff/vco.toml` within `.ci/run` on a clean clone of commit de1c29a)
+met both range rows at all nine corners, with band 0 at 6.574 GHz at ff_hot_wcs and band 7 at
+5.429 GHz at ss_cold_bcs. It cost the two missed rows a little. The settled LO swing in band 7 fell
+from 0.741 to 0.705 V at ss_cold and from 0.757 to 0.721 V at ss_hot, because the larger bank adds
+loss in the low bands, and the power at tt rose from 6.28 to 6.32 mW, because band 0 runs higher
+and the buffer's current follows the frequency. The least overlap fell from 0.58 to 0.48 (ss_cold)
+with the larger LSB, and the largest stress at the nine corners is 1.575 V (the on switch of bit 2
+at ff_hot_wcs).
 
 ### Start-up margin
 
