@@ -301,19 +301,19 @@ Where a finding is still open it says so.
        settled swing within 0.18 us of the pd release at ss_hot.
      - vco_range and vco_startup at every corner of signoff/vco.toml, on the schematic.
    * - F1
-     - With wcs cmim at fast devices band 0 reached 6.41 GHz (ff_hot_wcs), since no VCO corner
-       crossed passives against transistors.
+     - With wcs cmim at fast devices band 0 reached 6.41 GHz, since no VCO corner crossed passives
+       against transistors.
      - minor
      - 91 fF fixed cmim, bank 15% larger, varactor gates at 0.28 of vdd.
-     - vco_range and vco_band at four crossing corners of signoff/vco.toml.
+     - vco_range and vco_band at four crossing corners.
    * - F2
      - The noise bench's source resistors sat at 317 K, so every NF read about 0.3 dB high.
      - minor
      - Noiseless source resistors, with 4kT0R at 290 K added.
      - tests/test_noise_bench.py, a noiseless through at -40 and 85 C.
    * - F3
-     - The VCO's phase-noise estimate leaves out the varactor bias resistors' low-frequency noise,
-       and no document warned that the output drains pass 1.6 V below P1dB.
+     - The VCO's phase-noise estimate omits the varactor bias resistors' low-frequency noise, and no
+       document warned that output drains pass 1.6 V below P1dB.
      - serious
      - Both phase-noise rows stand as failing, and the datasheet states the stress.
      - signoff/pending, README, datasheet.

@@ -261,7 +261,8 @@ read 5.488 GHz at ss at 1.08 V and -40 C (ss_cold_bcs), 12 MHz inside 5.5 GHz, s
 not simply move up. The four crossings are now corners of signoff/vco.toml.
 
 The span was widened with the fixed capacitor and the bank, each attempt run with `signoff sim
-signoff/vco.toml vco_range` at the nine corners:
+signoff/vco.toml vco_range` at the nine corners. The first row was run at the four crossings, and
+its swing at ss_hot is from the range table of attempts 1 to 4 above.
 
 | Attempt | Change | Band 0, ff_hot_wcs | Band 7, ss_cold_bcs | Tank swing, band 7, ss_hot | Kept |
 |---|---|---|---|---|---|
@@ -280,8 +281,8 @@ rppd 115 um long in place of 100 um), which gave 1.578 V there and 1.5675 V at f
 band 7 at ss_cold_bcs up by 13 MHz to 5.429 GHz. A divider at 0.29 of vdd (120 um) gave 1.5725 V
 and 5.434 GHz.
 
-The sign-off run of the change (`signoff run signoff/vco.toml` within `.ci/run` on a clean clone of commit de1c29a)
-met both range rows at all nine corners, with band 0 at 6.574 GHz at ff_hot_wcs and band 7 at
+The sign-off run of the change (`signoff run signoff/vco.toml` within `.ci/run` on a clean clone
+of commit de1c29a) met both range rows at all nine corners, with band 0 at 6.574 GHz at ff_hot_wcs and band 7 at
 5.429 GHz at ss_cold_bcs. It cost the two missed rows a little. The settled LO swing in band 7 fell
 from 0.741 to 0.705 V at ss_cold and from 0.757 to 0.721 V at ss_hot, because the larger bank adds
 loss in the low bands, and the power at tt rose from 6.28 to 6.32 mW, because band 0 runs higher
