@@ -114,10 +114,9 @@ one instance each (`benches/iip3_run.py`), which keeps the 1 ps step that the IM
 Before the redraw, one unfolded two-tone run at ss_cold took 36 minutes on one thread, against
 under a minute folded, and read -4.57 dBm against -4.44 dBm folded on the same netlist. The whole of
 `.ci/run` on a clean clone with an empty HOME, with both of the amplifier's sign-off runs at the
-release bars and the VCO's run at its nine corners, took 82 minutes on 8 cores that other
-simulations were sharing for most of it, so it is an upper figure for the machine alone. The
-amplifier's part, with the setup, the rules and pytest, took 51 minutes of it, and the VCO's run 39
-(mistwine_vco, below).
+release bars and the VCO's run at its nine corners, took 72 minutes on 8 cores with nothing else
+running. The VCO's run took 39 minutes of it (mistwine_vco, below), and the amplifier's part, with
+the setup, the rules and pytest, the rest.
 
 | Corner | Process | Supply | Temperature | Passives and coil metal |
 |---|---|---|---|---|
@@ -275,10 +274,10 @@ Range at crossings of passives against transistors). The stress is thin at 1.32 
 ff_cold and at 1.578 V at ss with 1.32 V and -40 C (benches/long/vco_crossings.toml). Kvco falls from about
 -550 MHz/V in band 0 to -300 MHz/V in band 7, and the tank's common mode stays within 3 mV of 0 V.
 
-`signoff run signoff/vco.toml` with its planted fault took 39 minutes (1569 s for the rows and
-768 s for the fault) in a run of `.ci/run` on 8 cores that the long VCO run shared for its last
-quarter hour, so it is an upper figure for the machine alone. The start-up bench at the nine corners
-takes most of it. make check runs it after the amplifier's two configurations.
+`signoff run signoff/vco.toml` with its planted fault took 39 minutes (1812 s for the rows and
+510 s for the fault) in a run of `.ci/run` on 8 cores with nothing else running. The start-up bench
+at the nine corners takes most of it, and its run at ss_cold_bcs alone about 17 minutes. make check
+runs it after the amplifier's two configurations.
 
 The phase-noise estimate at 1 MHz from the carrier, in band 4 at mid vtune, counts white noise at
 the carrier alone. It leaves out the low-frequency noise of the varactor gates' bias resistors,
