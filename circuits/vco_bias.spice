@@ -18,7 +18,7 @@ XMn_mirror ibias ncopy vss vss sg13_lv_nmos w=10u l=1u ng=2
 XMmaster ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * Varactor gate bias
-* 0.28 of vdd (0.33 V at tt) puts the varactors' C-V step near vtune = 0.85 V. It keeps a
+* 0.28 of vdd (0.33 V at tt) moves the varactors' C-V step about 30 mV above vtune = 0.8 V. It keeps a
 * varactor's gate within 1.6 V of its well at the swing's low peak in band 0 at 1.32 V, where a
 * quarter of vdd did not.
 XRvar_top_1 vdd var_mid vss rppd w=0.5u l=100u b=0

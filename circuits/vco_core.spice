@@ -65,7 +65,8 @@ XMvar_n vtune var_n vtune vdd sg13_lv_pmos w=10u l=0.2u ng=4 rfmode=1 m=24
 * Band bank
 * A high bit closes its switch and parks its nodes at vss. A low bit opens the switch and parks the
 * nodes at vmid (vdd/2), so an off node peaks near 1.1 V from the switch's gate and body. Only
-* cmim plates touch the tank. The LSB is about 55 fF differential at tt. The bank is sized with
+* cmim plates touch the tank. The LSB is about 55 fF differential at tt, scaled by area from the
+* 48 fF that a hand deck gave for 72 um2 a side. The bank is sized with
 * the fixed capacitor so that band 7 stays below 5.5 GHz with bcs cmim at slow and cold.
 * The switches are four times the first cut's width. At ss_hot in band 7 the first cut's on
 * resistance held the tank to 0.32 V peak to peak a side, and four times as wide gave 0.52 V.
